@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+TCLSH ?= tclsh
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+PARAMETERS := blocks/buck/parameters.tcl
+LIBRARY := $(wildcard lib/*.tcl lib/*/*.tcl)
+CELLS := $(shell echo 'source lib/parameters.tcl; puts [vietile::parameters::cells [vietile::parameters::load $(PARAMETERS)]]' | $(TCLSH))
+ifeq ($(strip $(CELLS)),)
+$(error $(PARAMETERS) names no cell or can't be read)
+endif
+VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/schematic/$(cell).spice)
+
+.PHONY: all
+all: $(VIEWS)
+
+.DELETE_ON_ERROR:
+
+# one magic run draws every cell of the parameter file
+$(VIEWS) &: $(PARAMETERS) blocks/buck/build.tcl $(LIBRARY)
+	@mkdir -p build/run
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) blocks/buck/build.tcl > build/run/build.log 2>&1 \
+		|| { tail -n 30 build/run/build.log; exit 1; }
+	@grep -a '^build: ' build/run/build.log | sed 's/^build: //'
+	@grep -aq '^build: failed' build/run/build.log && exit 1 || touch $(VIEWS)
+
+PAIRED := $(shell echo 'source lib/parameters.tcl; set p [vietile::parameters::load $(PARAMETERS)]; foreach c [vietile::parameters::cells $$p] { if {[dict exists [vietile::parameters::cell $$p $$c] pair]} { puts $$c } }' | $(TCLSH))
+
+.PHONY: test checks unit
+test: checks unit
+	signoff run signoff/buck.toml
+
+# own checks on the built cells
+checks: all
+	@for cell in $(PAIRED); do \
+		lib/check/centroid_run.sh build/gds/$$cell.gds $$cell $(PARAMETERS) || exit 1; \
+	done
+
+# tests of the project's own checks, benches and studies
+unit: all
+	tests/centroid.sh
+	python3 tests/offset_shift_cases.py
+	python3 tests/offset_shift.py
+	python3 tests/study_test.py

@@ -1,0 +1,67 @@
+comparator_vout input offset at 0.8 V common mode
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/schematic/comparator_vout.spice
+
+.param vdd=1.5
+.param shift=0
+.param difference=0
+
+xdut INP INN CLK Q QB VDD VSS comparator_vout
+
+* supplies and clock
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vclock CLK 0 pulse(0 {vdd} 50p 100p 100p 10n 20n)
+
+* inputs, shift in series with INP
+vplus source_p 0 {0.8 + difference/2}
+vshift INP source_p {shift}
+vminus INN 0 {0.8 - difference/2}
+
+* Q starts low as after a low decision, so any hysteresis of the RS latch counts into the offset
+.ic v(q)=0
+
+.control
+set num_threads=1
+
+* binary search, +-64 mV to 1/8 mV
+* steps of 100 ps gave the same threshold as steps of 30 ps on a sample of the extracted cell at ss
+* that sample resolved 6 ns to 8 ns after the edge, so each trial runs 12 ns
+let low = -0.064
+let high = 0.064
+let low_moved = 0
+let high_moved = 0
+let unresolved = 0
+let step = 0
+while step < 10
+  let middle = (low + high)/2
+  alterparam difference = $&middle
+  reset
+  tran 100p 12n 0 100p
+  let last = length(time) - 1
+  if abs(v(xdut.out_p)[last] - v(xdut.out_n)[last]) < 0.5*v(vdd)[last]
+    let unresolved = unresolved + 1
+  end
+  if v(q)[last] > v(qb)[last]
+    let high = middle
+    let high_moved = 1
+  else
+    let low = middle
+    let low_moved = 1
+  end
+  let step = step + 1
+end
+
+* an unresolved trial, or a threshold outside the range that leaves one end unmoved, prints no figure
+if unresolved > 0
+  echo offset search: $&unresolved trials did not resolve within the window
+else
+  if low_moved * high_moved > 0
+    let offset_mv = 500*(low + high)
+    print offset_mv
+  else
+    echo offset search: the threshold lies outside +-64 mV
+  end
+end
+.endc
+.end

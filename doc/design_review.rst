@@ -1,0 +1,102 @@
+Design review
+=============
+
+This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. The current stage is stage 1, and a finding that no current test covers is open until the stage named in its row.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 23 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - After a turn-off near zero current, L and CX ring around VOUT with 0.5 mA to 0.9 mA and decay only over tens of microseconds (2L/DCR is about 40 µs). Each pulse starts from whatever current the ring has reached. With frozen codes IL at turn-off spread from −0.87 mA to +0.63 mA with the gap before the pulse, and a bang-bang walk reached −0.9 mA to +1.3 mA. The ring also added 3,700 to 7,800 timepoints to the transient.
+     - Blocks the il_off rows and the CI time budget.
+     - A damping switch of about 0.5 kΩ, a long-channel pfet or a transmission gate, holds VX at VOUT from the end of the turn-off sampling until the next pulse.
+     - Open. The damping switch is built in stage 4. The transient of stage 6 prints IL at PMOS turn-on and holds the il_off rows at tt, ss and ff.
+   * - R2
+     - One current-starved inverter pair takes 93 ps at ff and 238 ps at ss with its starving devices fully on, so it cannot serve as a 50 ps dead-time step. At 2 V/ns one such code moves VX at turn-on by 170 mV to 280 mV.
+     - Blocks the vx_on rows.
+     - The dead-time line is a coarse chain of units followed by a fine stage whose load is switched by a thermometer code, in steps of 25 ps or finer.
+     - Open, stage 3. ``transfer_dead`` over every code at tt, ss and ff.
+   * - R3
+     - The VX-at-turn-on budget did not close. A 50 ps step, 25 ps of skew and a 20 mV offset gave 170 mV to 182 mV at 2 V/ns. The 1 Ω switches alone give only about 2 pF, so CX was near 4 pF and the slew near 4.3 V/ns.
+     - Blocks the vx_on rows.
+     - One summed budget, (step + skew) × slew + offset, stays below 120 mV at each corner's fastest slew. An on-chip MOS capacitor raises CX to about 12 pF, and the dead-time comparator is clocked from the NMOS gate driver, which holds the skew to 15 ps.
+     - Open. The CX capacitor is built in stage 4. The transient of stage 6 holds the vx_on rows and prints the extracted CX.
+   * - R4
+     - The turn-off comparator samples TD after the NMOS opens and reads zero at about VOUT·TD/(2L), 121 µA at 3 ns in an LC deck. With a 5 ns code step, a 20 mV offset and L at −20 % the worst IL at turn-off came to 575 µA to 882 µA.
+     - Blocks the il_off rows.
+     - The budget step × VOUT/L + VOUT·TD/(2L) + Voff·CX/TD stays below 400 µA with L at −20 %. TD is about 2 ns from plain inverters, the turn-off code has 6 bits of 2 ns, and ``comparator_vx`` is designed for 10 mV.
+     - Open. Stage 2 holds ``offset_vx``, stage 3 ``transfer_off``, and stage 6 the transient, which prints TD and holds the il_off rows, and the crossing with L at −20 %.
+   * - R5
+     - With VH − VL at 20 mV a burst held 4 to 11 pulses instead of one to three. A measuring window of whole pulses read the ripple as 16 mV instead of 23 mV and put the mean off by up to half the ripple.
+     - Risks the vout_mean and ripple rows.
+     - COUT and VH − VL are chosen together for bursts of one or two pulses, 0.47 µF and about 8 mV in the plan and revised by S2. Mean, ripple and efficiency are measured over whole burst periods, at least two at each load.
+     - Open, stage 6. The transient windows and the numpy recheck of its waveform.
+   * - R6
+     - The delay bias had no reference, and a mirrored long-channel bias moved the unit delay from 0.58 times (ff) to 2.14 times (slow and cold) its typical value. At ff TON fell to 144 ns and a pulse carried 1.8 nC, so at 400 Ω with L at +20 % VOUT sagged to 0.726 V. A 5-bit code could not span ss to ff.
+     - Blocks vx_on at ss and vout_mean_400 at a crossing.
+     - The bias lock compares the TON line, run as a replica, with the CLK period and sets the starving current through a binary-weighted mirror DAC.
+     - Open, stage 3. The transfer benches run with the bias locked, and the lock bench runs at tt, ss and ff.
+   * - R7
+     - From VOUT = 0 V the NMOS on-time removes almost no current. A pulse model ratcheted the inductor current to 85 mA at ss and to about 200 mA at the slow and cold crossing with L at −20 %, while the turn-off code ran up.
+     - Risks every transient row after a start from 0 V, and the device ratings.
+     - Start-up mode fires a pulse on every fourth CLK edge at most with both counters held, until VOUT is first found above VL (extended by S1). The bias lock runs before the first pulse, and VX, PVIN and PGND are sized for the start-up peak.
+     - Open. The sequencer is built in stage 5. Stage 6 runs start-up outside CI, recording the peak IL and the lowest VX, and ``make settle`` from 0 V.
+   * - R8
+     - A fault planted in the layout alone either fails LVS, 31 units against a schematic of 32, or leaves an input floating, which voids the bench. A crash is no catch.
+     - Risks the faults check.
+     - Each fault is planted in the description that both the tiler and the schematic writer read. The skipped delay unit joins the output of unit k−1 to the input of unit k+1.
+     - Stage 1. The fault ``half_width_input`` is planted in the pair description of ``comparator_vout``, which the pair tiler and the schematic writer both read, and its faulty copy passes LVS. ``open_guard_ring`` follows in stage 2, ``skipped_delay_unit`` in stage 3 and ``swapped_dead_counter`` in stage 5.
+   * - R9
+     - Counting the parts the plan fixed gave about 3,500 extracted devices, or 4,500 with 5 µm fingers and set-reset flip-flops. That is about 10 minutes a corner and 59 core-minutes for the transient and its fault rerun.
+     - Blocks CI.
+     - A device budget of 3,000 split by part, switch fingers of 20 µm or more and own transmission-gate tap selects. The build prints device counts and every bench log prints its timepoints.
+     - Stage 1. The build prints the device count of each cell.
+   * - R10
+     - The CI table added up to 62.5 minutes on 2 cores, about 70 with a realistic transient, and it left out the idle and kickback benches and the faults' rebuilds.
+     - Blocks CI.
+     - A budget of 50 minutes that lists every bench at every corner and each fault's rebuild, extraction and rerun.
+     - Stage 1. CI prints the time of every sign-off item from the sign-off report.
+   * - R11
+     - The always-on delay bias draws about 3 µA at tt, three times the idle-current stretch target.
+     - Costs the idle_current stretch row.
+     - The mirror is switched off between bursts and woken by the VL decision, and the bias lock repeats once every 16 CLK cycles.
+     - Open. The mirror is built in stage 3 and its wake-up in the sequencer in stage 5. The ``idle`` bench of stage 6 runs at tt, ss and ff.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan raised two cases about start-up and about bursts, S1 and S2. Both were checked with a pulse-level model of the power stage and the controller, ``study/pulse_model.py``, with the plan values at tt. The model integrates the inductor, its DCR, COUT with its ESR, the switch resistances and the load exactly within each switch state. It takes ideal comparators, an NMOS body diode of 0.65 V that carries whatever current the NMOS leaves at turn-off, no dead time, and the one-cycle bias wake-up before the first pulse of a burst. Both cases hold in the model. Running the same model at the ends of the VIN range showed a third case, S3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 23 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Start-up mode fires one pulse every fourth CLK edge at most and ends only when VOUT is found above VL. Near 0.8 V a pulse carries about 5.9 nC, which supplies about 1.5 mA against the 2 mA of a 400 Ω load. ``study/startup_mode.py`` starts from VOUT = 0 V with the plan's 0.47 µF. At tt with 400 Ω the mode never ends and VOUT at the CLK edges settles at 0.712 V on average. At 1.35 V with L at +20 % it never ends either, settling at 0.758 V with 800 Ω and 0.599 V with 400 Ω. Only tt with 800 Ω leaves the mode, at cycle 185. The counters stay frozen and VOUT stays below the 0.76 V limit of vout_mean.
+     - Blocks start-up from 0 V at 400 Ω and at low VIN, and with it the start-up run and ``make settle``.
+     - Start-up mode also ends after a fixed number of CLK cycles, given in Controller design notes, section Start-up mode, and sized for the COUT of S2. In ``study/startup_mode.py`` VOUT passes 0.5 V by cycle 1153 in the slowest case, 1.35 V with L at +20 % and 400 Ω. When the count ends VOUT is 0.683 V at tt with 400 Ω, and 0.676 V and 0.569 V at 1.35 V with L at +20 % and 800 Ω and 400 Ω. At tt with 800 Ω the mode ends on VL first, at cycle 1909. Every case reaches VL by cycle 2437. With the plan's 0.47 µF a count of 256 would serve, since the slowest case passes 0.5 V by cycle 109 and sits at 0.580 V when the count ends.
+     - ``study/startup_mode.py`` now. The count is built into the sequencer and the behavioural model in stage 5. Stage 6 runs start-up and ``make settle`` from 0 V at tt, and start-up at the crossing with 1.35 V and L at +20 % at both loads.
+   * - S2
+     - With the plan's 0.47 µF and an 8 mV window, a pulse with its losses raises VOUT by about 12 mV and the 400 Ω load takes 4.3 mV a CLK cycle. A pulse thus gains 7.8 mV net, a little less than the window, so bursts hold two or three pulses and the pulse starts spread over 16.0 mV. At one code, IL at turn-off falls by (TON + NMOS on-time)/L, 56 µA for each millivolt of VOUT at the pulse start. In ``study/burst_pulses.py`` the settled loop turns the NMOS off between −478 µA and +677 µA at tt with 400 Ω, from every start code. At 800 Ω the settled pattern depends on the start code and reaches +611 µA or −500 µA. Stepping the code only on the first pulse of a burst moves the 400 Ω range to −803 µA and +198 µA.
+     - Blocks the il_off rows at both loads.
+     - COUT is raised tenfold and VH is lowered to VL, with the values in Controller design notes, section Values, and the turn-off counter steps on every pulse. The pulse starts then span 0.85 mV at 400 Ω and 0.21 mV at 800 Ω, IL at turn-off stays between 10 µA and 215 µA from every start code, and the ripple falls to 1.8 mV. Bursts hold one or two pulses at tt, and up to three at 1.35 V with L at +20 % and 400 Ω, where the pulse rate is 582 kHz. More bursts start, each after a wake-up edge, so 65 % of the CLK edges are used at tt with 400 Ω and 79 % at 1.35 V, against 50 % and 70 % with the plan's window. A burst still continues on every edge while VOUT stays low, so the converter can deliver up to one pulse per CLK edge as before. A 0.5 mV window or a 2.2 µF COUT leaves a span of 1.2 mV or 1.8 mV, and 10 µF gives 0.40 mV but needs a start-up count of 4096 and reaches VL twice as late. The IL-at-turn-off budget gains a term span × (TON + NMOS on-time)/L, about 60 µA for the model's 0.85 mV with L at −20 %. The model's comparators are ideal, and the noise of ``comparator_vout`` adds to the span.
+     - ``study/burst_pulses.py`` now. Stage 6 holds the il_off rows with the bench values of Controller design notes at tt, ss and ff, and runs the crossing with L at −20 %.
+   * - S3
+     - The switch and inductor losses shorten the NMOS on-time that the turn-off loop settles on, most of all at low VIN. ``study/burst_pulses.py --set vin=1.35`` settles the turn-off code at 0 and 1 of 63 at both loads, on the bottom end of the 200 ns fixed part. With 1.6 Ω switches as well (``--set ron_nmos=1.6 --set ron_pmos=1.6``) the code is pinned at 0 and, with the values of S2, the NMOS turns off between −164 µA and −124 µA at 400 Ω. At 1.65 V (``--set vin=1.65``) the code settles at 48 to 54. The 6-bit code of 2 ns spans 128 ns, about as much as the two ends of the VIN range need, which leaves nothing for L, the switch resistance and the bias lock.
+     - Risks the il_off rows at ss, where VIN is 1.35 V.
+     - None yet. The turn-off line of stage 3 must reach down to about 170 ns, either by a shorter fixed part with a seventh code bit of 2 ns or by another split of its range, within the line's device budget.
+     - ``study/burst_pulses.py`` with the options above now. Stage 3 holds ``transfer_off`` over the new range, and the transient of stage 6 holds the il_off rows at ss.

@@ -1,0 +1,317 @@
+namespace eval vietile::leaf {
+    # net names of the two halves
+    variable halves {
+        left  {side side_p out out_p other out_n q Q qb QB stack stack_q}
+        right {side side_n out out_n other out_p q QB qb Q stack stack_qb}
+    }
+    variable partners {side_p side_n out_p out_n Q QB CLK CLK VSS VSS}
+
+    # Tracks take their levels in this order. The clock lies on the gate pads,
+    # where no strap crosses it, and the two gate bands swap the sides of the
+    # nets that cross the axis, so that these add up to equal wiring.
+    variable bands {
+        nfet {source {tail side_p side_n out_p out_n Q QB} gate {CLK Q out_p out_n QB}}
+        pfet {source {side_p side_n out_p out_n Q QB} gate {CLK QB out_n out_p Q}}
+    }
+}
+
+# Clocked StrongARM comparator with a NAND RS latch, drawn into CELL from its
+# parameter description in mirror symmetry about x = 0. From the bottom: the
+# input pair under its input tracks, the tail, latch and NAND nfets, the
+# substrate tap, the pfets in the well and the well tap. Returns the bounds.
+proc vietile::leaf::comparator {cell description} {
+    variable partners
+    variable bands
+    variable ::vietile::draw::rule
+    set clearance 60
+    set rail [expr {$rule(rail) / 2}]
+
+    # input pair, turned over so that the inputs face the bottom edge
+    set pair [vietile::tiler::pair_plan [dict get $description pair] tail]
+    if {[dict get $pair drains] ne {A side_p B side_n}} {
+        error "comparator: the pair drains are side_p and side_n, not [dict get $pair drains]"
+    }
+    set pair_shapes [vietile::draw::move [dict get $pair shapes] 0 0 1]
+    set pair_labels [vietile::draw::move [dict get $pair labels] 0 0 1]
+    set pair_tracks [dict map {net entry} [dict get $pair tracks] {
+        lreplace $entry 0 0 [expr {-[lindex $entry 0]}]
+    }]
+    lassign [vietile::draw::extent $pair_shapes] left bottom right top
+
+    # rows of strips
+    set rows [dict create]
+    dict set rows nfet [core_row $description {
+        {tail {d tail g CLK s VSS}}
+    } {
+        {{latch_n {d out g other s side}}}
+        {{nand_n {d stack g out s VSS}} {nand_n {d q g qb s stack}}}
+    }]
+    dict set rows pfet [core_row $description {} {
+        {{reset {d side g CLK s VDD}} {reset {d out g CLK s VDD}} {latch_p {d out g other s VDD}}}
+        {{nand_p {d q g out s VDD}} {nand_p {d q g qb s VDD}}}
+    }]
+
+    # columns near the left terminals of each net, and the supply outside
+    set wanted [dict create]
+    set outside $left
+    dict for {name row} $rows {
+        foreach terminal [concat [dict get $row nodes] [dict get $row gates]] {
+            lassign $terminal net x
+            if {$x < 0 && $net in {side_p out_p Q CLK}} {
+                dict lappend wanted $net $x
+            }
+        }
+        set outside [expr {min($outside, [lindex [vietile::draw::extent [dict get $row shapes]] 0])}]
+    }
+    dict set wanted VSS [expr {$outside + $rule(column)}]
+    set columns [place_columns $wanted $partners]
+    dict set columns tail 0
+    lappend pair_shapes {*}[reach_pair $pair_tracks $columns]
+
+    # tracks beside each row
+    dict for {name row} $rows {
+        set shapes [dict get $row shapes]
+        foreach kind {source gate} key {nodes gates} direction {-1 1} {
+            set order [dict get $bands $name $kind]
+            set reach [dict filter $columns script {net xs} {expr {$net in $order}}]
+            set step [expr {$direction * $rule(track_pitch) * [dict get $row sign]}]
+            set band [vietile::draw::band [dict get $row $key] [dict get $row ${kind}_origin] \
+                $step -reach $reach -skip {VSS VDD} -order $order]
+            lappend shapes {*}[dict get $band shapes]
+            dict set rows $name ${kind}_tracks [dict get $band tracks]
+        }
+        dict set rows $name shapes $shapes
+        dict set rows $name extent [vietile::draw::extent $shapes]
+    }
+
+    # rows stacked above the pair
+    set nfet_y [expr {$top + $clearance - [lindex [dict get $rows nfet extent] 1]}]
+    set substrate_y [expr {$nfet_y + [lindex [dict get $rows nfet extent] 3] + $clearance + $rail}]
+    set pfet_y [expr {$substrate_y + $rail + $clearance - [lindex [dict get $rows pfet extent] 1]}]
+    set well_y [expr {$pfet_y + [lindex [dict get $rows pfet extent] 3] + $clearance + $rail}]
+    set placed [dict create nfet $nfet_y pfet $pfet_y]
+
+    set shapes $pair_shapes
+    set tracks [lmap {net entry} $pair_tracks {list $net [lindex $entry 0]}]
+    dict for {name row} $rows {
+        set y [dict get $placed $name]
+        lappend shapes {*}[vietile::draw::move [dict get $row shapes] 0 $y]
+        lassign [dict get $row extent] x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set right [expr {max($right, $x1)}]
+        foreach kind {source gate} {
+            dict for {net entry} [dict get $row ${kind}_tracks] {
+                lappend tracks [list $net [expr {[lindex $entry 0] + $y}]]
+            }
+        }
+        dict set rows $name nodes [vietile::draw::move_terminals [dict get $row nodes] 0 $y]
+    }
+
+    # taps, rails and columns
+    set left [expr {$left - $clearance}]
+    set right [expr {$right + $clearance}]
+    lappend shapes {*}[vietile::draw::tap substrate $left $right $substrate_y]
+    lappend shapes {*}[vietile::draw::tap well $left $right $well_y]
+    lappend shapes {*}[vietile::draw::reach [dict get $rows nfet nodes] VSS [expr {$substrate_y + $rail}]]
+    lappend shapes {*}[vietile::draw::reach [dict get $rows pfet nodes] VDD [expr {$well_y + $rail}]]
+    foreach x [dict get $columns VSS] {
+        lappend shapes {*}[vietile::draw::drop $x $substrate_y]
+        lappend tracks [list VSS $substrate_y]
+    }
+    lappend shapes {*}[vietile::draw::columns $tracks $columns]
+
+    # well over the pfets and the well tap
+    set pfets [vietile::draw::extent [vietile::draw::move [dict get $rows pfet shapes] 0 $pfet_y] {pdiff pfet pdc}]
+    set margin $rule(well_over_diffusion)
+    lappend shapes [vietile::draw::box nwell [expr {$left - $margin}] [expr {[lindex $pfets 1] - $margin}] \
+        [expr {$right + $margin}] [expr {$well_y + $rule(tap) / 2 + $margin}]]
+
+    vietile::draw::open $cell
+    vietile::draw::paint $shapes
+
+    # inner nets and ports
+    set places [dict create]
+    set half [expr {$rule(column) / 2}]
+    foreach net {out_p out_n Q QB CLK} {
+        set x [lindex [dict get $columns $net] 0]
+        set y [tcl::mathfunc::min {*}[lmap entry $tracks {
+            if {[lindex $entry 0] ne $net} continue
+            lindex $entry 1
+        }]]
+        dict set places $net [list m3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+    set half [expr {$rule(track) / 2}]
+    foreach net {INP INN} {
+        lassign [dict get $pair_tracks $net] y low
+        dict set places $net [list m2 $low [expr {$y - $half}] [expr {$low + $rule(track)}] [expr {$y + $half}]]
+    }
+    foreach net {VDD VSS} y [list $well_y $substrate_y] {
+        dict set places $net [list m1 $left [expr {$y - $rail}] [expr {$left + $rule(rail)}] [expr {$y + $rail}]]
+    }
+    set inner [lmap entry $pair_labels {
+        if {[lindex $entry 0] ni {tail side_p side_n}} continue
+        set entry
+    }]
+    foreach net {out_p out_n} {
+        lappend inner [list $net {*}[dict get $places $net]]
+    }
+    vietile::draw::label $inner
+    set index 0
+    foreach {net class use} {
+        INP input signal  INN input signal  CLK input clock  Q output signal
+        QB output signal  VDD inout power  VSS inout ground
+    } {
+        vietile::draw::port [incr index] $net {*}[dict get $places $net] $class $use
+    }
+
+    dict create bounds [vietile::draw::extent $shapes] columns $columns
+}
+
+# Plan one row of the core from device templates {key {terminal net ..}}, with
+# its gate contacts below. The MIDDLE strip is centred on the axis. Each group
+# of GROUPS is drawn on the left, from the axis outwards, and mirrored onto
+# the right with the partner nets.
+proc vietile::leaf::core_row {description middle groups} {
+    variable halves
+    variable ::vietile::draw::rule
+    set strips {}
+    if {[llength $middle]} {
+        foreach strip [vietile::draw::chain [devices $description $middle {}]] {
+            lappend strips [list middle [model $description $middle] $strip]
+        }
+    }
+    foreach half {left right} {
+        foreach group $groups {
+            set devices [devices $description $group [dict get $halves $half]]
+            foreach strip [vietile::draw::chain $devices] {
+                if {$half eq "right"} {
+                    set strip [vietile::draw::mirror $strip]
+                }
+                lappend strips [list $half [model $description $group] $strip]
+            }
+        }
+    }
+
+    # one pad row for the whole row
+    set top 0
+    foreach entry $strips {
+        lassign $entry half model strip
+        set plan [vietile::draw::strip $model {*}$strip -side bottom -well 0]
+        set top [expr {max($top, -[dict get $plan top])}]
+    }
+
+    set gap $rule(diffusion_space)
+    set row [dict create shapes {} nodes {} gates {}]
+    set edges [dict create left [expr {-$gap / 2}] right [expr {$gap - $gap / 2}]]
+    foreach entry $strips {
+        lassign $entry half model strip
+        set plan [vietile::draw::strip $model {*}$strip -side bottom -well 0 -top $top]
+        set width [dict get $plan width]
+        switch -- $half {
+            middle {
+                set x [expr {-($width / 2)}]
+                dict set edges left [expr {$x - $gap}]
+                dict set edges right [expr {$x + $width + $gap}]
+            }
+            left {
+                set x [expr {[dict get $edges left] - $width}]
+                dict set edges left [expr {$x - $gap}]
+            }
+            right {
+                set x [dict get $edges right]
+                dict set edges right [expr {$x + $width + $gap}]
+            }
+        }
+        set plan [vietile::draw::shift $plan $x 0]
+        foreach key {shapes nodes gates} {
+            dict lappend row $key {*}[dict get $plan $key]
+        }
+        foreach key {source_origin gate_origin sign} {
+            dict set row $key [dict get $plan $key]
+        }
+    }
+    return $row
+}
+
+# devices {d g s w l fingers model} from templates, nets renamed by NAMES
+proc vietile::leaf::devices {description templates names} {
+    lmap entry $templates {
+        lassign $entry key template
+        if {![dict exists $description $key]} {
+            error "comparator: description has no $key"
+        }
+        set size [dict get $description $key]
+        set device [dict create w [dict get $size w] l [dict get $size l] \
+            fingers [dict get $size fingers] model [dict get $size device]]
+        foreach {terminal net} $template {
+            if {[dict exists $names $net]} {
+                set net [dict get $names $net]
+            }
+            dict set device $terminal $net
+        }
+        set device
+    }
+}
+
+proc vietile::leaf::model {description templates} {
+    set models [lsort -unique [lmap entry $templates {
+        dict get $description [lindex $entry 0] device
+    }]]
+    if {[llength $models] != 1} {
+        error "comparator: devices $models can't share a strip"
+    }
+    lindex $models 0
+}
+
+# Spread the left columns at least a column pitch apart and mirror each onto
+# its partner on the right.
+proc vietile::leaf::place_columns {wanted partners} {
+    variable ::vietile::draw::rule
+    set entries {}
+    dict for {net xs} $wanted {
+        lappend entries [list $net [expr {round([::tcl::mathop::+ {*}$xs] / double([llength $xs]))}]]
+    }
+    set columns [dict create]
+    set limit [expr {-$rule(column_pitch)}]
+    foreach entry [lsort -index 1 -integer -decreasing $entries] {
+        lassign $entry net x
+        set x [expr {min($x, $limit)}]
+        set limit [expr {$x - $rule(column_pitch)}]
+        dict lappend columns $net $x
+        dict lappend columns [dict get $partners $net] [expr {-$x}]
+    }
+    return $columns
+}
+
+# Lengthen the pair tracks that a column of their net would miss, where no
+# other track of the pair shares the level.
+proc vietile::leaf::reach_pair {tracks columns} {
+    variable ::vietile::draw::rule
+    set margin [expr {$rule(via2) / 2 + $rule(via2_margin)}]
+    set shapes {}
+    dict for {net entry} $tracks {
+        if {![dict exists $columns $net]} {
+            continue
+        }
+        lassign $entry y low high
+        set from $low
+        set to $high
+        foreach x [dict get $columns $net] {
+            set from [expr {min($from, $x - $margin)}]
+            set to [expr {max($to, $x + $margin)}]
+        }
+        if {$from == $low && $to == $high} {
+            continue
+        }
+        dict for {other beside} $tracks {
+            lassign $beside level start end
+            if {$other ne $net && $level == $y
+                    && $from < $end + $rule(metal_space) && $to + $rule(metal_space) > $start} {
+                error "comparator: the $net track of the pair can't reach its column"
+            }
+        }
+        lappend shapes [vietile::draw::box m2 $from [expr {$y - $rule(track) / 2}] \
+            $to [expr {$y + $rule(track) / 2}]]
+    }
+    return $shapes
+}

@@ -1,0 +1,1 @@
+package ifneeded vietile 0.1 [list source [file join $dir vietile.tcl]]

@@ -1,0 +1,20 @@
+namespace eval vietile {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+# parts that run anywhere
+source [file join $vietile::home parameters.tcl]
+source [file join $vietile::home schematic comparator.tcl]
+
+# parts that need magic
+proc vietile::in_magic {} {
+    expr {[info commands ::magic::tech] ne "" || [info commands ::tech] ne ""}
+}
+
+if {[vietile::in_magic]} {
+    foreach part {draw/paint draw/strip draw/route tiler/pair leaf/comparator} {
+        source [file join $vietile::home $part.tcl]
+    }
+}
+
+package provide vietile 0.1

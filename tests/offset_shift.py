@@ -1,0 +1,93 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "offset_vout.sp"
+SCHEMATIC = ROOT / "build" / "schematic" / "comparator_vout.spice"
+
+SEED = 1
+SERIES_VOLTS = 0.010
+# the series source raises INP, so the threshold seen at the sources falls by 10 mV
+EXPECTED_SHIFT_MV = -10.0
+TOLERANCE_MV = 1.0
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class CheckFailed(Exception):
+    pass
+
+
+def read_offset(log):
+    found = re.findall(r"(?m)^offset_mv\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise CheckFailed(f"expected one line 'offset_mv = number', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise CheckFailed(f"offset_mv is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise CheckFailed(f"offset_mv is not finite: {found[0]}")
+    return value
+
+
+def judge(plain_mv, shifted_mv):
+    shift = shifted_mv - plain_mv
+    if abs(shift - EXPECTED_SHIFT_MV) > TOLERANCE_MV:
+        raise CheckFailed(f"the series source moved the offset by {shift:+.3f} mV, "
+                          f"not {EXPECTED_SHIFT_MV:+.1f} +- {TOLERANCE_MV:.1f} mV")
+    return shift
+
+
+def deck(series_volts):
+    """The bench with the kit's mismatch models, a fixed seed and the series source set."""
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    title, *lines = DECK.read_text().splitlines()
+    body = [line for line in lines if not re.match(r"(?i)\s*\.(lib|include|end)\s", line + " ")]
+    return "\n".join([title, f".lib {models} tt_mm", f".option seed={SEED}", f".include {SCHEMATIC}",
+                      *body, f".param shift={series_volts}", ".end", ""])
+
+
+def simulate(folder, name, series_volts):
+    (folder / f"{name}.sp").write_text(deck(series_volts))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise CheckFailed(f"ngspice exited with {done.returncode} on the {name} run")
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    if errors:
+        raise CheckFailed(f"ngspice reported an error on the {name} run: {errors[0].strip()}")
+    try:
+        return read_offset(log)
+    except CheckFailed as error:
+        raise CheckFailed(f"{name} run: {error}") from None
+
+
+def main():
+    try:
+        for path in (DECK, SCHEMATIC):
+            if not path.is_file():
+                raise CheckFailed(f"{path.relative_to(ROOT)} does not exist")
+        if "PDK_ROOT" not in os.environ:
+            raise CheckFailed("PDK_ROOT is not set")
+        with tempfile.TemporaryDirectory(prefix="offset_shift.") as name:
+            folder = Path(name)
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            plain = simulate(folder, "plain", 0)
+            shifted = simulate(folder, "shifted", SERIES_VOLTS)
+        shift = judge(plain, shifted)
+    except (CheckFailed, OSError) as error:
+        print(f"FAIL offset shift: {error}")
+        return 1
+    print(f"ok   offset shift: {plain:.3f} mV, then {shifted:.3f} mV with {SERIES_VOLTS * 1e3:.0f} mV in series "
+          f"with INP ({shift:+.3f} mV), seed {SEED}, tt")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

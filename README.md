@@ -1,0 +1,46 @@
+# vietile
+
+vietile is a Tcl library of hand-drawn SKY130 leaf cells and Magic Tcl tilers that assemble them into analog blocks. A block is described by one parameter file. The build draws every cell of the block from that file in Magic, writes each cell's schematic from the same description, and writes the other views beside them.
+
+The first block is `buck`, a synchronous PFM buck converter from a 1.5 V button cell to 0.8 V for loads of 800 Ω and 400 Ω. Its controller uses clocked comparators and self-adjusting delay lines for zero-voltage NMOS turn-on and turn-off at current reversal. The block is built in stages, and the cells that exist so far are listed below.
+
+| cell | what it is | document |
+|---|---|---|
+| `comparator_vout` | clocked StrongARM comparator with a NAND RS latch, nfet_01v8_lvt input pair | doc/comparator.rst |
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view of every cell under build/ |
+| `make test` | runs the project's own tests, then `signoff run signoff/buck.toml` |
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+
+## Tools
+
+| tool | version used |
+|---|---|
+| signoff | the sign-off command of this machine (`signoff help`) |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| ngspice | 45 |
+| KLayout | 0.30.8 |
+| Tcl | 8.6 |
+| Python | 3.11 with NumPy |
+| GNU Make | 4.4 |
+| SKY130 PDK | sky130A under $PDK_ROOT |
+
+`signoff` is needed: it runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds every figure to the specification.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| lib/ | the vietile Tcl package: leaves, tilers, schematic writers, checks |
+| blocks/buck/ | the parameter file and the assembly script of the converter |
+| benches/ | ngspice decks |
+| signoff/ | the sign-off configuration, the specification and the open items |
+| tests/ | own tests, their inputs in tests/cases/, fault patches in tests/faults/ |
+| study/ | studies of the plan |
+| doc/ | design review, cell documents and design notes |
