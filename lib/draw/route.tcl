@@ -4,10 +4,26 @@
 # that its track must reach with room for a via2, -force names nets that get
 # a track for a single terminal and -skip nets that get none. Nets named by
 # -order take their levels first and in that order, the rest from the left.
+# The option -stack gives the nets of the first levels outright. A net that
+# it names more than once shields the others and runs as far as all of them.
+# The straps of the nets named by -even all reach as far as the farthest
+# track among these nets.
+#
+# The option -partners pairs each net with its image in a mirror about
+# x = 0, and nets it leaves out are their own images. The track of a net
+# then runs the mirror image of its partner's: on one level when the two
+# stay apart, and otherwise as a twisted pair on two levels that cross over
+# at x = 0. The net of a twisted pair that comes first in the order runs
+# straight and the other crosses it on an m3 bridge, unless its terminals
+# leave no room for the bridge.
+#
+# The tracks of the result map each net to its segments {y low high}, one
+# for each plain track and two from the left for a twisted one.
 proc vietile::draw::band {terminals origin step args} {
     variable rule
-    set options [dict merge {-reach {} -force {} -skip {} -order {}} $args]
+    set options [dict merge {-reach {} -force {} -skip {} -order {} -partners {} -stack {} -even {}} $args]
     set reach [dict get $options -reach]
+    set partners [dict get $options -partners]
 
     # spans
     set points [dict create]
@@ -17,7 +33,7 @@ proc vietile::draw::band {terminals origin step args} {
             dict lappend points $net [lindex $terminal 1]
         }
     }
-    set spans {}
+    set spans [dict create]
     dict for {net xs} $points {
         set ends {}
         if {[dict exists $reach $net]} {
@@ -34,40 +50,138 @@ proc vietile::draw::band {terminals origin step args} {
             set low [expr {min($low, $x - $margin)}]
             set high [expr {max($high, $x + $margin)}]
         }
-        lappend spans [list $low $high $net]
+        dict set spans $net [list $low $high]
+    }
+    if {[llength $partners]} {
+        set spans [mirror_spans $spans $partners]
     }
 
     # levels, first fit
     set order [dict get $options -order]
-    set spans [lsort -index 0 -integer [lsort -index 2 $spans]]
-    set first [lsort -command [list vietile::draw::rank $order] [lmap span $spans {
-        if {[lindex $span 2] ni $order} continue
-        set span
+    set entries [lsort -index 0 -integer [lsort -index 2 [lmap {net span} $spans {
+        list {*}$span $net
+    }]]]
+    set first [lsort -command [list vietile::draw::rank $order] [lmap entry $entries {
+        if {[lindex $entry 2] ni $order} continue
+        set entry
     }]]
-    set spans [concat $first [lmap span $spans {
-        if {$span in $first} continue
-        set span
+    set entries [concat $first [lmap entry $entries {
+        if {$entry in $first} continue
+        set entry
     }]]
     set taken {}
-    set levels [dict create]
-    foreach span $spans {
-        lassign $span low high net
-        set level 0
-        while {![free $taken $level $low $high]} {
-            incr level
+    set hops {}
+    set placed [dict create]
+
+    # stacked levels
+    set stack [lmap net [dict get $options -stack] {
+        if {![dict exists $spans $net]} continue
+        set net
+    }]
+    foreach net [lsort -unique $stack] {
+        if {[llength [lsearch -all -exact $stack $net]] < 2} {
+            continue
         }
+        lassign [dict get $spans $net] low high
+        foreach other $stack {
+            lassign [dict get $spans $other] from to
+            set low [expr {min($low, $from)}]
+            set high [expr {max($high, $to)}]
+        }
+        dict set spans $net [list $low $high]
+    }
+    set level 0
+    foreach net $stack {
+        lassign [dict get $spans $net] low high
         lappend taken [list $level $low $high]
-        dict set levels $net [list $level $low $high]
+        dict lappend placed $net $level
+        incr level
+    }
+    dict for {net levels} $placed {
+        dict set placed $net [list plain $levels]
     }
 
-    # tracks, vias and straps
+    foreach entry $entries {
+        lassign $entry low high net
+        if {[dict exists $placed $net]} {
+            continue
+        }
+        set image $net
+        if {[llength $partners]} {
+            set image [image_of $partners $net]
+        }
+        if {$image eq $net || ![dict exists $spans $image] || [dict exists $placed $image]} {
+            set level [first_free $taken 0 $low $high]
+            lappend taken [list $level $low $high]
+            dict set placed $net [list plain [list $level]]
+            continue
+        }
+        lassign [dict get $spans $image] image_low image_high
+
+        # a net and its image apart, on one level
+        if {$high + $rule(metal_space) <= $image_low || $image_high + $rule(metal_space) <= $low} {
+            set level 0
+            while {![free $taken $level $low $high] || ![free $taken $level $image_low $image_high]} {
+                incr level
+            }
+            lappend taken [list $level $low $high] [list $level $image_low $image_high]
+            dict set placed $net [list plain [list $level]]
+            dict set placed $image [list plain [list $level]]
+            continue
+        }
+
+        # Overlapping images twist. The crossovers of two twisted pairs need
+        # a level between them, or their m3 bridges would be too close.
+        set low [expr {min($low, $image_low)}]
+        set high [expr {max($high, $image_high)}]
+        dict set spans $net [list $low $high]
+        dict set spans $image [list $low $high]
+        set level 0
+        while {![free $taken $level $low $high] || ![free $taken [expr {$level + 1}] $low $high]
+                || [expr {$level - 2}] in $hops || [expr {$level + 2}] in $hops} {
+            incr level
+        }
+        lappend taken [list $level $low $high] [list [expr {$level + 1}] $low $high]
+        set roles [twist_roles $terminals $reach $net $image]
+        if {![llength $roles]} {
+            dict set placed $net [list plain [list $level]]
+            dict set placed $image [list plain [list [expr {$level + 1}]]]
+            continue
+        }
+        lappend hops $level
+        lassign $roles straight bridged
+        dict set placed $straight [list straight $level]
+        dict set placed $bridged [list bridged $level]
+    }
+
+    # tracks
     set shapes {}
     set tracks [dict create]
-    dict for {net entry} $levels {
-        lassign $entry level low high
-        set y [expr {$origin + $level * $step}]
-        lappend shapes [box m2 $low [expr {$y - $rule(track) / 2}] $high [expr {$y + $rule(track) / 2}]]
-        dict set tracks $net [list $y $low $high]
+    dict for {net entry} $placed {
+        lassign $entry kind levels
+        lassign [dict get $spans $net] low high
+        if {$kind eq "plain"} {
+            set segments [lmap level $levels {
+                list [expr {$origin + $level * $step}] $low $high
+            }]
+        } else {
+            set y [expr {$origin + $levels * $step}]
+            lassign [crossover $kind $y [expr {$y + $step}] $low $high] segments more
+            lappend shapes {*}$more
+        }
+        foreach segment $segments {
+            lassign $segment y from to
+            lappend shapes [box m2 $from [expr {$y - $rule(track) / 2}] $to [expr {$y + $rule(track) / 2}]]
+        }
+        dict set tracks $net $segments
+    }
+
+    # vias and straps
+    set even {}
+    foreach net [dict get $options -even] {
+        if {[dict exists $tracks $net]} {
+            lappend even {*}[lmap segment [dict get $tracks $net] {lindex $segment 0}]
+        }
     }
     set half [expr {$rule(wire) / 2}]
     set reach_via [expr {$rule(via1) / 2 + $rule(via1_margin)}]
@@ -76,12 +190,136 @@ proc vietile::draw::band {terminals origin step args} {
         if {![dict exists $tracks $net]} {
             continue
         }
-        set y [lindex [dict get $tracks $net] 0]
-        lappend shapes [square via1 $x $y $rule(via1)]
-        lappend shapes [box m1 [expr {$x - $half}] [expr {min($y0, $y - $reach_via)}] \
-            [expr {$x + $half}] [expr {max($y1, $y + $reach_via)}]]
+        set ys [tracks_at [lindex [dict get $placed $net] 0] [dict get $tracks $net] $x]
+        foreach y $ys {
+            lappend shapes [square via1 $x $y $rule(via1)]
+        }
+        if {$net in [dict get $options -even]} {
+            lappend ys {*}$even
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        lappend shapes [box m1 [expr {$x - $half}] [expr {min($y0, $low - $reach_via)}] \
+            [expr {$x + $half}] [expr {max($y1, $high + $reach_via)}]]
     }
     dict create shapes $shapes tracks $tracks levels [llength [lsort -unique [lmap entry $taken {lindex $entry 0}]]]
+}
+
+# Widen the span of each net to hold the mirror image of its partner's.
+proc vietile::draw::mirror_spans {spans partners} {
+    set mirrored [dict create]
+    dict for {net span} $spans {
+        lassign $span low high
+        set image [image_of $partners $net]
+        if {[dict exists $spans $image]} {
+            lassign [dict get $spans $image] image_low image_high
+            set low [expr {min($low, -$image_high)}]
+            set high [expr {max($high, -$image_low)}]
+        }
+        dict set mirrored $net [list $low $high]
+    }
+    return $mirrored
+}
+
+proc vietile::draw::image_of {partners net} {
+    dict for {one other} $partners {
+        if {$one eq $net} {
+            return $other
+        }
+        if {$other eq $net} {
+            return $one
+        }
+    }
+    return $net
+}
+
+# The straight net of a twisted pair takes the inner level left of x = 0 and
+# the outer one right of it, with an m2 jog between them on the axis. The
+# bridged net takes the other two halves and crosses over the jog on m3.
+proc vietile::draw::crossover_sizes {} {
+    variable rule
+    set jog [expr {$rule(via1) / 2 + $rule(via1_margin)}]
+    set bridge [expr {$jog + $rule(metal_space) + $rule(via2) / 2 + $rule(via2_margin)}]
+    set end [expr {$bridge - $rule(via2) / 2 - $rule(via2_margin)}]
+    dict create jog $jog bridge $bridge end $end
+}
+
+# half the width of the strip around x = 0 where no m3 but a bridge may lie
+proc vietile::draw::crossover_clearance {} {
+    variable rule
+    set bridge [dict get [crossover_sizes] bridge]
+    expr {$bridge + $rule(column) / 2 + $rule(column_pitch) - $rule(column)}
+}
+
+# roles {straight bridged} for twisting NET and IMAGE, or none when each of
+# them has a terminal too close to the axis to be bridged
+proc vietile::draw::twist_roles {terminals reach net image} {
+    variable rule
+    set sizes [crossover_sizes]
+    set via1 [expr {$rule(via1) / 2 + $rule(via1_margin)}]
+    set via2 [expr {$rule(via2) / 2 + $rule(via2_margin)}]
+    set end [dict get $sizes end]
+    foreach roles [list [list $net $image] [list $image $net]] {
+        set bridged [lindex $roles 1]
+        set fits 1
+        foreach terminal $terminals {
+            if {[lindex $terminal 0] eq $bridged && abs([lindex $terminal 1]) < $end + $via1} {
+                set fits 0
+            }
+        }
+        if {[dict exists $reach $bridged]} {
+            foreach x [dict get $reach $bridged] {
+                if {abs($x) < $end + $via2} {
+                    set fits 0
+                }
+            }
+        }
+        if {$fits} {
+            return $roles
+        }
+    }
+    return {}
+}
+
+# segments and the other shapes of one net of a twisted pair on the levels
+# INNER and OUTER
+proc vietile::draw::crossover {kind inner outer low high} {
+    variable rule
+    set sizes [crossover_sizes]
+    set jog [dict get $sizes jog]
+    set bridge [dict get $sizes bridge]
+    set end [dict get $sizes end]
+    set half [expr {$rule(track) / 2}]
+    if {$kind eq "straight"} {
+        set segments [list [list $inner $low $jog] [list $outer [expr {-$jog}] $high]]
+        set shapes [list [box m2 [expr {-$jog}] [expr {min($inner, $outer) - $half}] \
+            $jog [expr {max($inner, $outer) + $half}]]]
+        return [list $segments $shapes]
+    }
+    set segments [list [list $outer $low [expr {-$end}]] [list $inner $end $high]]
+    set margin [expr {$rule(column) / 2}]
+    set shapes [list \
+        [square via2 [expr {-$bridge}] $outer $rule(via2)] \
+        [square via2 $bridge $inner $rule(via2)] \
+        [box m3 [expr {-$bridge - $margin}] [expr {min($inner, $outer) - $margin}] \
+            [expr {$bridge + $margin}] [expr {max($inner, $outer) + $margin}]]]
+    list $segments $shapes
+}
+
+# y of the tracks of a net of KIND with SEGMENTS that a terminal at x joins,
+# every plain one or the half of a twisted one on the side of x
+proc vietile::draw::tracks_at {kind segments x} {
+    if {$kind eq "plain"} {
+        return [lmap segment $segments {lindex $segment 0}]
+    }
+    list [lindex $segments [expr {$x < 0 ? 0 : 1}] 0]
+}
+
+proc vietile::draw::first_free {taken level low high} {
+    while {![free $taken $level $low $high]} {
+        incr level
+    }
+    return $level
 }
 
 proc vietile::draw::free {taken level low high} {
@@ -136,6 +374,34 @@ proc vietile::draw::tap {kind x0 x1 y} {
         [box m1 $x0 [expr {$y - $rule(rail) / 2}] $x1 [expr {$y + $rule(rail) / 2}]]
 }
 
+# substrate or well tap on the upright axis X from Y0 to Y1, with its m1
+# strap last
+proc vietile::draw::tap_strap {kind x y0 y1} {
+    variable rule
+    switch -- $kind {
+        substrate {
+            lassign {psd psc} diffusion contact
+        }
+        well {
+            lassign {nsd nsc} diffusion contact
+        }
+        default {
+            error "tap_strap: kind is substrate or well"
+        }
+    }
+    set cut [expr {$rule(cut) / 2}]
+    set inner [expr {$y0 + $rule(tap_cut_margin)}]
+    set outer [expr {$y1 - $rule(tap_cut_margin)}]
+    set half [expr {$rule(wire) / 2}]
+    list \
+        [box $diffusion [expr {$x - $rule(tap) / 2}] $y0 [expr {$x + $rule(tap) / 2}] $y1] \
+        [box $contact [expr {$x - $cut}] $inner [expr {$x + $cut}] $outer] \
+        [box li [expr {$x - $cut}] [expr {$y0 + $rule(tap_li_margin)}] \
+            [expr {$x + $cut}] [expr {$y1 - $rule(tap_li_margin)}]] \
+        [box mcon [expr {$x - $cut}] $inner [expr {$x + $cut}] $outer] \
+        [box m1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
+}
+
 # m1 rail up to m2 under a column
 proc vietile::draw::drop {x y} {
     variable rule
@@ -145,23 +411,25 @@ proc vietile::draw::drop {x y} {
             [expr {$x + $half}] [expr {$y + $rule(track) / 2}]]
 }
 
-# m3 at the x of each column of COLUMNS, with a via2 on every track {net y}
-# of its net
-proc vietile::draw::columns {tracks columns} {
+# m3 at the x of each column of COLUMNS, with a via2 on every track
+# {net y low high} of its net that passes the column. With PARTNERS, a
+# column runs at least as far as the mirror image of its partner's.
+proc vietile::draw::columns {tracks columns {partners {}}} {
     variable rule
     set shapes {}
+    set margin [expr {$rule(column) / 2}]
     dict for {net xs} $columns {
-        set ys [lsort -integer -unique [lmap entry $tracks {
-            if {[lindex $entry 0] ne $net} continue
-            lindex $entry 1
-        }]]
-        if {[llength $ys] < 2} {
-            error "columns: net $net has [llength $ys] tracks to join"
-        }
-        set margin [expr {$rule(column) / 2}]
-        set low [expr {[lindex $ys 0] - $margin}]
-        set high [expr {max([lindex $ys end] + $margin, $low + $rule(column_length))}]
         foreach x $xs {
+            set ys [column_stops $tracks $net $x]
+            if {[llength $ys] < 2} {
+                error "columns: the $net column at x [um $x] meets [llength $ys] tracks"
+            }
+            set ends $ys
+            if {[llength $partners]} {
+                lappend ends {*}[column_stops $tracks [image_of $partners $net] [expr {-$x}]]
+            }
+            set low [expr {[tcl::mathfunc::min {*}$ends] - $margin}]
+            set high [expr {max([tcl::mathfunc::max {*}$ends] + $margin, $low + $rule(column_length))}]
             lappend shapes [box m3 [expr {$x - $margin}] $low [expr {$x + $margin}] $high]
             foreach y $ys {
                 lappend shapes [square via2 $x $y $rule(via2)]
@@ -169,4 +437,13 @@ proc vietile::draw::columns {tracks columns} {
         }
     }
     return $shapes
+}
+
+# y of the tracks of NET that pass x, from the bottom
+proc vietile::draw::column_stops {tracks net x} {
+    lsort -integer -unique [lmap entry $tracks {
+        lassign $entry name y low high
+        if {$name ne $net || $x < $low || $x > $high} continue
+        set y
+    }]
 }

@@ -4,11 +4,14 @@ namespace eval vietile::leaf {
         left  {side side_p out out_p other out_n q Q qb QB stack stack_q}
         right {side side_n out out_n other out_p q QB qb Q stack stack_qb}
     }
-    variable partners {side_p side_n out_p out_n Q QB CLK CLK VSS VSS}
+    variable partners {side_p side_n out_p out_n Q QB stack_q stack_qb CLK CLK VSS VSS tail tail}
 
     # Tracks take their levels in this order. The clock lies on the gate pads,
-    # where no strap crosses it, and the two gate bands swap the sides of the
-    # nets that cross the axis, so that these add up to equal wiring.
+    # where no strap crosses it. The nets that cross the axis twist there with
+    # their partners, and of each twisted pair the net named first runs
+    # straight while the other crosses on an m3 bridge. The two gate bands
+    # name the nets of a pair in opposite orders, so that each net crosses on
+    # one bridge.
     variable bands {
         nfet {source {tail side_p side_n out_p out_n Q QB} gate {CLK Q out_p out_n QB}}
         pfet {source {side_p side_n out_p out_n Q QB} gate {CLK QB out_n out_p Q}}
@@ -33,8 +36,10 @@ proc vietile::leaf::comparator {cell description} {
     }
     set pair_shapes [vietile::draw::move [dict get $pair shapes] 0 0 1]
     set pair_labels [vietile::draw::move [dict get $pair labels] 0 0 1]
-    set pair_tracks [dict map {net entry} [dict get $pair tracks] {
-        lreplace $entry 0 0 [expr {-[lindex $entry 0]}]
+    set pair_tracks [dict map {net segments} [dict get $pair tracks] {
+        lmap segment $segments {
+            lreplace $segment 0 0 [expr {-[lindex $segment 0]}]
+        }
     }]
     lassign [vietile::draw::extent $pair_shapes] left bottom right top
 
@@ -51,8 +56,12 @@ proc vietile::leaf::comparator {cell description} {
         {{nand_p {d q g out s VDD}} {nand_p {d q g qb s VDD}}}
     }]
 
-    # columns near the left terminals of each net, and the supply outside
-    set wanted [dict create]
+    # Columns lie near the left terminals of each net and the supply outside.
+    # The m3 bridges of the crossovers on the axis couple to the nearest
+    # column on each side. The side_p and side_n columns pass both gate bands
+    # and take these places, so that the bridges of both bands see the same
+    # m3 at the same distance. The tail takes the next pair of places.
+    set wanted [dict create tail 0]
     set outside $left
     dict for {name row} $rows {
         foreach terminal [concat [dict get $row nodes] [dict get $row gates]] {
@@ -64,9 +73,9 @@ proc vietile::leaf::comparator {cell description} {
         set outside [expr {min($outside, [lindex [vietile::draw::extent [dict get $row shapes]] 0])}]
     }
     dict set wanted VSS [expr {$outside + $rule(column)}]
-    set columns [place_columns $wanted $partners]
-    dict set columns tail 0
-    lappend pair_shapes {*}[reach_pair $pair_tracks $columns]
+    set columns [place_columns $wanted $partners side_p]
+    lassign [reach_pair $pair_tracks $columns] pair_tracks reaching
+    lappend pair_shapes {*}$reaching
 
     # tracks beside each row
     dict for {name row} $rows {
@@ -76,7 +85,7 @@ proc vietile::leaf::comparator {cell description} {
             set reach [dict filter $columns script {net xs} {expr {$net in $order}}]
             set step [expr {$direction * $rule(track_pitch) * [dict get $row sign]}]
             set band [vietile::draw::band [dict get $row $key] [dict get $row ${kind}_origin] \
-                $step -reach $reach -skip {VSS VDD} -order $order]
+                $step -reach $reach -skip {VSS VDD} -order $order -partners $partners]
             lappend shapes {*}[dict get $band shapes]
             dict set rows $name ${kind}_tracks [dict get $band tracks]
         }
@@ -92,7 +101,7 @@ proc vietile::leaf::comparator {cell description} {
     set placed [dict create nfet $nfet_y pfet $pfet_y]
 
     set shapes $pair_shapes
-    set tracks [lmap {net entry} $pair_tracks {list $net [lindex $entry 0]}]
+    set tracks [track_list $pair_tracks 0]
     dict for {name row} $rows {
         set y [dict get $placed $name]
         lappend shapes {*}[vietile::draw::move [dict get $row shapes] 0 $y]
@@ -100,9 +109,7 @@ proc vietile::leaf::comparator {cell description} {
         set left [expr {min($left, $x0)}]
         set right [expr {max($right, $x1)}]
         foreach kind {source gate} {
-            dict for {net entry} [dict get $row ${kind}_tracks] {
-                lappend tracks [list $net [expr {[lindex $entry 0] + $y}]]
-            }
+            lappend tracks {*}[track_list [dict get $row ${kind}_tracks] $y]
         }
         dict set rows $name nodes [vietile::draw::move_terminals [dict get $row nodes] 0 $y]
     }
@@ -114,11 +121,12 @@ proc vietile::leaf::comparator {cell description} {
     lappend shapes {*}[vietile::draw::tap well $left $right $well_y]
     lappend shapes {*}[vietile::draw::reach [dict get $rows nfet nodes] VSS [expr {$substrate_y + $rail}]]
     lappend shapes {*}[vietile::draw::reach [dict get $rows pfet nodes] VDD [expr {$well_y + $rail}]]
+    set half [expr {$rule(via2) / 2 + $rule(via2_margin)}]
     foreach x [dict get $columns VSS] {
         lappend shapes {*}[vietile::draw::drop $x $substrate_y]
-        lappend tracks [list VSS $substrate_y]
+        lappend tracks [list VSS $substrate_y [expr {$x - $half}] [expr {$x + $half}]]
     }
-    lappend shapes {*}[vietile::draw::columns $tracks $columns]
+    lappend shapes {*}[vietile::draw::columns $tracks $columns $partners]
 
     # well over the pfets and the well tap
     set pfets [vietile::draw::extent [vietile::draw::move [dict get $rows pfet shapes] 0 $pfet_y] {pdiff pfet pdc}]
@@ -134,15 +142,12 @@ proc vietile::leaf::comparator {cell description} {
     set half [expr {$rule(column) / 2}]
     foreach net {out_p out_n Q QB CLK} {
         set x [lindex [dict get $columns $net] 0]
-        set y [tcl::mathfunc::min {*}[lmap entry $tracks {
-            if {[lindex $entry 0] ne $net} continue
-            lindex $entry 1
-        }]]
+        set y [lindex [vietile::draw::column_stops $tracks $net $x] 0]
         dict set places $net [list m3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
     }
     set half [expr {$rule(track) / 2}]
     foreach net {INP INN} {
-        lassign [dict get $pair_tracks $net] y low
+        lassign [lindex [dict get $pair_tracks $net] 0] y low
         dict set places $net [list m2 $low [expr {$y - $half}] [expr {$low + $rule(track)}] [expr {$y + $half}]]
     }
     foreach net {VDD VSS} y [list $well_y $substrate_y] {
@@ -212,6 +217,23 @@ proc vietile::leaf::core_row {description middle groups} {
                 set x [expr {-($width / 2)}]
                 dict set edges left [expr {$x - $gap}]
                 dict set edges right [expr {$x + $width + $gap}]
+
+                # A middle strip with different nets at its two ends gets a
+                # tap beside each end, so that the strips of both halves face
+                # the same net across the gap.
+                set nodes [dict get $plan nodes]
+                if {[lindex $nodes 0 0] ne [lindex $nodes end 0]} {
+                    lassign [vietile::draw::extent [dict get $plan shapes] {ndiff pdiff}] - bottom - top
+                    lassign [shield_kind $model] kind net
+                    foreach side {left right} sign {-1 1} {
+                        set edge [dict get $edges $side]
+                        set centre [expr {$edge + $sign * $rule(tap) / 2}]
+                        set tap [vietile::draw::tap_strap $kind $centre $bottom $top]
+                        dict lappend row shapes {*}$tap
+                        dict lappend row nodes [list $net $centre {*}[lrange [lindex $tap end] 1 4]]
+                        dict set edges $side [expr {$edge + $sign * ($rule(tap) + $gap)}]
+                    }
+                }
             }
             left {
                 set x [expr {[dict get $edges left] - $width}]
@@ -231,6 +253,14 @@ proc vietile::leaf::core_row {description middle groups} {
         }
     }
     return $row
+}
+
+# tap kind and net of the body of MODEL
+proc vietile::leaf::shield_kind {model} {
+    if {[dict get $::vietile::draw::devices $model well] eq ""} {
+        return {substrate VSS}
+    }
+    return {well VDD}
 }
 
 # devices {d g s w l fingers model} from templates, nets renamed by NAMES
@@ -264,16 +294,25 @@ proc vietile::leaf::model {description templates} {
 }
 
 # Spread the left columns at least a column pitch apart and mirror each onto
-# its partner on the right.
-proc vietile::leaf::place_columns {wanted partners} {
+# its partner on the right. The nets of INNER take the places nearest the
+# axis, the others follow from the right.
+proc vietile::leaf::place_columns {wanted partners inner} {
     variable ::vietile::draw::rule
     set entries {}
     dict for {net xs} $wanted {
         lappend entries [list $net [expr {round([::tcl::mathop::+ {*}$xs] / double([llength $xs]))}]]
     }
+    set entries [lsort -index 1 -integer -decreasing $entries]
+    set first [lmap net $inner {
+        lsearch -inline -index 0 $entries $net
+    }]
+    set entries [concat $first [lmap entry $entries {
+        if {[lindex $entry 0] in $inner} continue
+        set entry
+    }]]
     set columns [dict create]
-    set limit [expr {-$rule(column_pitch)}]
-    foreach entry [lsort -index 1 -integer -decreasing $entries] {
+    set limit [expr {-[vietile::draw::crossover_clearance] - $rule(column) / 2}]
+    foreach entry $entries {
         lassign $entry net x
         set x [expr {min($x, $limit)}]
         set limit [expr {$x - $rule(column_pitch)}]
@@ -283,35 +322,67 @@ proc vietile::leaf::place_columns {wanted partners} {
     return $columns
 }
 
-# Lengthen the pair tracks that a column of their net would miss, where no
-# other track of the pair shares the level.
+# Lengthen the end segments of the pair tracks that a column of their net
+# would miss, where no other track of the pair shares the level, and return
+# the tracks with their shapes.
 proc vietile::leaf::reach_pair {tracks columns} {
     variable ::vietile::draw::rule
     set margin [expr {$rule(via2) / 2 + $rule(via2_margin)}]
-    set shapes {}
-    dict for {net entry} $tracks {
+    set reached [dict create]
+    dict for {net segments} $tracks {
         if {![dict exists $columns $net]} {
+            dict set reached $net $segments
             continue
         }
-        lassign $entry y low high
-        set from $low
-        set to $high
-        foreach x [dict get $columns $net] {
-            set from [expr {min($from, $x - $margin)}]
-            set to [expr {max($to, $x + $margin)}]
-        }
-        if {$from == $low && $to == $high} {
-            continue
-        }
-        dict for {other beside} $tracks {
-            lassign $beside level start end
-            if {$other ne $net && $level == $y
-                    && $from < $end + $rule(metal_space) && $to + $rule(metal_space) > $start} {
-                error "comparator: the $net track of the pair can't reach its column"
+        set xs [dict get $columns $net]
+        set left [tcl::mathfunc::min {*}[lmap segment $segments {lindex $segment 1}]]
+        set right [tcl::mathfunc::max {*}[lmap segment $segments {lindex $segment 2}]]
+        set segments [lmap segment $segments {
+            lassign $segment y low high
+            foreach x $xs {
+                if {[lindex $segment 1] == $left} {
+                    set low [expr {min($low, $x - $margin)}]
+                }
+                if {[lindex $segment 2] == $right} {
+                    set high [expr {max($high, $x + $margin)}]
+                }
             }
-        }
-        lappend shapes [vietile::draw::box m2 $from [expr {$y - $rule(track) / 2}] \
-            $to [expr {$y + $rule(track) / 2}]]
+            list $y $low $high
+        }]
+        dict set reached $net $segments
     }
-    return $shapes
+
+    set shapes {}
+    dict for {net segments} $reached {
+        foreach segment $segments before [dict get $tracks $net] {
+            if {$segment eq $before} {
+                continue
+            }
+            lassign $segment y from to
+            dict for {other others} $tracks {
+                foreach beside $others {
+                    lassign $beside level start end
+                    if {$other ne $net && $level == $y
+                            && $from < $end + $rule(metal_space) && $to + $rule(metal_space) > $start} {
+                        error "comparator: the $net track of the pair can't reach its column"
+                    }
+                }
+            }
+            lappend shapes [vietile::draw::box m2 $from [expr {$y - $rule(track) / 2}] \
+                $to [expr {$y + $rule(track) / 2}]]
+        }
+    }
+    list $reached $shapes
+}
+
+# TRACKS {net {{y low high} ..}} moved up by DY, as a list {net y low high}
+proc vietile::leaf::track_list {tracks dy} {
+    set list {}
+    dict for {net segments} $tracks {
+        foreach segment $segments {
+            lassign $segment y low high
+            lappend list [list $net [expr {$y + $dy}] $low $high]
+        }
+    }
+    return $list
 }
