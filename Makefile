@@ -41,4 +41,5 @@ unit: all
 	tests/centroid.sh
 	python3 tests/offset_shift_cases.py
 	python3 tests/offset_shift.py
+	python3 tests/offset_bench.py
 	python3 tests/study_test.py

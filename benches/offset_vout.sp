@@ -11,7 +11,7 @@ xdut INP INN CLK Q QB VDD VSS comparator_vout
 * supplies and clock
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vclock CLK 0 pulse(0 {vdd} 50p 100p 100p 10n 20n)
+vclock CLK 0 pulse(0 {vdd} 50p 100p 100p 50n 100n)
 
 * inputs, shift in series with INP
 vplus source_p 0 {0.8 + difference/2}
@@ -25,8 +25,8 @@ vminus INN 0 {0.8 - difference/2}
 set num_threads=1
 
 * binary search, +-64 mV to 1/8 mV
-* steps of 100 ps gave the same threshold as steps of 30 ps on a sample of the extracted cell at ss
-* that sample resolved 6 ns to 8 ns after the edge, so each trial runs 12 ns
+* steps of 100 ps moved the threshold by at most 1/8 mV from steps of 30 ps on four samples of the extracted cell at ss
+* the slowest trial of those samples settled 10 ns after the edge, so each trial runs 20 ns of the 50 ns high phase
 let low = -0.064
 let high = 0.064
 let low_moved = 0
@@ -37,9 +37,13 @@ while step < 10
   let middle = (low + high)/2
   alterparam difference = $&middle
   reset
-  tran 100p 12n 0 100p
+  tran 100p 20n 0 100p
   let last = length(time) - 1
-  if abs(v(xdut.out_p)[last] - v(xdut.out_n)[last]) < 0.5*v(vdd)[last]
+  let split = abs(v(xdut.out_p)[last] - v(xdut.out_n)[last])
+  let swing = abs(v(q)[last] - v(qb)[last])
+  let agree = (v(xdut.out_p)[last] lt v(xdut.out_n)[last]) - (v(q)[last] gt v(qb)[last])
+  let unsettled = (split lt 0.5*v(vdd)[last]) + (swing lt 0.5*v(vdd)[last]) + abs(agree)
+  if unsettled > 0.5
     let unresolved = unresolved + 1
   end
   if v(q)[last] > v(qb)[last]
@@ -52,7 +56,7 @@ while step < 10
   let step = step + 1
 end
 
-* an unresolved trial, or a threshold outside the range that leaves one end unmoved, prints no figure
+* a trial whose latch or RS latch has not settled, or a threshold outside the range that leaves one end unmoved, prints no figure
 if unresolved > 0
   echo offset search: $&unresolved trials did not resolve within the window
 else

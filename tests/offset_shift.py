@@ -43,17 +43,17 @@ def judge(plain_mv, shifted_mv):
     return shift
 
 
-def deck(series_volts):
+def deck(series_volts, text=None):
     """The bench with the kit's mismatch models, a fixed seed and the series source set."""
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    title, *lines = DECK.read_text().splitlines()
+    title, *lines = (text or DECK.read_text()).splitlines()
     body = [line for line in lines if not re.match(r"(?i)\s*\.(lib|include|end)\s", line + " ")]
     return "\n".join([title, f".lib {models} tt_mm", f".option seed={SEED}", f".include {SCHEMATIC}",
                       *body, f".param shift={series_volts}", ".end", ""])
 
 
-def simulate(folder, name, series_volts):
-    (folder / f"{name}.sp").write_text(deck(series_volts))
+def simulate(folder, name, series_volts, text=None):
+    (folder / f"{name}.sp").write_text(deck(series_volts, text))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

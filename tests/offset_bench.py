@@ -1,0 +1,50 @@
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from offset_shift import DECK, SCHEMATIC, SPICEINIT, CheckFailed, simulate
+
+failures = []
+
+
+def expect_no_figure(folder, name, series_volts, text, message):
+    try:
+        value = simulate(folder, name, series_volts, text)
+    except CheckFailed:
+        log = (folder / f"{name}.log").read_text()
+        passed = message in log
+        detail = "" if passed else f" (the log lacks '{message}')"
+    else:
+        passed = False
+        detail = f" (it printed {value} mV)"
+    print(f"{'ok  ' if passed else 'FAIL'} {name}: no figure{detail}")
+    if not passed:
+        failures.append(name)
+
+
+if "PDK_ROOT" not in os.environ or not SCHEMATIC.is_file():
+    print("FAIL offset bench: PDK_ROOT or the built schematic is missing")
+    sys.exit(1)
+
+bench = DECK.read_text()
+window = "tran 100p 20n 0 100p"
+if window not in bench:
+    print(f"FAIL offset bench: the trial line '{window}' is not in the bench")
+    sys.exit(1)
+
+with tempfile.TemporaryDirectory(prefix="offset_bench.") as name:
+    folder = Path(name)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # a window that ends before the latches settle
+    expect_no_figure(folder, "short_window", 0, bench.replace(window, "tran 100p 0.5n 0 100p"),
+                     "did not resolve within the window")
+
+    # thresholds beyond the search range, in both directions
+    expect_no_figure(folder, "beyond_low", 0.1, bench, "the threshold lies outside")
+    expect_no_figure(folder, "beyond_high", -0.1, bench, "the threshold lies outside")
+
+sys.exit(1 if failures else 0)

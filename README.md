@@ -44,3 +44,11 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | tests/ | own tests, their inputs in tests/cases/, fault patches in tests/faults/ |
 | study/ | studies of the plan |
 | doc/ | design review, cell documents and design notes |
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/comparator.rst | `comparator_vout`: operation, pins, layout and measured figures |
+| doc/design_review.rst | findings of the reviews of the plan, each with its fix and the test or stage that covers it |
+| doc/controller_notes.rst | rules for the sequencer and the counters that the review findings add |
