@@ -348,20 +348,25 @@ proc vietile::draw::reach {terminals net y} {
     }
 }
 
+# diffusion and contact of a substrate or well tap
+proc vietile::draw::tap_layers {kind} {
+    switch -- $kind {
+        substrate {
+            return {psd psc}
+        }
+        well {
+            return {nsd nsc}
+        }
+        default {
+            error "tap: kind is substrate or well, not $kind"
+        }
+    }
+}
+
 # substrate or well tap on the axis Y from X0 to X1, with its m1 rail
 proc vietile::draw::tap {kind x0 x1 y} {
     variable rule
-    switch -- $kind {
-        substrate {
-            lassign {psd psc} diffusion contact
-        }
-        well {
-            lassign {nsd nsc} diffusion contact
-        }
-        default {
-            error "tap: kind is substrate or well"
-        }
-    }
+    lassign [tap_layers $kind] diffusion contact
     set cut [expr {$rule(cut) / 2}]
     set inner [expr {$x0 + $rule(tap_cut_margin)}]
     set outer [expr {$x1 - $rule(tap_cut_margin)}]
@@ -378,17 +383,7 @@ proc vietile::draw::tap {kind x0 x1 y} {
 # strap last
 proc vietile::draw::tap_strap {kind x y0 y1} {
     variable rule
-    switch -- $kind {
-        substrate {
-            lassign {psd psc} diffusion contact
-        }
-        well {
-            lassign {nsd nsc} diffusion contact
-        }
-        default {
-            error "tap_strap: kind is substrate or well"
-        }
-    }
+    lassign [tap_layers $kind] diffusion contact
     set cut [expr {$rule(cut) / 2}]
     set inner [expr {$y0 + $rule(tap_cut_margin)}]
     set outer [expr {$y1 - $rule(tap_cut_margin)}]
