@@ -366,35 +366,39 @@ proc vietile::draw::tap_layers {kind} {
 # substrate or well tap on the axis Y from X0 to X1, with its m1 rail
 proc vietile::draw::tap {kind x0 x1 y} {
     variable rule
-    lassign [tap_layers $kind] diffusion contact
-    set cut [expr {$rule(cut) / 2}]
-    set inner [expr {$x0 + $rule(tap_cut_margin)}]
-    set outer [expr {$x1 - $rule(tap_cut_margin)}]
-    list \
-        [box $diffusion $x0 [expr {$y - $rule(tap) / 2}] $x1 [expr {$y + $rule(tap) / 2}]] \
-        [box $contact $inner [expr {$y - $cut}] $outer [expr {$y + $cut}]] \
-        [box li [expr {$x0 + $rule(tap_li_margin)}] [expr {$y - $cut}] \
-            [expr {$x1 - $rule(tap_li_margin)}] [expr {$y + $cut}]] \
-        [box mcon $inner [expr {$y - $cut}] $outer [expr {$y + $cut}]] \
-        [box m1 $x0 [expr {$y - $rule(rail) / 2}] $x1 [expr {$y + $rule(rail) / 2}]]
+    tap_along $kind $x0 $x1 $y [expr {$rule(rail) / 2}] 0
 }
 
 # substrate or well tap on the upright axis X from Y0 to Y1, with its m1
 # strap last
 proc vietile::draw::tap_strap {kind x y0 y1} {
     variable rule
+    tap_along $kind $y0 $y1 $x [expr {$rule(wire) / 2}] 1
+}
+
+# tap from LOW to HIGH along its axis at ACROSS, with m1 of half width METAL;
+# UPRIGHT swaps the two coordinates of every box
+proc vietile::draw::tap_along {kind low high across metal upright} {
+    variable rule
     lassign [tap_layers $kind] diffusion contact
     set cut [expr {$rule(cut) / 2}]
-    set inner [expr {$y0 + $rule(tap_cut_margin)}]
-    set outer [expr {$y1 - $rule(tap_cut_margin)}]
-    set half [expr {$rule(wire) / 2}]
-    list \
-        [box $diffusion [expr {$x - $rule(tap) / 2}] $y0 [expr {$x + $rule(tap) / 2}] $y1] \
-        [box $contact [expr {$x - $cut}] $inner [expr {$x + $cut}] $outer] \
-        [box li [expr {$x - $cut}] [expr {$y0 + $rule(tap_li_margin)}] \
-            [expr {$x + $cut}] [expr {$y1 - $rule(tap_li_margin)}]] \
-        [box mcon [expr {$x - $cut}] $inner [expr {$x + $cut}] $outer] \
-        [box m1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
+    set inner [expr {$low + $rule(tap_cut_margin)}]
+    set outer [expr {$high - $rule(tap_cut_margin)}]
+    set boxes [list \
+        [list $diffusion $low [expr {$across - $rule(tap) / 2}] $high [expr {$across + $rule(tap) / 2}]] \
+        [list $contact $inner [expr {$across - $cut}] $outer [expr {$across + $cut}]] \
+        [list li [expr {$low + $rule(tap_li_margin)}] [expr {$across - $cut}] \
+            [expr {$high - $rule(tap_li_margin)}] [expr {$across + $cut}]] \
+        [list mcon $inner [expr {$across - $cut}] $outer [expr {$across + $cut}]] \
+        [list m1 $low [expr {$across - $metal}] $high [expr {$across + $metal}]]]
+    lmap entry $boxes {
+        lassign $entry layer a0 b0 a1 b1
+        if {$upright} {
+            box $layer $b0 $a0 $b1 $a1
+        } else {
+            box $layer $a0 $b0 $a1 $b1
+        }
+    }
 }
 
 # m1 rail up to m2 under a column
