@@ -79,9 +79,9 @@ The pair is common-centroid along its row. The dummies have their gate on VSS an
 Layout
 ------
 
-The pair tiler draws the input pair along the bottom edge. Above it lie one row of nfets (the tail in the middle, then the latch nfets and the NAND nfets), the substrate tap, the pfets in the n-well and the well tap. Everything is drawn in mirror symmetry about the vertical axis. The pair's drain tracks are stacked between tail tracks, the input tracks twist at the middle of the row, and the core tracks that cross the axis twist on it, so that each net of one half sees the same neighbours as its partner. Before these measures the extracted cell had a systematic offset of 2.6 mV at tt, and after them it has −0.06 mV, the same as the schematic (``signoff sim signoff/buck.toml offset_vout --samples 0`` at tt, with and without ``--schematic``).
+The pair tiler draws the input pair along the bottom edge. Above it lie one row of nfets (the tail in the middle, then the latch nfets and the NAND nfets), the substrate tap, the pfets in the n-well and the well tap. A substrate guard ring tied to VSS surrounds all of it. Everything is drawn in mirror symmetry about the vertical axis. The pair's drain tracks are stacked between tail tracks, the input tracks twist at the middle of the row, and the core tracks that cross the axis twist on it, so that each net of one half sees the same neighbours as its partner. Before these measures the extracted cell had a systematic offset of 2.6 mV at tt, and after them it has −0.06 mV, the same as the schematic (``signoff sim signoff/buck.toml offset_vout --samples 0`` at tt, with and without ``--schematic``).
 
-Ports are labelled on metal in the top cell. The two taps are drawn by one command, so that the guard ring of the next stage of work can replace them.
+Ports are labelled on metal in the top cell. The guard ring and the reasons for its kind are described in Guard rings, section Rings of the comparators.
 
 Results
 -------
@@ -113,9 +113,9 @@ All figures below come from the sign-off run of this revision, ``signoff run sig
      - −7.56 mV
      - −7.07 mV
    * - kickback through 10 kΩ
-     - 267 mV
-     - 248 mV
-     - 273 mV
+     - 266 mV
+     - 247 mV
+     - 272 mV
 
 .. list-table::
    :header-rows: 1
@@ -126,15 +126,48 @@ All figures below come from the sign-off run of this revision, ``signoff run sig
    * - devices
      - 39, counted by the build from the schematic, dummies included
    * - area
-     - 243.6 µm², 15.32 µm × 15.90 µm
+     - 295.8 µm², 16.66 µm × 17.24 µm, with the guard ring
    * - wiring capacitance
-     - 75.7 fF in all, from the sign-off extraction
+     - 77.2 fF in all, from the sign-off extraction
    * - time of one offset sample
      - 2.2 s to 2.6 s on one core, of which about 1.3 s loads the models (sample 7 of the sign-off run, rerun three times at each corner)
    * - fault ``half_width_input``
      - caught, mean − 3 sigma of −50.6 mV at ff
 
 The offset row of the specification allows ±20 mV for the mean and 3 sigma, and the design target is 10 mV, half of it. The worst corner, ss, reaches 8.61 mV.
+
+Guard ring
+----------
+
+The guard ring was added to a cell that had already been signed off without it. The table compares the sign-off run of the cell without a ring (revision 56563d1, rerun in a clean clone) with the run of the cell in its ring, both with signoff 1.6c on the extracted layout and 40 samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - without ring
+     - with ring
+   * - area
+     - 243.6 µm², 15.32 µm × 15.90 µm
+     - 295.8 µm², 16.66 µm × 17.24 µm
+   * - wiring capacitance
+     - 75.7 fF
+     - 77.2 fF
+   * - offset mean ± 3 sigma at tt
+     - −7.28 mV to 8.34 mV
+     - −7.28 mV to 8.34 mV
+   * - offset mean ± 3 sigma at ss
+     - −7.56 mV to 8.61 mV
+     - −7.56 mV to 8.61 mV
+   * - offset mean ± 3 sigma at ff
+     - −7.07 mV to 8.17 mV
+     - −7.07 mV to 8.17 mV
+   * - kickback at tt, ss and ff
+     - 267 mV, 248 mV, 273 mV
+     - 266 mV, 247 mV, 272 mV
+
+The ring costs 52.2 µm², 21 % of the area of the cell without it, and leaves the offset where it was. The search resolves 1/8 mV, and of the 120 samples only sample 37 at ff moved, by one step from 1.0625 mV to 1.1875 mV. All of the extra 1.5 fF of wiring is capacitance to VSS. Of it, 0.86 fF lies between VDD and VSS, and 0.28 fF on INP and 0.27 fF on INN come from the input tracks along the bottom side of the ring, which leaves the two inputs 0.20 fF apart as before.
 
 Offset bench
 ------------
@@ -172,4 +205,4 @@ None of them was adopted. The first costs more bench time than the offset budget
 Not run
 -------
 
-The crossings, noise, the offset at common modes other than 0.8 V, the kickback with mismatch, and extraction with wire resistance were not run. The cell has taps but no guard ring yet.
+The crossings, noise, the offset at common modes other than 0.8 V, the kickback with mismatch, and extraction with wire resistance were not run.

@@ -51,3 +51,11 @@ proc vietile::parameters::cell {parameters name} {
 proc vietile::parameters::cells {parameters} {
     dict keys [dict get $parameters cells]
 }
+
+# keys of the guard rings of a cell description, in the order written
+proc vietile::parameters::rings {description} {
+    lmap key [dict keys $description] {
+        if {$key ne "ring" && ![string match ring_* $key]} continue
+        set key
+    }
+}

@@ -4,6 +4,7 @@ block buck
 
 cell comparator_vout {
     leaf comparator
+    ring {kind substrate width 0.33 clearance 0.34 segment 4.0}
     pair {
         device nfet_01v8_lvt
         l 0.5

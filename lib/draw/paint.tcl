@@ -19,6 +19,7 @@ namespace eval vietile::draw {
         pad_width 54
         poly_space 42
         well_over_diffusion 36
+        well_over_tap 36
         well_width 168
         min_width 84
         min_length 30
@@ -78,6 +79,14 @@ proc vietile::draw::move {shapes dx dy {flip 0}} {
         }
         list {*}[lrange $shape 0 end-4] [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
             [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+    }
+}
+
+# mirror about the line y = x
+proc vietile::draw::transpose {shapes} {
+    lmap shape $shapes {
+        lassign [lrange $shape end-3 end] x0 y0 x1 y1
+        list {*}[lrange $shape 0 end-4] $y0 $x0 $y1 $x1
     }
 }
 

@@ -366,34 +366,45 @@ proc vietile::draw::tap_layers {kind} {
 # substrate or well tap on the axis Y from X0 to X1, with its m1 rail
 proc vietile::draw::tap {kind x0 x1 y} {
     variable rule
-    tap_along $kind $x0 $x1 $y [expr {$rule(rail) / 2}] 0
+    tap_along $kind $x0 $x1 $y -metal [expr {$rule(rail) / 2}]
 }
 
 # substrate or well tap on the upright axis X from Y0 to Y1, with its m1
 # strap last
 proc vietile::draw::tap_strap {kind x y0 y1} {
     variable rule
-    tap_along $kind $y0 $y1 $x [expr {$rule(wire) / 2}] 1
+    tap_along $kind $y0 $y1 $x -metal [expr {$rule(wire) / 2}] -upright 1
 }
 
-# tap from LOW to HIGH along its axis at ACROSS, with m1 of half width METAL;
-# UPRIGHT swaps the two coordinates of every box
-proc vietile::draw::tap_along {kind low high across metal upright} {
+# Tap from LOW to HIGH along its axis at ACROSS. The option -width gives the
+# tap's width and -metal half the width of its m1. With -ends the li runs to
+# both ends, so that pieces laid end to end share one li, and -upright swaps
+# the two coordinates of every box.
+proc vietile::draw::tap_along {kind low high across args} {
     variable rule
+    set options [dict merge [list -width $rule(tap) -metal [expr {$rule(tap) / 2}] \
+        -upright 0 -ends 0] $args]
     lassign [tap_layers $kind] diffusion contact
+    set width [dict get $options -width]
+    set metal [dict get $options -metal]
     set cut [expr {$rule(cut) / 2}]
+    set side [expr {$width / 2}]
+    set li_margin [expr {[dict get $options -ends] ? 0 : $rule(tap_li_margin)}]
     set inner [expr {$low + $rule(tap_cut_margin)}]
     set outer [expr {$high - $rule(tap_cut_margin)}]
-    set boxes [list \
-        [list $diffusion $low [expr {$across - $rule(tap) / 2}] $high [expr {$across + $rule(tap) / 2}]] \
-        [list $contact $inner [expr {$across - $cut}] $outer [expr {$across + $cut}]] \
-        [list li [expr {$low + $rule(tap_li_margin)}] [expr {$across - $cut}] \
-            [expr {$high - $rule(tap_li_margin)}] [expr {$across + $cut}]] \
-        [list mcon $inner [expr {$across - $cut}] $outer [expr {$across + $cut}]] \
-        [list m1 $low [expr {$across - $metal}] $high [expr {$across + $metal}]]]
+    set boxes [list [list $diffusion $low [expr {$across - $side}] $high [expr {$across + $width - $side}]]]
+    if {$outer - $inner >= $rule(cut)} {
+        lappend boxes \
+            [list $contact $inner [expr {$across - $cut}] $outer [expr {$across + $cut}]] \
+            [list mcon $inner [expr {$across - $cut}] $outer [expr {$across + $cut}]]
+    }
+    lappend boxes \
+        [list li [expr {$low + $li_margin}] [expr {$across - $cut}] \
+            [expr {$high - $li_margin}] [expr {$across + $cut}]] \
+        [list m1 $low [expr {$across - $metal}] $high [expr {$across + $metal}]]
     lmap entry $boxes {
         lassign $entry layer a0 b0 a1 b1
-        if {$upright} {
+        if {[dict get $options -upright]} {
             box $layer $b0 $a0 $b1 $a1
         } else {
             box $layer $a0 $b0 $a1 $b1

@@ -21,7 +21,8 @@ namespace eval vietile::leaf {
 # Clocked StrongARM comparator with a NAND RS latch, drawn into CELL from its
 # parameter description in mirror symmetry about x = 0. From the bottom: the
 # input pair under its input tracks, the tail, latch and NAND nfets, the
-# substrate tap, the pfets in the well and the well tap. Returns the bounds.
+# substrate tap, the pfets in the well and the well tap, with the guard rings
+# of the description around them. Returns the bounds.
 proc vietile::leaf::comparator {cell description} {
     variable partners
     variable bands
@@ -133,6 +134,26 @@ proc vietile::leaf::comparator {cell description} {
     set margin $rule(well_over_diffusion)
     lappend shapes [vietile::draw::box nwell [expr {$left - $margin}] [expr {[lindex $pfets 1] - $margin}] \
         [expr {$right + $margin}] [expr {$well_y + $rule(tap) / 2 + $margin}]]
+
+    # Guard rings go around everything drawn so far, the first one innermost.
+    # Each joins the rail of its own net in m1, which an inner ring would cut.
+    set rails [dict create substrate [list VSS $substrate_y] well [list VDD $well_y]]
+    set inside ""
+    if {![llength [vietile::parameters::rings $description]]} {
+        error "comparator: description has no guard ring"
+    }
+    foreach key [vietile::parameters::rings $description] {
+        set ring [vietile::tiler::guard_ring [dict get $description $key] [vietile::draw::extent $shapes]]
+        lassign [dict get $rails [dict get $description $key kind]] net y
+        if {$inside ne ""} {
+            error "comparator: $key can't reach the $net rail across $inside"
+        }
+        lassign [dict get $ring outer] x0 - x1 -
+        lappend shapes {*}[dict get $ring shapes] \
+            [vietile::draw::box m1 $x0 [expr {$y - $rail}] $left [expr {$y + $rail}]] \
+            [vietile::draw::box m1 $right [expr {$y - $rail}] $x1 [expr {$y + $rail}]]
+        set inside $key
+    }
 
     vietile::draw::open $cell
     vietile::draw::paint $shapes
