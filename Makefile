@@ -25,6 +25,7 @@ $(VIEWS) &: $(PARAMETERS) blocks/buck/build.tcl $(LIBRARY)
 	@grep -aq '^build: failed' build/run/build.log && exit 1 || touch $(VIEWS)
 
 PAIRED := $(shell echo 'source lib/parameters.tcl; set p [vietile::parameters::load $(PARAMETERS)]; foreach c [vietile::parameters::cells $$p] { if {[dict exists [vietile::parameters::cell $$p $$c] pair]} { puts $$c } }' | $(TCLSH))
+RINGED := $(shell echo 'source lib/parameters.tcl; set p [vietile::parameters::load $(PARAMETERS)]; foreach c [vietile::parameters::cells $$p] { if {[llength [vietile::parameters::rings [vietile::parameters::cell $$p $$c]]]} { puts $$c } }' | $(TCLSH))
 
 .PHONY: test checks unit
 test: checks unit
@@ -33,12 +34,16 @@ test: checks unit
 # own checks on the built cells
 checks: all
 	@for cell in $(PAIRED); do \
-		lib/check/centroid_run.sh build/gds/$$cell.gds $$cell $(PARAMETERS) || exit 1; \
+		lib/check/run.sh centroid build/gds/$$cell.gds $$cell $(PARAMETERS) || exit 1; \
+	done
+	@for cell in $(RINGED); do \
+		lib/check/run.sh ring build/gds/$$cell.gds $$cell $(PARAMETERS) || exit 1; \
 	done
 
 # tests of the project's own checks, benches and studies
 unit: all
 	tests/centroid.sh
+	tests/ring.sh
 	python3 tests/offset_shift_cases.py
 	python3 tests/offset_shift.py
 	python3 tests/offset_bench.py

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. The current stage is stage 1, and a finding that no current test covers is open until the stage named in its row.
+This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. The current stage is stage 2, in which the ring segment, the guard ring tiler and the ring check are built and ``comparator_vx`` and the inductor study are still to come. A finding that no current test covers is open until the stage named in its row.
 
 Review of the plan
 ------------------
@@ -54,7 +54,7 @@ Review of the plan
      - A fault planted in the layout alone either fails LVS, 31 units against a schematic of 32, or leaves an input floating, which voids the bench. A crash is no catch.
      - Risks the faults check.
      - Each fault is planted in the description that both the tiler and the schematic writer read. The skipped delay unit joins the output of unit k−1 to the input of unit k+1.
-     - Stage 1. The fault ``half_width_input`` is planted in the pair description of ``comparator_vout``, which the pair tiler and the schematic writer both read, and its faulty copy passes LVS. ``open_guard_ring`` follows in stage 2, ``skipped_delay_unit`` in stage 3 and ``swapped_dead_counter`` in stage 5.
+     - Stages 1 and 2. The fault ``half_width_input`` is planted in the pair description of ``comparator_vout``, which the pair tiler and the schematic writer both read, and its faulty copy passes LVS. ``open_guard_ring`` is planted in the guard ring tiler, which leaves one straight piece out. A ring is a wire to the schematic, so that faulty copy still passes DRC and LVS, and only the ring check finds the gap. ``skipped_delay_unit`` follows in stage 3 and ``swapped_dead_counter`` in stage 5.
    * - R9
      - Counting the parts the plan fixed gave about 3,500 extracted devices, or 4,500 with 5 µm fingers and set-reset flip-flops. That is about 10 minutes a corner and 59 core-minutes for the transient and its fault rerun.
      - Blocks CI.

@@ -3,7 +3,7 @@ set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 cases=$root/tests/cases/centroid
-check=$root/lib/check/centroid_run.sh
+check=$root/lib/check/run.sh
 started=$(date +%s)
 
 if [ -z "${PDK_ROOT:-}" ]; then
@@ -81,7 +81,7 @@ while read -r name layout cell parameters expect offset reason; do
     case $name in ''|'#'*) continue ;; esac
     count=$((count + 1))
     output=$work/$name.out
-    "$check" "$(layout_path "$layout")" "$cell" "$cases/$parameters" >"$output" 2>&1
+    "$check" centroid "$(layout_path "$layout")" "$cell" "$cases/$parameters" >"$output" 2>&1
     if [ $? -eq 0 ]; then actual=pass; else actual=fail; fi
 
     verdict=ok

@@ -6,7 +6,9 @@ The first block is `buck`, a synchronous PFM buck converter from a 1.5 V button 
 
 | cell | what it is | document |
 |---|---|---|
-| `comparator_vout` | clocked StrongARM comparator with a NAND RS latch, nfet_01v8_lvt input pair | doc/comparator.rst |
+| `comparator_vout` | clocked StrongARM comparator with a NAND RS latch, nfet_01v8_lvt input pair, in a substrate guard ring | doc/comparator.rst |
+
+Every cell is drawn from leaves and tilers of the library. The leaves so far are the StrongARM comparator and the tap ring segment, and the tilers are the common-centroid pair and the guard ring. `make test` runs two checks of the project's own on the built layouts, the centroid check on every input pair and the ring check on every guard ring, each with its own tests.
 
 ## Commands
 
@@ -50,5 +52,6 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | document | contents |
 |---|---|
 | doc/comparator.rst | `comparator_vout`: operation, pins, layout and measured figures |
+| doc/guard_ring.rst | the ring segment, the guard ring tiler, the rings of the comparators and the ring check |
 | doc/design_review.rst | findings of the reviews of the plan, each with its fix and the test or stage that covers it |
 | doc/controller_notes.rst | rules for the sequencer and the counters that the review findings add |
