@@ -24,8 +24,8 @@ $(VIEWS) &: $(PARAMETERS) blocks/buck/build.tcl $(LIBRARY)
 	@grep -a '^build: ' build/run/build.log | sed 's/^build: //'
 	@grep -aq '^build: failed' build/run/build.log && exit 1 || touch $(VIEWS)
 
-PAIRED := $(shell echo 'source lib/parameters.tcl; set p [vietile::parameters::load $(PARAMETERS)]; foreach c [vietile::parameters::cells $$p] { if {[dict exists [vietile::parameters::cell $$p $$c] pair]} { puts $$c } }' | $(TCLSH))
-RINGED := $(shell echo 'source lib/parameters.tcl; set p [vietile::parameters::load $(PARAMETERS)]; foreach c [vietile::parameters::cells $$p] { if {[llength [vietile::parameters::rings [vietile::parameters::cell $$p $$c]]]} { puts $$c } }' | $(TCLSH))
+PAIRED := $(shell echo 'source lib/parameters.tcl; set p [vietile::parameters::load $(PARAMETERS)]; foreach c [vietile::parameters::cells $$p] { if {[llength [vietile::parameters::entries [vietile::parameters::cell $$p $$c] pair]]} { puts $$c } }' | $(TCLSH))
+RINGED := $(shell echo 'source lib/parameters.tcl; set p [vietile::parameters::load $(PARAMETERS)]; foreach c [vietile::parameters::cells $$p] { if {[llength [vietile::parameters::entries [vietile::parameters::cell $$p $$c] ring]]} { puts $$c } }' | $(TCLSH))
 
 .PHONY: test checks unit
 test: checks unit

@@ -52,10 +52,11 @@ proc vietile::parameters::cells {parameters} {
     dict keys [dict get $parameters cells]
 }
 
-# keys of the guard rings of a cell description, in the order written
-proc vietile::parameters::rings {description} {
+# keys NAME and NAME_* of a cell description, in the order written, such as
+# the pairs or the guard rings of a cell
+proc vietile::parameters::entries {description name} {
     lmap key [dict keys $description] {
-        if {$key ne "ring" && ![string match ring_* $key]} continue
+        if {$key ne $name && ![string match ${name}_* $key]} continue
         set key
     }
 }

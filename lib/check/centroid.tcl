@@ -370,10 +370,8 @@ proc vietile::check::centroid::check_pair {cell gates islands canonical net_a ne
 proc vietile::check::centroid::pairs {parameters cell} {
     set description [vietile::parameters::cell $parameters $cell]
     set found {}
-    dict for {key value} $description {
-        if {$key ne "pair" && ![string match pair_* $key]} {
-            continue
-        }
+    foreach key [vietile::parameters::entries $description pair] {
+        set value [dict get $description $key]
         foreach letter {A B} {
             if {![dict exists $value $letter net]} {
                 error "cell $cell: $key has no net for $letter"
@@ -461,14 +459,5 @@ proc vietile::check::centroid::check {gds cell pairs work} {
 }
 
 proc vietile::check::centroid::main {gds cell parameter_file work} {
-    if {[catch {
-        set parameters [vietile::parameters::load $parameter_file]
-        set pairs [pairs $parameters $cell]
-        set failed [check [file normalize $gds] $cell $pairs $work]
-    } message]} {
-        puts "centroid $cell: $message"
-        set failed 1
-    }
-    puts "centroid $cell: [expr {$failed ? "fail" : "pass"}]"
-    expr {$failed ? 1 : 0}
+    verdict centroid $gds $cell $parameter_file $work pairs check
 }

@@ -227,3 +227,21 @@ proc vietile::check::layout::regions {rectangles keys} {
     }
     return $region
 }
+
+# Runs the check NAME on CELL of GDS. LIST gives the items that the parameter
+# file asks of the cell and JUDGE returns 1 when one of them fails. Any
+# error fails the cell, and the verdict is always the last line. Returns the
+# exit code.
+proc vietile::check::layout::verdict {name gds cell parameter_file work list judge} {
+    set space [uplevel 1 {namespace current}]
+    if {[catch {
+        set parameters [vietile::parameters::load $parameter_file]
+        set items [${space}::$list $parameters $cell]
+        set failed [${space}::$judge [file normalize $gds] $cell $items $work]
+    } message]} {
+        puts "$name $cell: $message"
+        set failed 1
+    }
+    puts "$name $cell: [expr {$failed ? "fail" : "pass"}]"
+    expr {$failed ? 1 : 0}
+}

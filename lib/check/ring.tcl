@@ -14,7 +14,7 @@ proc vietile::check::ring::rings {parameters cell} {
     set description [vietile::parameters::cell $parameters $cell]
     set found {}
     set kinds {}
-    foreach key [vietile::parameters::rings $description] {
+    foreach key [vietile::parameters::entries $description ring] {
         set value [dict get $description $key]
         if {[catch {dict size $value}]} {
             error "cell $cell: $key is not a list of keys and values"
@@ -415,14 +415,5 @@ proc vietile::check::ring::check {gds cell rings work} {
 }
 
 proc vietile::check::ring::main {gds cell parameter_file work} {
-    if {[catch {
-        set parameters [vietile::parameters::load $parameter_file]
-        set rings [rings $parameters $cell]
-        set failed [check [file normalize $gds] $cell $rings $work]
-    } message]} {
-        puts "ring $cell: $message"
-        set failed 1
-    }
-    puts "ring $cell: [expr {$failed ? "fail" : "pass"}]"
-    expr {$failed ? 1 : 0}
+    verdict ring $gds $cell $parameter_file $work rings check
 }

@@ -139,10 +139,10 @@ proc vietile::leaf::comparator {cell description} {
     # Each joins the rail of its own net in m1, which an inner ring would cut.
     set rails [dict create substrate [list VSS $substrate_y] well [list VDD $well_y]]
     set inside ""
-    if {![llength [vietile::parameters::rings $description]]} {
+    if {![llength [vietile::parameters::entries $description ring]]} {
         error "comparator: description has no guard ring"
     }
-    foreach key [vietile::parameters::rings $description] {
+    foreach key [vietile::parameters::entries $description ring] {
         set ring [vietile::tiler::guard_ring [dict get $description $key] [vietile::draw::extent $shapes]]
         lassign [dict get $rails [dict get $description $key kind]] net y
         if {$inside ne ""} {
