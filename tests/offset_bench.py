@@ -5,14 +5,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from offset_shift import DECK, SCHEMATIC, SPICEINIT, CheckFailed, simulate
+from offset_shift import BENCHES, SPICEINIT, CheckFailed, paths, simulate
 
 failures = []
 
 
-def expect_no_figure(folder, name, series_volts, text, message):
+def expect_no_figure(folder, bench, name, series_volts, text, message):
+    name = f"{bench}_{name}"
     try:
-        value = simulate(folder, name, series_volts, text)
+        value = simulate(folder, bench, name, series_volts, text)
     except CheckFailed:
         log = (folder / f"{name}.log").read_text()
         passed = message in log
@@ -25,26 +26,34 @@ def expect_no_figure(folder, name, series_volts, text, message):
         failures.append(name)
 
 
-if "PDK_ROOT" not in os.environ or not SCHEMATIC.is_file():
-    print("FAIL offset bench: PDK_ROOT or the built schematic is missing")
+if "PDK_ROOT" not in os.environ:
+    print("FAIL offset bench: PDK_ROOT is not set")
     sys.exit(1)
 
-bench = DECK.read_text()
-window = "tran 100p 20n 0 100p"
-if window not in bench:
-    print(f"FAIL offset bench: the trial line '{window}' is not in the bench")
-    sys.exit(1)
+for bench in BENCHES:
+    try:
+        deck, schematic = paths(bench)
+    except CheckFailed as error:
+        print(f"FAIL {bench}: {error}")
+        failures.append(bench)
+        continue
+    text = deck.read_text()
+    window = "tran 100p 20n 0 100p"
+    if window not in text:
+        print(f"FAIL {bench}: the trial line '{window}' is not in the bench")
+        failures.append(bench)
+        continue
 
-with tempfile.TemporaryDirectory(prefix="offset_bench.") as name:
-    folder = Path(name)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    with tempfile.TemporaryDirectory(prefix="offset_bench.") as name:
+        folder = Path(name)
+        (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # a window that ends before the latches settle
-    expect_no_figure(folder, "short_window", 0, bench.replace(window, "tran 100p 0.5n 0 100p"),
-                     "did not resolve within the window")
+        # a window that ends before the latches settle
+        expect_no_figure(folder, bench, "short_window", 0, text.replace(window, "tran 100p 0.5n 0 100p"),
+                         "did not resolve within the window")
 
-    # thresholds beyond the search range, in both directions
-    expect_no_figure(folder, "beyond_low", 0.1, bench, "the threshold lies outside")
-    expect_no_figure(folder, "beyond_high", -0.1, bench, "the threshold lies outside")
+        # thresholds beyond the search range, in both directions
+        expect_no_figure(folder, bench, "beyond_low", 0.1, text, "the threshold lies outside")
+        expect_no_figure(folder, bench, "beyond_high", -0.1, text, "the threshold lies outside")
 
 sys.exit(1 if failures else 0)

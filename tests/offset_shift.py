@@ -7,8 +7,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "offset_vout.sp"
-SCHEMATIC = ROOT / "build" / "schematic" / "comparator_vout.spice"
+BENCHES = ("offset_vout", "offset_vx")
 
 SEED = 1
 SERIES_VOLTS = 0.010
@@ -43,17 +42,33 @@ def judge(plain_mv, shifted_mv):
     return shift
 
 
-def deck(series_volts, text=None):
+def paths(bench):
+    """The deck of BENCH and the built schematic that it includes."""
+    deck = ROOT / "benches" / f"{bench}.sp"
+    if not deck.is_file():
+        raise CheckFailed(f"{deck.relative_to(ROOT)} does not exist")
+    found = re.findall(r"(?m)^\.include\s+\.\./build/schematic/(\w+)\.spice\s*$", deck.read_text())
+    if len(found) != 1:
+        raise CheckFailed(f"{deck.relative_to(ROOT)} includes {len(found)} built schematics, not one")
+    schematic = ROOT / "build" / "schematic" / f"{found[0]}.spice"
+    if not schematic.is_file():
+        raise CheckFailed(f"{schematic.relative_to(ROOT)} does not exist")
+    return deck, schematic
+
+
+def deck(bench, series_volts, text=None):
     """The bench with the kit's mismatch models, a fixed seed and the series source set."""
+    path, schematic = paths(bench)
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    title, *lines = (text or DECK.read_text()).splitlines()
+    title, *lines = (text or path.read_text()).splitlines()
     body = [line for line in lines if not re.match(r"(?i)\s*\.(lib|include|end)\s", line + " ")]
-    return "\n".join([title, f".lib {models} tt_mm", f".option seed={SEED}", f".include {SCHEMATIC}",
+    return "\n".join([title, f".lib {models} tt_mm", f".option seed={SEED}", f".include {schematic}",
                       *body, f".param shift={series_volts}", ".end", ""])
 
 
-def simulate(folder, name, series_volts, text=None):
-    (folder / f"{name}.sp").write_text(deck(series_volts, text))
+def run_deck(folder, name, text):
+    """The log of ngspice on the deck TEXT, written to FOLDER as NAME.sp; a failed run raises."""
+    (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -62,32 +77,40 @@ def simulate(folder, name, series_volts, text=None):
     errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
     if errors:
         raise CheckFailed(f"ngspice reported an error on the {name} run: {errors[0].strip()}")
+    return log
+
+
+def simulate(folder, bench, name, series_volts, text=None):
+    log = run_deck(folder, name, deck(bench, series_volts, text))
     try:
         return read_offset(log)
     except CheckFailed as error:
         raise CheckFailed(f"{name} run: {error}") from None
 
 
-def main():
+def compare(bench):
     try:
-        for path in (DECK, SCHEMATIC):
-            if not path.is_file():
-                raise CheckFailed(f"{path.relative_to(ROOT)} does not exist")
+        paths(bench)
         if "PDK_ROOT" not in os.environ:
             raise CheckFailed("PDK_ROOT is not set")
         with tempfile.TemporaryDirectory(prefix="offset_shift.") as name:
             folder = Path(name)
             (folder / ".spiceinit").write_text(SPICEINIT)
-            plain = simulate(folder, "plain", 0)
-            shifted = simulate(folder, "shifted", SERIES_VOLTS)
+            plain = simulate(folder, bench, "plain", 0)
+            shifted = simulate(folder, bench, "shifted", SERIES_VOLTS)
         shift = judge(plain, shifted)
     except (CheckFailed, OSError) as error:
-        print(f"FAIL offset shift: {error}")
-        return 1
-    print(f"ok   offset shift: {plain:.3f} mV, then {shifted:.3f} mV with {SERIES_VOLTS * 1e3:.0f} mV in series "
+        print(f"FAIL {bench} shift: {error}")
+        return False
+    print(f"ok   {bench} shift: {plain:.3f} mV, then {shifted:.3f} mV with {SERIES_VOLTS * 1e3:.0f} mV in series "
           f"with INP ({shift:+.3f} mV), seed {SEED}, tt")
-    return 0
+    return True
+
+
+def main(benches):
+    results = [compare(bench) for bench in benches or BENCHES]
+    return 0 if all(results) else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

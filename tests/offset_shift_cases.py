@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from offset_shift import CheckFailed, judge, read_offset
+from offset_shift import CheckFailed, judge, paths, read_offset
 
 failures = []
 
@@ -33,5 +33,8 @@ check("a printed offset is read", read_offset("x\noffset_mv = -1.25e+00\n") == -
 check("no printed offset fails", fails(read_offset, "offset search: the threshold lies outside +-64 mV\n"))
 check("a garbled offset fails", fails(read_offset, "offset_mv = 1.2.3\n"))
 check("an offset printed twice fails", fails(read_offset, "offset_mv = 1\noffset_mv = 2\n"))
+
+# which bench
+check("a bench without a deck fails", fails(paths, "offset_none"))
 
 sys.exit(1 if failures else 0)

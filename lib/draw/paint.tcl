@@ -20,6 +20,7 @@ namespace eval vietile::draw {
         poly_space 42
         well_over_diffusion 36
         well_over_tap 36
+        well_to_ndiff 68
         well_width 168
         min_width 84
         min_length 30

@@ -4,7 +4,7 @@ namespace eval vietile::leaf {
         left  {side side_p out out_p other out_n q Q qb QB stack stack_q}
         right {side side_n out out_n other out_p q QB qb Q stack stack_qb}
     }
-    variable partners {side_p side_n out_p out_n Q QB stack_q stack_qb CLK CLK VSS VSS tail tail}
+    variable partners {side_p side_n out_p out_n Q QB stack_q stack_qb CLK CLK VSS VSS VDD VDD tail tail}
 
     # Tracks take their levels in this order. The clock lies on the gate pads,
     # where no strap crosses it. The nets that cross the axis twist there with
@@ -13,22 +13,29 @@ namespace eval vietile::leaf {
     # name the nets of a pair in opposite orders, so that each net crosses on
     # one bridge.
     variable bands {
-        nfet {source {tail side_p side_n out_p out_n Q QB} gate {CLK Q out_p out_n QB}}
-        pfet {source {side_p side_n out_p out_n Q QB} gate {CLK QB out_n out_p Q}}
+        input {source {tail side_p side_n out_p out_n Q QB} gate {CLK Q out_p out_n QB}}
+        far {source {side_p side_n out_p out_n Q QB} gate {CLK QB out_n out_p Q}}
     }
 }
 
-# Clocked StrongARM comparator with a NAND RS latch, drawn into CELL from its
+# Clocked StrongARM comparator with an RS latch, drawn into CELL from its
 # parameter description in mirror symmetry about x = 0. From the bottom: the
-# input pair under its input tracks, the tail, latch and NAND nfets, the
-# substrate tap, the pfets in the well and the well tap, with the guard rings
-# of the description around them. Returns the bounds.
+# input pair under its input tracks, the input row of the tail, latch and RS
+# latch devices of the pair's type, the tap of the rail that the tail
+# switches, the far row of the other type and its tap, with the guard rings
+# of the description around them. An nfet pair takes a NAND RS latch and a
+# pfet pair the complement with a NOR RS latch. Returns the bounds.
 proc vietile::leaf::comparator {cell description} {
     variable partners
     variable bands
     variable ::vietile::draw::rule
     set clearance 60
     set rail [expr {$rule(rail) / 2}]
+    set roles [vietile::schematic::comparator_roles $description]
+    foreach key {input_rail far_rail clock latch_input latch_far gate_input gate_far} {
+        set $key [dict get $roles $key]
+    }
+    set kinds [dict create VSS substrate VDD well]
 
     # input pair, turned over so that the inputs face the bottom edge
     set pair [vietile::tiler::pair_plan [dict get $description pair] tail]
@@ -46,16 +53,17 @@ proc vietile::leaf::comparator {cell description} {
 
     # rows of strips
     set rows [dict create]
-    dict set rows nfet [core_row $description {
-        {tail {d tail g CLK s VSS}}
-    } {
-        {{latch_n {d out g other s side}}}
-        {{nand_n {d stack g out s VSS}} {nand_n {d q g qb s stack}}}
-    }]
-    dict set rows pfet [core_row $description {} {
-        {{reset {d side g CLK s VDD}} {reset {d out g CLK s VDD}} {latch_p {d out g other s VDD}}}
-        {{nand_p {d q g out s VDD}} {nand_p {d q g qb s VDD}}}
-    }]
+    dict set rows input [core_row $description [list \
+        [list tail [list d tail g CLK s $input_rail]] \
+    ] [list \
+        [list [list $latch_input {d out g other s side}]] \
+        [list [list $gate_input [list d stack g out s $input_rail]] [list $gate_input {d q g qb s stack}]] \
+    ]]
+    dict set rows far [core_row $description {} [list \
+        [list [list reset [list d side g CLK s $far_rail]] [list reset [list d out g CLK s $far_rail]] \
+            [list $latch_far [list d out g other s $far_rail]]] \
+        [list [list $gate_far [list d q g out s $far_rail]] [list $gate_far [list d q g qb s $far_rail]]] \
+    ]]
 
     # Columns lie near the left terminals of each net and the supply outside.
     # The m3 bridges of the crossovers on the axis couple to the nearest
@@ -73,7 +81,7 @@ proc vietile::leaf::comparator {cell description} {
         }
         set outside [expr {min($outside, [lindex [vietile::draw::extent [dict get $row shapes]] 0])}]
     }
-    dict set wanted VSS [expr {$outside + $rule(column)}]
+    dict set wanted $input_rail [expr {$outside + $rule(column)}]
     set columns [place_columns $wanted $partners side_p]
     lassign [reach_pair $pair_tracks $columns] pair_tracks reaching
     lappend pair_shapes {*}$reaching
@@ -94,12 +102,19 @@ proc vietile::leaf::comparator {cell description} {
         dict set rows $name extent [vietile::draw::extent $shapes]
     }
 
-    # rows stacked above the pair
-    set nfet_y [expr {$top + $clearance - [lindex [dict get $rows nfet extent] 1]}]
-    set substrate_y [expr {$nfet_y + [lindex [dict get $rows nfet extent] 3] + $clearance + $rail}]
-    set pfet_y [expr {$substrate_y + $rail + $clearance - [lindex [dict get $rows pfet extent] 1]}]
-    set well_y [expr {$pfet_y + [lindex [dict get $rows pfet extent] 3] + $clearance + $rail}]
-    set placed [dict create nfet $nfet_y pfet $pfet_y]
+    # Rows are stacked above the pair. Where the tap between the rows is a
+    # well tap, its n-well ends short of the far row by the spacing of nfet
+    # diffusion to the well.
+    set input_y [expr {$top + $clearance - [lindex [dict get $rows input extent] 1]}]
+    set input_tap_y [expr {$input_y + [lindex [dict get $rows input extent] 3] + $clearance + $rail}]
+    set far_y [expr {$input_tap_y + $rail + $clearance - [lindex [dict get $rows far extent] 1]}]
+    if {$input_rail eq "VDD"} {
+        set diffusion [lindex [vietile::draw::extent [dict get $rows far shapes] {ndiff}] 1]
+        set well_edge [expr {$input_tap_y + $rule(tap) / 2 + $rule(well_over_tap)}]
+        set far_y [expr {max($far_y, $well_edge + $rule(well_to_ndiff) - $diffusion)}]
+    }
+    set far_tap_y [expr {$far_y + [lindex [dict get $rows far extent] 3] + $clearance + $rail}]
+    set placed [dict create input $input_y far $far_y]
 
     set shapes $pair_shapes
     set tracks [track_list $pair_tracks 0]
@@ -118,33 +133,43 @@ proc vietile::leaf::comparator {cell description} {
     # taps, rails and columns
     set left [expr {$left - $clearance}]
     set right [expr {$right + $clearance}]
-    lappend shapes {*}[vietile::draw::tap substrate $left $right $substrate_y]
-    lappend shapes {*}[vietile::draw::tap well $left $right $well_y]
-    lappend shapes {*}[vietile::draw::reach [dict get $rows nfet nodes] VSS [expr {$substrate_y + $rail}]]
-    lappend shapes {*}[vietile::draw::reach [dict get $rows pfet nodes] VDD [expr {$well_y + $rail}]]
+    set rails [dict create $input_rail $input_tap_y $far_rail $far_tap_y]
+    dict for {net y} $rails {
+        lappend shapes {*}[vietile::draw::tap [dict get $kinds $net] $left $right $y]
+    }
+    lappend shapes {*}[vietile::draw::reach [dict get $rows input nodes] $input_rail [expr {$input_tap_y + $rail}]]
+    lappend shapes {*}[vietile::draw::reach [dict get $rows far nodes] $far_rail [expr {$far_tap_y + $rail}]]
     set half [expr {$rule(via2) / 2 + $rule(via2_margin)}]
-    foreach x [dict get $columns VSS] {
-        lappend shapes {*}[vietile::draw::drop $x $substrate_y]
-        lappend tracks [list VSS $substrate_y [expr {$x - $half}] [expr {$x + $half}]]
+    foreach x [dict get $columns $input_rail] {
+        lappend shapes {*}[vietile::draw::drop $x $input_tap_y]
+        lappend tracks [list $input_rail $input_tap_y [expr {$x - $half}] [expr {$x + $half}]]
     }
     lappend shapes {*}[vietile::draw::columns $tracks $columns $partners]
 
-    # well over the pfets and the well tap
-    set pfets [vietile::draw::extent [vietile::draw::move [dict get $rows pfet shapes] 0 $pfet_y] {pdiff pfet pdc}]
+    # one n-well over the pfets and the well tap
+    set pfets {}
+    if {$input_rail eq "VDD"} {
+        lappend pfets {*}$pair_shapes
+    }
+    dict for {name y} $placed {
+        lappend pfets {*}[vietile::draw::move [dict get $rows $name shapes] 0 $y]
+    }
+    lassign [vietile::draw::extent $pfets {pdiff pfet pdc}] - low - high
     set margin $rule(well_over_diffusion)
-    lappend shapes [vietile::draw::box nwell [expr {$left - $margin}] [expr {[lindex $pfets 1] - $margin}] \
-        [expr {$right + $margin}] [expr {$well_y + $rule(tap) / 2 + $margin}]]
+    set well_y [dict get $rails VDD]
+    lappend shapes [vietile::draw::box nwell [expr {$left - $margin}] [expr {$low - $margin}] \
+        [expr {$right + $margin}] [expr {max($high + $margin, $well_y + $rule(tap) / 2 + $rule(well_over_tap))}]]
 
     # Guard rings go around everything drawn so far, the first one innermost.
     # Each joins the rail of its own net in m1, which an inner ring would cut.
-    set rails [dict create substrate [list VSS $substrate_y] well [list VDD $well_y]]
     set inside ""
     if {![llength [vietile::parameters::entries $description ring]]} {
         error "comparator: description has no guard ring"
     }
     foreach key [vietile::parameters::entries $description ring] {
         set ring [vietile::tiler::guard_ring [dict get $description $key] [vietile::draw::extent $shapes]]
-        lassign [dict get $rails [dict get $description $key kind]] net y
+        set net [dict get {substrate VSS well VDD} [dict get $description $key kind]]
+        set y [dict get $rails $net]
         if {$inside ne ""} {
             error "comparator: $key can't reach the $net rail across $inside"
         }
@@ -171,7 +196,7 @@ proc vietile::leaf::comparator {cell description} {
         lassign [lindex [dict get $pair_tracks $net] 0] y low
         dict set places $net [list m2 $low [expr {$y - $half}] [expr {$low + $rule(track)}] [expr {$y + $half}]]
     }
-    foreach net {VDD VSS} y [list $well_y $substrate_y] {
+    dict for {net y} $rails {
         dict set places $net [list m1 $left [expr {$y - $rail}] [expr {$left + $rule(rail)}] [expr {$y + $rail}]]
     }
     set inner [lmap entry $pair_labels {
@@ -187,7 +212,8 @@ proc vietile::leaf::comparator {cell description} {
         INP input signal  INN input signal  CLK input clock  Q output signal
         QB output signal  VDD inout power  VSS inout ground
     } {
-        vietile::draw::port [incr index] $net {*}[dict get $places $net] $class $use
+        set text [expr {$net eq "CLK" ? $clock : $net}]
+        vietile::draw::port [incr index] $text {*}[dict get $places $net] $class $use
     }
 
     dict create bounds [vietile::draw::extent $shapes] columns $columns
