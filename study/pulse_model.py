@@ -7,6 +7,18 @@ STARTUP, IDLE, WAKING, BURST = "startup", "idle", "waking", "burst"
 STEP_RULES = ("every", "first")
 
 
+def check_numbers(record):
+    """Every field of a dataclass RECORD is a finite number and not negative."""
+    for item in fields(record):
+        value = getattr(record, item.name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{item.name} is not a number: {value!r}")
+        if not math.isfinite(value):
+            raise ValueError(f"{item.name} is not finite: {value!r}")
+        if value < 0:
+            raise ValueError(f"{item.name} is negative: {value!r}")
+
+
 @dataclass(frozen=True)
 class Converter:
     vin: float = 1.5
@@ -29,14 +41,7 @@ class Converter:
     diode_drop: float = 0.65
 
     def __post_init__(self):
-        for item in fields(self):
-            value = getattr(self, item.name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise ValueError(f"{item.name} is not a number: {value!r}")
-            if not math.isfinite(value):
-                raise ValueError(f"{item.name} is not finite: {value!r}")
-            if value < 0:
-                raise ValueError(f"{item.name} is negative: {value!r}")
+        check_numbers(self)
         for name in ("vin", "inductance", "cout", "load", "ton", "clk_period", "cx", "td", "off_step"):
             if getattr(self, name) == 0:
                 raise ValueError(f"{name} is zero")
