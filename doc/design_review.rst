@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. The current stage is stage 2, in which the ring segment, the guard ring tiler and the ring check are built and ``comparator_vx`` and the inductor study are still to come. A finding that no current test covers is open until the stage named in its row.
+This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. Stage 2 is complete, with the ring segment, the guard ring tiler, the ring check, ``comparator_vx`` and the inductor study built, and stage 3 comes next. A finding that no current test covers is open until the stage named in its row.
 
 Review of the plan
 ------------------
@@ -34,7 +34,7 @@ Review of the plan
      - The turn-off comparator samples TD after the NMOS opens and reads zero at about VOUT·TD/(2L), 121 µA at 3 ns in an LC deck. With a 5 ns code step, a 20 mV offset and L at −20 % the worst IL at turn-off came to 575 µA to 882 µA.
      - Blocks the il_off rows.
      - The budget step × VOUT/L + VOUT·TD/(2L) + Voff·CX/TD stays below 400 µA with L at −20 %. TD is about 2 ns from plain inverters, the turn-off code has 6 bits of 2 ns, and ``comparator_vx`` is designed for 10 mV.
-     - Open. Stage 2 holds ``offset_vx``, stage 3 ``transfer_off``, and stage 6 the transient, which prints TD and holds the il_off rows, and the crossing with L at −20 %.
+     - Stage 2 for the offset. ``comparator_vx`` is designed for 10 mV, and ``offset_vx`` holds its mean ± 3 sigma between −6.96 mV and 5.57 mV over tt, ss and ff on the extracted cell. Open for the rest. Stage 3 holds ``transfer_off``, and stage 6 the transient, which prints TD and holds the il_off rows, and the crossing with L at the tolerance of the bench inductor.
    * - R5
      - With VH − VL at 20 mV a burst held 4 to 11 pulses instead of one to three. A measuring window of whole pulses read the ripple as 16 mV instead of 23 mV and put the mean off by up to half the ripple.
      - Risks the vout_mean and ripple rows.
@@ -100,3 +100,43 @@ A second reading of the plan raised two cases about start-up and about bursts, S
      - Risks the il_off rows at ss, where VIN is 1.35 V.
      - None yet. The turn-off line of stage 3 must reach down to about 170 ns, either by a shorter fixed part with a seventh code bit of 2 ns or by another split of its range, within the line's device budget.
      - ``study/burst_pulses.py`` with the options above now. Stage 3 holds ``transfer_off`` over the new range, and the transient of stage 6 holds the il_off rows at ss.
+
+Review before stages 2 and 3
+----------------------------
+
+Before ``comparator_vx``, the delay lines and the bias lock were built, a further review of the revised plan looked for faults in those parts. It worked from hand calculations, two small python models and, for T5, a chain of 100 current-starved inverter pairs timed in ngspice with the sky130 models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 23 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A bias lock can only slow a delay unit down, and one unit with its starving devices fully on already takes 238 ps at ss. A line of 16 coarse units of about 100 ps with 4 fine steps of 25 ps therefore has coarse steps of at least 238 ps at ss. The step across each coarse boundary is then 163 ps, a DNL of +1.82 LSB, and each fine step −0.57 LSB. A settled loop that sits on a boundary moves VX at turn-on by 224 mV.
+     - Blocks the DNL rows of the dead-time line, and vx_on at ss.
+     - The coarse step is locked well above the unstarved delay at ss, about 400 ps from 4 units, and the fine stage divides the actual coarse step into 16 steps of about 25 ps, for example by interpolating between adjacent taps with thermometer-weighted drivers. The fine range then equals the coarse step at every corner.
+     - Open, stage 3. ``transfer_dead`` at tt, ss and ff prints the DNL at the coarse boundaries.
+   * - T2
+     - If the dead-time comparator samples VX when the NMOS gate passes VIN/2, it samples late. By then the switch is about 0.3 V above its threshold and has already pulled VX down, so the loop reads near 0 V while VX was +81 mV to +226 mV when the channel opened. A StrongARM that integrates for some 100 ps after its clock sees mostly −IL·RON, so the loop drifts earlier whatever its code, and tt reaches 168 mV to 175 mV.
+     - Blocks the vx_on rows, or lets them pass while the switch turns on hard.
+     - The comparator is clocked from an earlier stage of the NMOS gate driver, chosen so that its sampling instant falls where the NMOS gate crosses the switch's threshold. The instant is measured on ``comparator_vx`` with a ramp at the VX slew, and the transient takes VX at turn-on at that threshold crossing.
+     - Stage 2 for the measurement. ``sampling_vx`` gives 484 ps at tt, 691 ps at ss and 354 ps at ff after the CLKB edge (Clocked comparators, section Timing of comparator_vx). An input offset moves VX at turn-on by 2.5 to 3.5 times its size, which the VX budget must carry. Open for the rest. Stage 4 picks the driver stage that clocks the comparator, and the transient of stage 6 holds the vx_on rows.
+   * - T3
+     - A bang-bang bias lock that changes its code every 16 cycles moves the dead time at each change by the code step times the VX fall time plus the line's delay. At ff a 2 % step gives 25 ps, which adds 53 mV to the 104 mV budget. A 6-bit DAC gives 210 mV to 261 mV at ff.
+     - Blocks vx_on at ff.
+     - The lock has a dead band of about ±1 %, so that its settled code holds still, and the VX budget carries the code step times the fall time and line delay for the DAC width that is chosen.
+     - Open, stage 3. The ``lock`` bench at tt, ss and ff prints the code changes after settling.
+   * - T4
+     - A turn-off line of 128 codes from 170 ns to 424 ns, as S3 asks, needs about 38,000 timepoints a corner at a 1 ns step cap, 240 s on 450 devices or 12 core-minutes at three corners, and as much again if ``skipped_delay_unit`` is planted in that line. CI then takes 62 to 75 minutes, and the lock bench was in no budget.
+     - Blocks CI.
+     - ``skipped_delay_unit`` is planted in the dead-time line, whose rerun is short. The transfer benches are budgeted from the sum of the code delays, the device count and the measured time per device and timepoint, and the lock bench has its own budget row.
+     - Open, stage 3. CI prints the time of every sign-off item.
+   * - T5
+     - Without a step cap, 100 starved pairs of 1.1 ns each came out 6 % short, 103.6 ns against 110.1 ns at a 10 ps cap, and a 100 ps cap cost 1,511 timepoints, about 14 a unit. With tapped chains for TON and the turn-off delay, about 560 ns of edges are in flight in every pulse, at some 5,600 timepoints a pulse, so the plan's 7,000 timepoints a corner hold barely one pulse. A 351 ns delay from a starved nfet discharging a 1.6 pF MOS capacitor into an inverter came within 0.02 % of its 10 ps capped run at the default step control.
+     - Blocks CI through the transient.
+     - The transient is budgeted by the pulse, about 1,200 timepoints a pulse and 150 an idle CLK cycle at 2,500 devices. TON and the turn-off delay are built as ramps, for example a current-starved unit charging a capacitor array that the code switches, in place of long chains of short units.
+     - Open, stage 3. Each transfer bench prints the timepoints of one traversal and compares the delay once with a run capped at 10 ps. The transient of stage 6 prints its timepoints per pulse.

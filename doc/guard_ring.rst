@@ -48,13 +48,13 @@ The clearance must keep the kit's spacing between the ring and what it surrounds
 Rings of the comparators
 ------------------------
 
-``comparator_vout`` has one substrate ring, 0.33 µm wide at 0.34 µm from the cell, tied to VSS. The ring's m1 meets the VSS rail at both of its ends. ``comparator_vx`` is to get the same ring, for the same reasons, when it is built.
+``comparator_vout`` and ``comparator_vx`` each have one substrate ring, 0.33 µm wide at 0.34 µm from the cell, tied to VSS. The ring's m1 meets the VSS rail at both of its ends.
 
 The ring holds the substrate around the input pair at VSS while the switching currents of the power stage move the substrate elsewhere on the die. A substrate ring suits a comparator because the noise that reaches it is a substrate voltage, and a p+ ring close around the cell is the shortest path from that noise to the controller ground. A well ring collects minority carriers, which this converter injects only at the NMOS switch while VX is below PGND, and the switch array's own ring collects them where they arise. A well ring around the comparator would add about 1.3 µm on each side and would need its VDD tie to cross the substrate ring on m2. The tiler can draw both kinds around one cell, but the comparator leaf joins only its innermost ring to a rail and stops with an error on a second ring.
 
-The cell keeps its own taps. The substrate tap between the nfet row and the pfets carries the VSS rail that the nfet sources reach and ties the body next to the nfets, and it stands between the nfets and the n-well. The well tap along the top edge is the n-well's only tie and carries the VDD rail. The two taps beside the tail strip stay as well, so that the strips of both halves face the same net across the gap. The ring lies outside all of them.
+Each cell keeps its own taps. In ``comparator_vout`` the substrate tap between the nfet row and the pfets carries the VSS rail that the nfet sources reach and ties the body next to the nfets, and it stands between the nfets and the n-well. The well tap along the top edge is the n-well's only tie and carries the VDD rail. ``comparator_vx`` has the two taps the other way round, the well tap between its pfet row and its nfets and the substrate tap along the top edge. The two taps beside the tail strip stay as well, so that the strips of both halves face the same net across the gap. The ring lies outside all of them.
 
-The ring costs 52.2 µm², 21 % of the area of the cell without it. The results of the ring are given in ``comparator_vout``, section Guard ring.
+The ring of ``comparator_vout`` costs 52.2 µm², 21 % of the area of the cell without it. The results of the ring are given in Clocked comparators, section Guard ring of comparator_vout.
 
 Ring check
 ----------
