@@ -354,7 +354,7 @@ The offset benches search the input difference at which Q changes by ten halving
 
 With Q starting high instead, the extracted ``comparator_vx`` without mismatch moves from −0.31 mV to +0.31 mV at tt, from −0.31 mV to +0.19 mV at ss and from −0.44 mV to +0.31 mV at ff, so its hysteresis is below 0.8 mV. The schematic alone, without the diffusion capacitance of the layout, moves from +6.19 mV to −8.19 mV at ff. These runs were made once with the bench's initial condition edited and were not kept.
 
-Both measurements were compared with a second simulation. With sample 1 of tt on the schematic, a 10 mV source in series with INP moved the measured threshold of ``comparator_vout`` from −0.94 mV to −10.81 mV, by −9.88 mV, and that of ``comparator_vx`` from −3.81 mV to −13.81 mV, by −10.00 mV, against the −10 mV expected (``tests/offset_shift.py``, run by ``make test``).
+Both measurements were compared with a second simulation. With sample 1 of tt on the schematic, a 10 mV source in series with INP moved the measured threshold of ``comparator_vout`` from −0.94 mV to −10.81 mV, by −9.88 mV, and that of ``comparator_vx`` from −3.06 mV to −13.06 mV, by −10.00 mV, against the −10 mV expected (``tests/offset_shift.py``, run by ``make test``).
 
 Kickback
 --------
