@@ -5,6 +5,7 @@ comparator_vx sampling instant on a falling VX ramp
 .param vdd=1.5
 .param crossing=0
 .param inductance=10u
+.param reference=0
 
 * VX slew after the PMOS opens, IPK/CX with IPK = (PVIN - VOUT) TON / L, for TON 300 ns, CX 12 pF and PVIN = VDD
 .param slew={(vdd - 0.8)*300n/(inductance*12p)}
@@ -18,29 +19,35 @@ vclock CLKB 0 pulse({vdd} 0 4.95n 100p 100p 20n 40n)
 
 * VX falls from VDD through PGND at CROSSING after the clock edge and stops at a diode drop below it
 vplus INP 0 pwl(0 {vdd} {5n + crossing - vdd/slew} {vdd} {5n + crossing + 0.7/slew} -0.7)
-vminus INN 0 0
+vminus INN 0 {reference}
 
 .ic v(q)=0
 
 .control
 set num_threads=1
 
-* the bench inductor at its nominal value and at both ends of its tolerance
-let inductances = vector(3)
+* The bench inductor at its nominal value and at both ends of its tolerance, then INN raised by
+* 10 mV, which an ideal sampler would answer with a crossing 10 mV / slew later.
+let inductances = vector(4)
 let inductances[0] = 10u
 let inductances[1] = 9u
 let inductances[2] = 11u
-let instants = vector(3)
-let slews = vector(3)
+let inductances[3] = 10u
+let references = 0*vector(4)
+let references[3] = 10m
+let instants = vector(4)
+let slews = vector(4)
 let unresolved = 0
 let outside = 0
 
 * Binary search of the crossing time that flips the decision, +-2 ns to 1/4 ps. A crossing
 * after the sampling instant leaves VX above PGND at the sample and sets Q.
 let case = 0
-while case < 3
+while case < 4
   let value = inductances[case]
   alterparam inductance = $&value
+  let value = references[case]
+  alterparam reference = $&value
   let early = -2n
   let late = 2n
   let early_moved = 0
@@ -89,7 +96,9 @@ else
     let slew_v_per_ns = slews[0]
     let slew_9uh_v_per_ns = slews[1]
     let slew_11uh_v_per_ns = slews[2]
+    let offset_gain = (instants[3] - instants[0])*slews[0]/10
     print sampling_ps sampling_9uh_ps sampling_11uh_ps slew_v_per_ns slew_9uh_v_per_ns slew_11uh_v_per_ns
+    print offset_gain
   end
 end
 .endc

@@ -204,6 +204,10 @@ The time from the clock edge to Q is taken from the falling CLKB edge through VD
      - 1.75 V/ns
      - 1.38 V/ns
      - 2.13 V/ns
+   * - ``offset_gain``, VX moved per input offset
+     - 2.95
+     - 3.49
+     - 2.44
 
 The sampling instant is measured with VX as the converter drives it when the PMOS opens. VX falls from VDD at the slew IPK/CX, with IPK = (VDD − VOUT)·TON/L and the plan's TON of 300 ns and CX of 12 pF, through PGND and on to 0.7 V below it. A binary search to 1/4 ps finds the time after the CLKB edge at which VX must cross PGND for the decision to change. The bench runs it with the bench inductor at 10 µH and at both ends of its ±10 % tolerance (Bench inductor, section Chosen part), and a trial that has not settled voids the figures.
 
@@ -213,7 +217,7 @@ The instant is long for a StrongARM because of the pair's channel charge. As the
 
 The measurement was compared with a second simulation. With the CLKB edge moved 50 ps later, the instant on the schematic at tt moved from 203.25 ps by +49.80 ps (``tests/comparator_vx.py``, run by ``make test``). The same test reads the clock-to-Q delay again from the bench's waveform. On the schematic, which lacks the diffusion capacitance of the layout, the instant is 203 ps against 484 ps on the extracted cell.
 
-An offset at the input moves the instant by more than an ideal sampler would. On the extracted cell, with INN raised to +10 mV in copies of the bench's run decks, the instant moved by 16.9 ps at tt, 25.4 ps at ss and 12.0 ps at ff, which is 29.5 mV, 34.9 mV and 25.4 mV of VX at the ramp's slew, where an ideal sampler would give 10 mV. The INP devices are weak while VX is still above PGND in the early part of the aperture, which weighs most in the decision. An input offset therefore moves VX at turn-on by 2.5 to 3.5 times its size. With the offset of 7 mV at 3 sigma this is 18 mV to 24 mV, about the 20 mV that the VX-at-turn-on budget allows for the offset. On the schematic the same change moves the instant by 9.52 ps, against 5.71 ps for an ideal sampler, and the test holds that figure between one and two times the ideal.
+An offset at the input moves the instant by more than an ideal sampler would. The bench runs the search once more with INN raised to +10 mV and prints the move as ``offset_gain``, the VX at the ramp's slew that corresponds to it, per millivolt of input. An ideal sampler gives 1. The INP devices are weak while VX is still above PGND in the early part of the aperture, which weighs most in the decision, so the extracted cell gives 2.95 at tt, 3.49 at ss and 2.44 at ff, moves of 16.9 ps, 25.4 ps and 11.5 ps. An input offset therefore moves VX at turn-on by 2.4 to 3.5 times its size. With the offset of 7 mV at 3 sigma this is 17 mV to 24 mV, about the 20 mV that the VX-at-turn-on budget allows for the offset. On the schematic ``offset_gain`` is 1.67, and the test holds the move there between one and two times the ideal and checks the printed figure against a run with INN raised in the deck.
 
 Sizing of comparator_vx
 -----------------------

@@ -124,7 +124,7 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - If the dead-time comparator samples VX when the NMOS gate passes VIN/2, it samples late. By then the switch is about 0.3 V above its threshold and has already pulled VX down, so the loop reads near 0 V while VX was +81 mV to +226 mV when the channel opened. A StrongARM that integrates for some 100 ps after its clock sees mostly −IL·RON, so the loop drifts earlier whatever its code, and tt reaches 168 mV to 175 mV.
      - Blocks the vx_on rows, or lets them pass while the switch turns on hard.
      - The comparator is clocked from an earlier stage of the NMOS gate driver, chosen so that its sampling instant falls where the NMOS gate crosses the switch's threshold. The instant is measured on ``comparator_vx`` with a ramp at the VX slew, and the transient takes VX at turn-on at that threshold crossing.
-     - Stage 2 for the measurement. ``sampling_vx`` gives 484 ps at tt, 691 ps at ss and 354 ps at ff after the CLKB edge (Clocked comparators, section Timing of comparator_vx). An input offset moves VX at turn-on by 2.5 to 3.5 times its size, which the VX budget must carry. Open for the rest. Stage 4 picks the driver stage that clocks the comparator, and the transient of stage 6 holds the vx_on rows.
+     - Stage 2 for the measurement. ``sampling_vx`` gives 484 ps at tt, 691 ps at ss and 354 ps at ff after the CLKB edge (Clocked comparators, section Timing of comparator_vx). An input offset moves VX at turn-on by 2.4 to 3.5 times its size, which the VX budget must carry. Open for the rest. Stage 4 picks the driver stage that clocks the comparator, and the transient of stage 6 holds the vx_on rows.
    * - T3
      - A bang-bang bias lock that changes its code every 16 cycles moves the dead time at each change by the code step times the VX fall time plus the line's delay. At ff a 2 % step gives 25 ps, which adds 53 mV to the 104 mV budget. A 6-bit DAC gives 210 mV to 261 mV at ff.
      - Blocks vx_on at ff.

@@ -128,11 +128,14 @@ def sampling(folder):
     # An ideal sampler would move by 10 mV / slew. The INP device's gain falls as the ramp runs away
     # from PGND within the aperture, so the instant moves further, but by less than twice that.
     raised = simulate(folder, "sampling_raised_reference", deck("sampling_vx", [
-        ("vminus INN 0 0", f"vminus INN 0 {REFERENCE_MV}m")]))
+        ("vminus INN 0 {reference}", f"vminus INN 0 {{reference + {REFERENCE_MV}m}}")]))
     moved = figure(raised, "sampling_ps") - instant
     ideal = REFERENCE_MV / slew
     check(f"INN at +{REFERENCE_MV:.0f} mV moves the instant later by 1 to 2 times {ideal:.2f} ps",
           ideal <= moved <= 2 * ideal, f"{moved:+.2f} ps")
+    printed = figure(plain, "offset_gain") * ideal
+    check("offset_gain gives the same move", abs(moved - printed) <= INSTANT_PS,
+          f"{printed:+.2f} ps from offset_gain {figure(plain, 'offset_gain'):.4f}")
 
 
 def device_voltages(folder):
