@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from pulse_model import WAKING, Controller, Converter, Simulation, overrides
+from pulse_model import WAKING, Controller, Converter, Simulation, overrides, report
 
 IL_OFF_LIMIT = 500e-6
 SPAN_TARGET = 1e-3
@@ -123,11 +123,7 @@ def main(arguments):
         ("case_holds", int(bool(case_failures))),
         ("fix.within_limits", int(not fix_failures)),
     ]
-    for key, value in results:
-        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
-    for failure in fix_failures:
-        print(f"fail: {failure}", file=sys.stderr)
-    return 1 if fix_failures else 0
+    return report(results, fix_failures)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from pulse_model import check_numbers
+from pulse_model import check_numbers, overrides, report
 
 VIN_CORNERS = (1.35, 1.5, 1.65)
 SPREADS = (-0.2, -0.1, 0.0, 0.1, 0.2)
@@ -71,24 +71,6 @@ class Design:
     @property
     def has_losses(self):
         return self.dcr + self.ron_pmos + self.ron_nmos > 0
-
-
-def overrides(items):
-    """Design fields from name=value strings."""
-    names = {item.name for item in fields(Design)}
-    found = {}
-    for item in items:
-        name, equals, text = item.partition("=")
-        name = name.strip()
-        if not equals or not text.strip():
-            raise ValueError(f"expected name=value: {item!r}")
-        if name not in names:
-            raise ValueError(f"no design value called {name!r}")
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise ValueError(f"{name}: not a number: {text!r}") from None
-    return found
 
 
 def corner_list(text):
@@ -379,7 +361,7 @@ def main(arguments):
     options = parser.parse_args(arguments)
 
     try:
-        design = Design(**overrides(options.set))
+        design = Design(**overrides(options.set, Design))
         vins = corner_list(options.vin)
         for vin in vins:
             check_vin(design, vin)
@@ -511,11 +493,7 @@ def main(arguments):
         ("chosen.within_limits", int(not failures)),
     ]
 
-    for key, value in results:
-        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
-    for failure in failures:
-        print(f"fail: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return report(results, failures)
 
 
 if __name__ == "__main__":

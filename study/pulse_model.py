@@ -1,4 +1,5 @@
 import math
+import sys
 from dataclasses import dataclass, fields, replace
 
 import numpy as np
@@ -294,9 +295,10 @@ class Record:
         return {name: values[keep] for name, values in self.pulses.items()}
 
 
-def overrides(items):
-    """Converter fields from name=value strings."""
-    kinds = {item.name: type(item.default) for item in fields(Converter)}
+def overrides(items, record=None):
+    """Fields of the dataclass RECORD, the Converter unless given, from name=value strings."""
+    record = record or Converter
+    kinds = {item.name: type(item.default) for item in fields(record)}
     found = {}
     for item in items:
         name, equals, text = item.partition("=")
@@ -304,12 +306,21 @@ def overrides(items):
         if not equals or not text.strip():
             raise ValueError(f"expected name=value: {item!r}")
         if name not in kinds:
-            raise ValueError(f"no converter value called {name!r}")
+            raise ValueError(f"no {record.__name__.lower()} value called {name!r}")
         try:
             found[name] = kinds[name](text.strip())
         except ValueError:
             raise ValueError(f"{name}: not a number: {text!r}") from None
     return found
+
+
+def report(results, failures):
+    """Print the figures {key value} and the failures of a study, and return its exit status."""
+    for key, value in results:
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    for failure in failures:
+        print(f"fail: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def single_pulse(converter, vout, on_time=None):

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from pulse_model import Controller, Converter, Simulation, overrides
+from pulse_model import Controller, Converter, Simulation, overrides, report
 
 EXIT_VOUT_MIN = 0.5
 PLAN_CYCLES = 3000
@@ -112,11 +112,7 @@ def main(arguments):
         ("fix.required_cycles", required),
         ("fix.within_limits", int(not failures)),
     ]
-    for key, value in results:
-        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
-    for failure in failures:
-        print(f"fail: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return report(results, failures)
 
 
 if __name__ == "__main__":

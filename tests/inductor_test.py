@@ -166,7 +166,7 @@ check("a NaN VIN is refused", refused(figures, part, math.nan, 10e-6))
 check("an empty corner list is refused", refused(inductor.corner_list, " "))
 check("an empty corner is refused", refused(inductor.corner_list, "1.35,,1.65"))
 check("a text corner is refused", refused(inductor.corner_list, "1.35,high"))
-check("an unknown design value is refused", refused(inductor.overrides, ["inductor=10e-6"]))
+check("an unknown design value is refused", refused(inductor.overrides, ["inductor=10e-6"], inductor.Design))
 
 # the study as run
 script = str(ROOT / "study" / "inductor.py")
