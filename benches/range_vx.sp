@@ -53,18 +53,7 @@ let stress_low_gw_v = 0
 let stress_high_gs_v = 0
 let stress_high_gd_v = 0
 let stress_high_gw_v = 0
-let gate_source = 0
-let gate_drain = 0
-let gate_well = 0
-let core = 0
-let junction = 0
 let junction_max_v = 0
-let split = 0
-let agree = 0
-let high = 0
-let right = 0
-let value = 0
-let last = 0
 let case = 0
 while case < 16
   let value = levels[case]

@@ -1,24 +1,8 @@
 #!/bin/sh
 set -u
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-cases=$root/tests/cases/centroid
-check=$root/lib/check/run.sh
-started=$(date +%s)
-
-if [ -z "${PDK_ROOT:-}" ]; then
-    echo "centroid tests: PDK_ROOT is not set"
-    exit 1
-fi
-rcfile=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-
-work=$(mktemp -d "${TMPDIR:-/tmp}/centroid_tests.XXXXXX") || exit 1
-trap 'rm -rf "$work"' EXIT
-mkdir "$work/layouts"
-
-magic_batch() {
-    timeout 300 magic -dnull -noconsole -rcfile "$rcfile" "$1" </dev/null >"$2" 2>&1
-}
+kind=centroid
+. "$(dirname "$0")/layout_tests.sh"
 
 # layouts from the pair tiler
 for cell in $(awk '!/^#/ && $2 ~ /^tiled:/ { sub(/^tiled:/, "", $2); print $2 }' "$cases/cases" | sort -u); do
@@ -36,10 +20,8 @@ CENTROID_OUT=$work/layouts magic_batch "$cases/painted.tcl" "$work/painted.log" 
     echo "centroid tests: the painted layouts were not all written"
 
 # broken layouts
-printf 'this is a text file and not a layout\n' >"$work/layouts/text.gds"
+broken_layouts good
 if [ -s "$work/layouts/good.gds" ]; then
-    size=$(wc -c <"$work/layouts/good.gds")
-    head -c $((size / 2)) "$work/layouts/good.gds" >"$work/layouts/truncated_good.gds"
     # HEADER and BGNLIB always take 34 bytes, so byte 36 is the type of LIBNAME
     cp "$work/layouts/good.gds" "$work/layouts/corrupted_good.gds"
     printf '\167' | dd of="$work/layouts/corrupted_good.gds" bs=1 seek=36 conv=notrunc 2>/dev/null

@@ -10,19 +10,7 @@ sys.path.insert(0, str(ROOT / "study"))
 import inductor
 from inductor import Design, figures, judge, pulse, ring_closed, ring_integrated, zvs_limit
 from pulse_model import Converter, single_pulse
-
-failures = []
-
-
-def check(name, passed, detail=""):
-    print(f"{'ok  ' if passed else 'FAIL'} {name}" + (f": {detail}" if detail and not passed else ""))
-    if not passed:
-        failures.append(name)
-
-
-def close(value, expected, tolerance):
-    return abs(value - expected) <= tolerance * abs(expected)
-
+from study_checks import check, close, finish
 
 def refused(function, *arguments, **keywords):
     try:
@@ -198,5 +186,4 @@ for arguments in garbled:
     check(f"inductor.py {' '.join(arguments)} is refused", run.returncode != 0 and " = " not in run.stdout,
           f"exit {run.returncode}, printed {run.stdout[:80]!r}")
 
-print(f"{len(failures)} failed" if failures else "all passed")
-sys.exit(1 if failures else 0)
+finish()

@@ -1,34 +1,16 @@
 #!/bin/sh
 set -u
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-cases=$root/tests/cases/ring
-check=$root/lib/check/run.sh
-started=$(date +%s)
-
-if [ -z "${PDK_ROOT:-}" ]; then
-    echo "ring tests: PDK_ROOT is not set"
-    exit 1
-fi
-rcfile=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-
-work=$(mktemp -d "${TMPDIR:-/tmp}/ring_tests.XXXXXX") || exit 1
-trap 'rm -rf "$work"' EXIT
-mkdir "$work/layouts"
+kind=ring
+. "$(dirname "$0")/layout_tests.sh"
 
 # painted layouts
-RING_LIB=$root/lib RING_OUT=$work/layouts \
-    timeout 300 magic -dnull -noconsole -rcfile "$rcfile" "$cases/painted.tcl" \
-    </dev/null >"$work/painted.log" 2>&1
+RING_LIB=$root/lib RING_OUT=$work/layouts magic_batch "$cases/painted.tcl" "$work/painted.log"
 grep '^paint ' "$work/painted.log" | grep -v ': written$' | sed 's/^/ring tests: /'
 [ -s "$work/layouts/closed.gds" ] || echo "ring tests: the painted layouts were not written"
 
 # broken layouts
-printf 'this is a text file and not a layout\n' >"$work/layouts/text.gds"
-if [ -s "$work/layouts/closed.gds" ]; then
-    size=$(wc -c <"$work/layouts/closed.gds")
-    head -c $((size / 2)) "$work/layouts/closed.gds" >"$work/layouts/truncated_closed.gds"
-fi
+broken_layouts closed
 
 layout_path() {
     case $1 in

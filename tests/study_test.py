@@ -9,19 +9,7 @@ sys.path.insert(0, str(ROOT / "study"))
 import burst_pulses
 import startup_mode
 from pulse_model import Controller, Converter, Simulation, single_pulse
-
-failures = []
-
-
-def check(name, passed, detail=""):
-    print(f"{'ok  ' if passed else 'FAIL'} {name}" + (f": {detail}" if detail and not passed else ""))
-    if not passed:
-        failures.append(name)
-
-
-def close(value, expected, tolerance):
-    return abs(value - expected) <= tolerance * abs(expected)
-
+from study_checks import check, close, finish
 
 # one pulse against hand calculation
 lossless = Converter(dcr=0.0, ron_pmos=0.0, ron_nmos=0.0)
@@ -101,5 +89,4 @@ for script in ("startup_mode.py", "burst_pulses.py"):
               run.returncode != 0 and " = " not in run.stdout,
               f"exit {run.returncode}, printed {run.stdout[:80]!r}")
 
-print(f"{len(failures)} failed" if failures else "all passed")
-sys.exit(1 if failures else 0)
+finish()
