@@ -12,7 +12,7 @@ proc vietile::in_magic {} {
 }
 
 if {[vietile::in_magic]} {
-    foreach part {draw/paint draw/strip draw/route leaf/ring_segment tiler/pair tiler/guard_ring leaf/comparator} {
+    foreach part {draw/paint draw/strip draw/route leaf/ring_segment tiler/pair tiler/guard_ring tiler/rows leaf/comparator} {
         source [file join $vietile::home $part.tcl]
     }
 }

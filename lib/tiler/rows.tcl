@@ -1,0 +1,588 @@
+namespace eval vietile::tiler {
+    variable row_models {
+        n {models {nfet_01v8 nfet_01v8_lvt} body VSS}
+        p {models {pfet_01v8} body VDD}
+    }
+    variable port_classes {input output inout}
+    variable port_uses {signal clock power ground}
+}
+
+# Draw into CELL the rows of transistors of PAIRS, from the bottom, each a
+# dict {n DEVICES p DEVICES} of devices {name d g s b model w l} with one
+# finger each, and make the ports PORTS {net class use} in their order, with
+# VDD and VSS added where missing. A pair holds from the bottom the VSS rail,
+# the n row with its gate pads on top, the p row with its gate pads below and
+# the VDD rail. Every other pair is mirrored, so that neighbouring pairs
+# share a rail. Returns the bounds, the columns {net {x ..}}, the rails
+# {{net y} ..} from the bottom and the pins {net {layer x0 y0 x1 y1}}.
+proc vietile::tiler::rows {cell pairs ports} {
+    variable ::vietile::draw::rule
+    set clearance 60
+    set rail [expr {$rule(rail) / 2}]
+    set ports [rows_ports $pairs $ports]
+    set count [llength $pairs]
+
+    # Slots number the bands and rails from the bottom, rail k on slot 5k
+    # and the four bands of pair i on the slots 5i + 1 to 5i + 4.
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        set types [expr {$i % 2 ? {p n} : {n p}}]
+        foreach type $types place {first second} {
+            set devices [pair_devices [lindex $pairs $i] $type]
+            if {![llength $devices]} {
+                continue
+            }
+            if {$place eq "first"} {
+                set side top
+                set slots [dict create source [expr {5 * $i + 1}] gate [expr {5 * $i + 2}]]
+                set home_rail $i
+            } else {
+                set side bottom
+                set slots [dict create source [expr {5 * $i + 4}] gate [expr {5 * $i + 3}]]
+                set home_rail [expr {$i + 1}]
+            }
+            set plan [row_plan $devices $side]
+            lappend rows [dict create pair $i type $type side $side slots $slots \
+                rail $home_rail home [rail_net $home_rail] plan $plan]
+        }
+    }
+
+    # routed terminals {slot pair x} of each net
+    set routed [dict create]
+    foreach row $rows {
+        set plan [dict get $row plan]
+        foreach kind {source gate} key {nodes gates} {
+            set slot [dict get $row slots $kind]
+            foreach terminal [dict get $plan $key] {
+                lassign $terminal net x
+                if {$kind eq "source" && $net eq [dict get $row home]} {
+                    continue
+                }
+                dict lappend routed $net [list $slot [dict get $row pair] $x]
+            }
+        }
+    }
+
+    set columns [place_columns [wanted_columns $routed $rows $count]]
+
+    # what each band reaches and forces
+    set reach [dict create]
+    foreach column $columns {
+        foreach slot [dict get $column bands] {
+            set net [dict get $column net]
+            set xs {}
+            if {[dict exists $reach $slot $net]} {
+                set xs [dict get $reach $slot $net]
+            }
+            dict set reach $slot $net [linsert $xs end [dict get $column x]]
+        }
+    }
+    set force [dict create]
+    foreach port $ports {
+        set net [lindex $port 0]
+        if {$net in {VDD VSS} || ![dict exists $routed $net]} {
+            continue
+        }
+        set terminals [dict get $routed $net]
+        if {[llength $terminals] == 1} {
+            dict lappend force [lindex $terminals 0 0] $net
+        }
+    }
+
+    # tracks beside each row
+    set rows [lmap row $rows {
+        set plan [dict get $row plan]
+        set shapes [dict get $plan shapes]
+        set tracks {}
+        foreach kind {source gate} key {nodes gates} direction {-1 1} {
+            set slot [dict get $row slots $kind]
+            set options [list -reach {} -force {} -skip {}]
+            if {[dict exists $reach $slot]} {
+                dict set options -reach [dict get $reach $slot]
+            }
+            if {[dict exists $force $slot]} {
+                dict set options -force [dict get $force $slot]
+            }
+            if {$kind eq "source"} {
+                dict set options -skip [list [dict get $row home]]
+            }
+            set step [expr {$direction * $rule(track_pitch) * [dict get $plan sign]}]
+            set band [vietile::draw::band [dict get $plan $key] [dict get $plan ${kind}_origin] \
+                $step {*}$options]
+            lappend shapes {*}[dict get $band shapes]
+            dict for {net segments} [dict get $band tracks] {
+                foreach segment $segments {
+                    lappend tracks [list $slot $net {*}$segment]
+                }
+            }
+        }
+        dict set row shapes $shapes
+        dict set row tracks $tracks
+        dict set row extent [vietile::draw::extent $shapes]
+        set row
+    }]
+
+    # stacking
+    lassign [stack_rows $rows $count $clearance] rows rail_ys
+    set well_half [tap_well]
+
+    set shapes {}
+    set tracks {}
+    foreach row $rows {
+        set offset [dict get $row offset]
+        lappend shapes {*}[vietile::draw::move [dict get $row shapes] 0 $offset]
+        foreach track [dict get $row tracks] {
+            lassign $track slot net y low high
+            lappend tracks [list $slot $net [expr {$y + $offset}] $low $high]
+        }
+        set nodes [vietile::draw::move_terminals [dict get $row plan nodes] 0 $offset]
+        set rail_y [lindex $rail_ys [dict get $row rail]]
+        lappend shapes {*}[vietile::draw::reach $nodes [dict get $row home] $rail_y]
+    }
+
+    # columns
+    set half [expr {$rule(via2) / 2 + $rule(via2_margin)}]
+    set found [dict create]
+    set labels [dict create]
+    set column_shapes {}
+    foreach column $columns {
+        set net [dict get $column net]
+        set x [dict get $column x]
+        set stops {}
+        foreach track $tracks {
+            lassign $track slot name y low high
+            if {$name eq $net && $slot in [dict get $column bands]} {
+                lappend stops [list $net $y $low $high]
+            }
+        }
+        foreach k [dict get $column rails] {
+            set y [lindex $rail_ys $k]
+            lappend shapes {*}[vietile::draw::drop $x $y]
+            lappend stops [list $net $y [expr {$x - $half}] [expr {$x + $half}]]
+        }
+        set drawn [vietile::draw::columns $stops [dict create $net [list $x]]]
+        lappend column_shapes [list $x [lindex $drawn 0]]
+        lappend shapes {*}$drawn
+        dict lappend found $net $x
+        dict set labels $net [vietile::draw::square m3 $x \
+            [lindex [vietile::draw::column_stops $stops $net $x] 0] $rule(column)]
+    }
+    check_columns $column_shapes
+
+    # taps and rails
+    lassign [vietile::draw::extent $shapes] left - right -
+    set left [expr {$left - $clearance}]
+    set right [expr {$right + $clearance}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set kind [expr {[rail_net $k] eq "VSS" ? "substrate" : "well"}]
+        lappend shapes {*}[vietile::draw::tap $kind $left $right [lindex $rail_ys $k]]
+    }
+
+    # n-wells over the well taps
+    set margin $rule(well_over_diffusion)
+    for {set k 1} {$k <= $count} {incr k 2} {
+        set y [lindex $rail_ys $k]
+        set low [expr {$y - $well_half}]
+        set high [expr {$y + $well_half}]
+        foreach row $rows {
+            if {[dict get $row rail] != $k} {
+                continue
+            }
+            lassign [vietile::draw::extent [dict get $row shapes] {pdiff pfet pdc}] - y0 - y1
+            set low [expr {min($low, [dict get $row offset] + $y0 - $margin)}]
+            set high [expr {max($high, [dict get $row offset] + $y1 + $margin)}]
+        }
+        lappend shapes [vietile::draw::box nwell [expr {$left - $margin}] $low \
+            [expr {$right + $margin}] $high]
+    }
+
+    vietile::draw::open $cell
+    vietile::draw::paint $shapes
+
+    # labels on the columns, else on the first track
+    set half [expr {$rule(track) / 2}]
+    foreach track [lsort -integer -index 2 $tracks] {
+        lassign $track slot net y low
+        if {![dict exists $labels $net]} {
+            dict set labels $net [list m2 $low [expr {$y - $half}] [expr {$low + $rule(track)}] [expr {$y + $half}]]
+        }
+    }
+    foreach net {VSS VDD} {
+        set y [lindex $rail_ys [lsearch -exact [rail_nets $count] $net]]
+        dict set labels $net [list m1 $left [expr {$y - $rail}] [expr {$left + $rule(rail)}] [expr {$y + $rail}]]
+    }
+    set port_nets [lmap port $ports {lindex $port 0}]
+    set inner {}
+    dict for {net place} $labels {
+        if {$net ni $port_nets} {
+            lappend inner [list $net {*}$place]
+        }
+    }
+    vietile::draw::label $inner
+    set index 0
+    set pins [dict create]
+    foreach port $ports {
+        lassign $port net class use
+        if {![dict exists $labels $net]} {
+            error "rows: port $net has no metal to carry its label"
+        }
+        vietile::draw::port [incr index] $net {*}[dict get $labels $net] $class $use
+        dict set pins $net [dict get $labels $net]
+    }
+
+    set rails [lmap net [rail_nets $count] y $rail_ys {list $net $y}]
+    dict create bounds [vietile::draw::extent $shapes] columns $found rails $rails pins $pins
+}
+
+# Stack ROWS and the rails of COUNT pairs from the bottom, CLEARANCE apart,
+# and return the rows with their offsets and the y of each rail. An n row
+# next to a VDD rail keeps the spacing of n diffusion to the rail's well,
+# taken as wide as the least well width.
+proc vietile::tiler::stack_rows {rows count clearance} {
+    variable ::vietile::draw::rule
+    set rail [expr {$rule(rail) / 2}]
+    set well_half [tap_well]
+    set well_reach [expr {$well_half + $rule(well_to_ndiff)}]
+    set rail_ys [list 0]
+    set edge $rail
+    set last [rail_net 0]
+    set placed {}
+    for {set i 0} {$i < $count} {incr i} {
+        foreach row $rows {
+            if {[dict get $row pair] != $i} {
+                continue
+            }
+            lassign [dict get $row extent] - low - high
+            set offset [expr {$edge + $clearance - $low}]
+            if {$last eq "VDD" && [dict get $row type] eq "n"} {
+                set diffusion [lindex [vietile::draw::extent [dict get $row shapes] ndiff] 1]
+                set offset [expr {max($offset, [lindex $rail_ys end] + $well_reach - $diffusion)}]
+            }
+            dict set row offset $offset
+            lappend placed $row
+            set edge [expr {$offset + $high}]
+            set last [dict get $row type]
+        }
+        set y [expr {$edge + $clearance + $rail}]
+        if {$last eq "n" && [rail_net [expr {$i + 1}]] eq "VDD"} {
+            set row [lindex $placed end]
+            set diffusion [lindex [vietile::draw::extent [dict get $row shapes] ndiff] 3]
+            set y [expr {max($y, [dict get $row offset] + $diffusion + $well_reach)}]
+        }
+        lappend rail_ys $y
+        set edge [expr {$y + $rail}]
+        set last [rail_net [expr {$i + 1}]]
+    }
+    list $placed $rail_ys
+}
+
+# The schematic of the same rows as a SPICE subcircuit, one line for each
+# finger, with the ports in the order that rows makes them.
+proc vietile::tiler::rows_netlist {cell pairs ports} {
+    set ports [rows_ports $pairs $ports]
+    set lines [list "* $cell" ".subckt $cell [join [lmap port $ports {lindex $port 0}]]"]
+    foreach pair $pairs {
+        foreach type {n p} {
+            foreach device [pair_devices $pair $type] {
+                lassign $device name d g s b model w l
+                lappend lines "X$name $d $g $s $b sky130_fd_pr__$model w=$w l=$l"
+            }
+        }
+    }
+    lappend lines ".ends $cell" ""
+    join $lines \n
+}
+
+# Check the pairs and ports, and return the ports with VDD and VSS added
+# where missing.
+proc vietile::tiler::rows_ports {pairs ports} {
+    variable row_models
+    variable port_classes
+    variable port_uses
+    variable ::vietile::draw::rule
+    if {![llength $pairs]} {
+        error "rows: no pairs"
+    }
+    set nets [dict create VDD VDD VSS VSS]
+    set names [dict create]
+    set index 0
+    foreach pair $pairs {
+        incr index
+        if {[catch {dict size $pair}] || [llength [dict keys $pair]] != [llength $pair] / 2} {
+            error "rows: pair $index is not a dict"
+        }
+        foreach key [dict keys $pair] {
+            if {$key ni {n p}} {
+                error "rows: pair $index has a key $key besides n and p"
+            }
+        }
+        if {![llength [pair_devices $pair n]] && ![llength [pair_devices $pair p]]} {
+            error "rows: pair $index has no device"
+        }
+        foreach type {n p} {
+            set models [dict get $row_models $type models]
+            set body [dict get $row_models $type body]
+            foreach device [pair_devices $pair $type] {
+                if {[llength $device] != 8} {
+                    error "rows: device {$device} is not {name d g s b model w l}"
+                }
+                lassign $device name d g s b model w l
+                check_name device $name
+                if {[dict exists $names [string tolower $name]]} {
+                    error "rows: device name $name is used twice"
+                }
+                dict set names [string tolower $name] 1
+                if {$model ni $models} {
+                    error "rows: device $name is $model, but the $type row takes [join $models { or }]"
+                }
+                if {$b ne $body} {
+                    error "rows: device $name has its body on $b, not $body"
+                }
+                foreach net [list $d $g $s] {
+                    check_name net $net
+                    set folded [string toupper $net]
+                    if {[dict exists $nets $folded] && [dict get $nets $folded] ne $net} {
+                        error "rows: nets $net and [dict get $nets $folded] differ only in case"
+                    }
+                    dict set nets $folded $net
+                }
+                foreach {key value least} [list w $w $rule(min_width) l $l $rule(min_length)] {
+                    if {![string is double -strict $value]} {
+                        error "rows: device $name has $key $value, not a number"
+                    }
+                    if {[catch {vietile::draw::u $value} units]} {
+                        error "rows: device $name has $key $value um, off the 5 nm grid"
+                    }
+                    if {$units < $least} {
+                        error "rows: device $name has $key $value um, below [vietile::draw::um $least] um"
+                    }
+                }
+            }
+        }
+    }
+
+    set complete {}
+    set listed {}
+    foreach port $ports {
+        if {[llength $port] != 3} {
+            error "rows: port {$port} is not {net class use}"
+        }
+        lassign $port net class use
+        if {$class ni $port_classes} {
+            error "rows: port $net has class $class, not one of $port_classes"
+        }
+        if {$use ni $port_uses} {
+            error "rows: port $net has use $use, not one of $port_uses"
+        }
+        if {![dict exists $nets [string toupper $net]] || [dict get $nets [string toupper $net]] ne $net} {
+            error "rows: port $net is no net of the devices"
+        }
+        if {$net in $listed} {
+            error "rows: port $net is listed twice"
+        }
+        lappend listed $net
+        lappend complete $port
+    }
+    foreach {net use} {VDD power VSS ground} {
+        if {$net ni $listed} {
+            lappend complete [list $net inout $use]
+        }
+    }
+    return $complete
+}
+
+proc vietile::tiler::check_name {what name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "rows: $what name \"$name\" is not a word of letters, digits and underscores"
+    }
+}
+
+proc vietile::tiler::pair_devices {pair type} {
+    if {[dict exists $pair $type]} {
+        return [dict get $pair $type]
+    }
+    return {}
+}
+
+# half the height of the n-well around a well tap alone
+proc vietile::tiler::tap_well {} {
+    variable ::vietile::draw::rule
+    expr {max($rule(tap) / 2 + $rule(well_over_tap), $rule(well_width) / 2)}
+}
+
+# Rail k from the bottom is a VSS rail when k is even.
+proc vietile::tiler::rail_net {k} {
+    expr {$k % 2 ? "VDD" : "VSS"}
+}
+
+proc vietile::tiler::rail_nets {count} {
+    set nets {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend nets [rail_net $k]
+    }
+    return $nets
+}
+
+# the rail of NET that bounds pair PAIR
+proc vietile::tiler::supply_rail {net pair} {
+    expr {[rail_net $pair] eq $net ? $pair : $pair + 1}
+}
+
+# Plan one row from DEVICES, left to right from x = 0, with its gate pads on
+# SIDE. Runs of one model are chained into strips, which share one pad row.
+proc vietile::tiler::row_plan {devices side} {
+    variable ::vietile::draw::rule
+    set runs {}
+    foreach device $devices {
+        lassign $device name d g s b model w l
+        set entry [dict create d $d g $g s $s w $w l $l fingers 1]
+        if {[llength $runs] && [lindex $runs end 0] eq $model} {
+            lset runs end 1 end+1 $entry
+        } else {
+            lappend runs [list $model [list $entry]]
+        }
+    }
+    set strips {}
+    foreach run $runs {
+        lassign $run model entries
+        foreach strip [vietile::draw::chain $entries] {
+            lappend strips [list $model $strip]
+        }
+    }
+
+    set top 0
+    foreach entry $strips {
+        lassign $entry model strip
+        set trial [vietile::draw::strip $model {*}$strip -well 0]
+        set top [expr {max($top, [dict get $trial top])}]
+    }
+
+    set row [dict create shapes {} nodes {} gates {}]
+    set x 0
+    foreach entry $strips {
+        lassign $entry model strip
+        set plan [vietile::draw::strip $model {*}$strip -side $side -well 0 -top $top]
+        set plan [vietile::draw::shift $plan $x 0]
+        foreach key {shapes nodes gates} {
+            dict lappend row $key {*}[dict get $plan $key]
+        }
+        foreach key {source_origin gate_origin sign} {
+            dict set row $key [dict get $plan $key]
+        }
+        set x [expr {$x + [dict get $plan width] + $rule(diffusion_space)}]
+    }
+    dict set row width [expr {$x - $rule(diffusion_space)}]
+    return $row
+}
+
+# The columns {net wanted bands rails low high} that ROUTED {net {{slot pair
+# x} ..}} needs, in the order of placing: one for each net with terminals in
+# more than one band, one for the routed terminals of a supply net in each
+# pair, landing on the pair's rail of that net, and one joining the rails of
+# a supply net where it has more than one.
+proc vietile::tiler::wanted_columns {routed rows count} {
+    variable ::vietile::draw::rule
+    set columns {}
+    dict for {net terminals} $routed {
+        if {$net in {VDD VSS}} {
+            foreach pair [lsort -integer -unique [lmap terminal $terminals {lindex $terminal 1}]] {
+                set group [lsearch -all -inline -index 1 $terminals $pair]
+                set home_rail [supply_rail $net $pair]
+                lappend columns [column_wanted $net $group [list $home_rail]]
+            }
+            continue
+        }
+        if {[llength [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]] > 1} {
+            lappend columns [column_wanted $net $terminals {}]
+        }
+    }
+    set columns [lsort -command vietile::tiler::by_wanted $columns]
+
+    # rails of one net joined at the row ends
+    set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row plan width}]]
+    set ends [dict create VSS [expr {$rule(column) / 2}] VDD [expr {$width - $rule(column) / 2}]]
+    foreach net {VSS VDD} {
+        set joined [lsearch -all -exact [rail_nets $count] $net]
+        if {[llength $joined] > 1} {
+            lappend columns [dict create net $net wanted [dict get $ends $net] bands {} \
+                rails $joined low [expr {5 * [lindex $joined 0]}] high [expr {5 * [lindex $joined end]}]]
+        }
+    }
+    return $columns
+}
+
+# A column of NET over TERMINALS {slot pair x} that lands on RAILS, wanted
+# at the mean x of the terminals. Its slots run from low to high, where rail
+# k lies on slot 5k.
+proc vietile::tiler::column_wanted {net terminals rails} {
+    set bands [lsort -integer -unique [lmap terminal $terminals {lindex $terminal 0}]]
+    set xs [lmap terminal $terminals {lindex $terminal 2}]
+    set slots [concat $bands [lmap k $rails {expr {5 * $k}}]]
+    dict create net $net wanted [expr {round([tcl::mathop::+ {*}$xs] / double([llength $xs]))}] \
+        bands $bands rails $rails low [tcl::mathfunc::min {*}$slots] high [tcl::mathfunc::max {*}$slots]
+}
+
+proc vietile::tiler::by_wanted {a b} {
+    set order [expr {[dict get $a wanted] - [dict get $b wanted]}]
+    if {$order == 0} {
+        return [string compare [dict get $a net] [dict get $b net]]
+    }
+    return $order
+}
+
+# Give each column in turn the free x nearest to the one it wants. Two
+# columns share an x only with a whole slot between their spans.
+proc vietile::tiler::place_columns {columns} {
+    variable ::vietile::draw::rule
+    set pitch $rule(column_pitch)
+    set placed {}
+    foreach column $columns {
+        set wanted [dict get $column wanted]
+        set blocking {}
+        foreach other $placed {
+            if {[dict get $column low] <= [dict get $other high] + 1
+                    && [dict get $other low] <= [dict get $column high] + 1} {
+                lappend blocking [dict get $other x]
+            }
+        }
+        set best ""
+        foreach candidate [concat [list $wanted] {*}[lmap x $blocking {
+            list [expr {$x - $pitch}] [expr {$x + $pitch}]
+        }]] {
+            set free 1
+            foreach x $blocking {
+                if {abs($candidate - $x) < $pitch} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free && ($best eq "" || abs($candidate - $wanted) < abs($best - $wanted))} {
+                set best $candidate
+            }
+        }
+        dict set column x $best
+        lappend placed $column
+    }
+    return $placed
+}
+
+# Columns that share an x must keep the m3 spacing along it.
+proc vietile::tiler::check_columns {drawn} {
+    variable ::vietile::draw::rule
+    set space [expr {$rule(column_pitch) - $rule(column)}]
+    set count [llength $drawn]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set one [lindex $drawn $i]
+            set other [lindex $drawn $j]
+            if {[lindex $one 0] != [lindex $other 0]} {
+                continue
+            }
+            lassign [lindex $one 1] - - low - high
+            lassign [lindex $other 1] - - from - to
+            if {$low < $to + $space && $from < $high + $space} {
+                error "rows: two columns at x [vietile::draw::um [lindex $one 0]] come too close"
+            }
+        }
+    }
+}

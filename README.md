@@ -9,7 +9,7 @@ The first block is `buck`, a synchronous PFM buck converter from a 1.5 V button 
 | `comparator_vout` | clocked StrongARM comparator with a NAND RS latch, nfet_01v8_lvt input pair, in a substrate guard ring | doc/comparator.rst |
 | `comparator_vx` | clocked StrongARM comparator with a NOR RS latch, pfet_01v8 input pair, in a substrate guard ring | doc/comparator.rst |
 
-Every cell is drawn from leaves and tilers of the library. The leaves so far are the StrongARM comparator and the tap ring segment, and the tilers are the common-centroid pair and the guard ring. `make test` runs two checks of the project's own on the built layouts, the centroid check on every input pair and the ring check on every guard ring, each with its own tests.
+Every cell is drawn from leaves and tilers of the library. The leaves so far are the StrongARM comparator and the tap ring segment, and the tilers are the common-centroid pair, the guard ring and the row tiler. `make test` runs two checks of the project's own on the built layouts, the centroid check on every input pair and the ring check on every guard ring, each with its own tests.
 
 ## Commands
 
@@ -57,5 +57,6 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | doc/comparator.rst | `comparator_vout` and `comparator_vx`: operation, pins, layout and measured figures |
 | doc/inductor.rst | the bench inductor: its bounds over VIN and L, the chosen part, and the IPK, NMOS on-time, VX slew and fall-time ranges for the delay lines |
 | doc/guard_ring.rst | the ring segment, the guard ring tiler, the rings of the comparators and the ring check |
+| doc/rows.rst | the row tiler: layout of its pairs, rows and routing, its arguments and results, and its limits |
 | doc/design_review.rst | findings of the reviews of the plan, each with its fix and the test or stage that covers it |
 | doc/controller_notes.rst | rules for the sequencer and the counters that the review findings add |
