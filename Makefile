@@ -48,6 +48,9 @@ unit: all
 	python3 tests/offset_shift.py
 	python3 tests/offset_bench.py
 	python3 tests/comparator_vx.py
+	python3 tests/transfer_test.py
+	tclsh tests/mirror_order.tcl
+	python3 tests/transfer_step.py
 	python3 tests/study_test.py
 	python3 study/inductor.py
 	python3 tests/inductor_test.py

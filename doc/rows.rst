@@ -38,12 +38,14 @@ Rows
 
 The devices of a row are placed from x = 0 to the right, in the order listed. Consecutive devices of one model that share a diffusion node form one strip, and a device is turned round, drain for source, where that lets it share. A device of a different model, or one that shares no node with the device before it, starts a new strip 0.27 µm to the right. All strips of a row share one line of gate pads, and neighbouring fingers on one gate net share one poly bar. Fingers in a strip may differ in width.
 
+A pair given as groups places each group at the same x in both of its rows, at the first place to the right of the group before it in either row. The n and p halves of a gate then stay above each other, whatever the widths of the gates before them, and a net between the halves stays short. Diffusion is not shared across groups.
+
 Routing
 -------
 
 A diffusion node on the row's own supply, VSS in an n row or VDD in a p row, runs straight to its rail in m1 and takes no track. Every other terminal is routed, including gates on VDD or VSS and nodes on the other supply.
 
-A net with two or more routed terminals in one band gets one m2 track there, from its leftmost to its rightmost terminal, with a via1 on each terminal's m1 strap. A net with a single terminal needs no track. Tracks whose spans do not meet share a level, and the levels fill from the row outwards. A net with terminals in two or more bands gets one m3 column that joins its tracks in all of them. The column is placed as near the mean x of the net's terminals as the other columns allow, and the tracks are extended just far enough to take its via2. Columns are at least 0.63 µm apart, centre to centre, unless a whole band or rail lies between their spans, in which case they may share an x.
+A net with two or more routed terminals in one band gets one m2 track there, from its leftmost to its rightmost terminal, with a via1 on each terminal's m1 strap. A net with a single terminal needs no track. Tracks whose spans do not meet share a level, and the levels fill from the row outwards. The nets that a pair's ``order`` names take the first levels of their band in the order given, so that a designer can place a quiet net between two that must not couple. A net with terminals in two or more bands gets one m3 column that joins its tracks in all of them. The column is placed as near the mean x of the net's terminals as the other columns allow, and the tracks are extended just far enough to take its via2. Columns are at least 0.63 µm apart, centre to centre, unless a whole band or rail lies between their spans, in which case they may share an x.
 
 Supply nets are routed pair by pair. The routed terminals of VDD or VSS in one pair share a column that lands on that pair's rail of the same net, through a via1 and an m2 pad on the rail. Where a cell has more than one rail of a net, one more column near the left end of the rows joins the VSS rails and one near the right end joins the VDD rails.
 
@@ -64,7 +66,11 @@ Interface
    * - Argument
      - Contents
    * - ``PAIRS``
-     - list of pairs from the bottom, each a dict ``{n DEVICES p DEVICES}``, where either list may be empty or left out
+     - list of pairs from the bottom, each a dict ``{n DEVICES p DEVICES}``, where either list may be empty or left out, or ``{groups GROUPS}``, and either form may add ``order``
+   * - ``GROUPS``
+     - list from left to right of ``{n DEVICES p DEVICES}``, each a gate or a block of devices whose two halves start at one x
+   * - ``order``
+     - ``{n {source NETS gate NETS} p {..}}``, nets that take the first levels of a band, in that order
    * - ``DEVICES``
      - list from left to right of ``{name d g s b model w l}``, one finger each, with w and l in µm
    * - ``PORTS``
@@ -99,4 +105,4 @@ The tiler stops with an error, before it draws anything, on an input that it can
 Limits
 ------
 
-The tiler draws no guard ring, no dummy devices and no matched or mirrored routing, and it routes on m2 and m3 only. A multi-finger device is given as several entries. Diffusion is shared only between consecutive entries, and rows are not centred on one another. Bands grow as many levels as their nets need, so a dense net list makes a taller cell rather than an error.
+The tiler draws no guard ring, no dummy devices and no matched or mirrored routing, and it routes on m2 and m3 only. A multi-finger device is given as several entries. Diffusion is shared only between consecutive entries of one group, and rows are not centred on one another. Bands grow as many levels as their nets need, so a dense net list makes a taller cell rather than an error.

@@ -5,6 +5,9 @@ namespace eval vietile {
 # parts that run anywhere
 source [file join $vietile::home parameters.tcl]
 source [file join $vietile::home schematic comparator.tcl]
+source [file join $vietile::home leaf delay_unit.tcl]
+source [file join $vietile::home schematic delay_line.tcl]
+source [file join $vietile::home tiler mirror.tcl]
 
 # parts that need magic
 proc vietile::in_magic {} {
@@ -12,7 +15,7 @@ proc vietile::in_magic {} {
 }
 
 if {[vietile::in_magic]} {
-    foreach part {draw/paint draw/strip draw/route leaf/ring_segment tiler/pair tiler/guard_ring tiler/rows leaf/comparator} {
+    foreach part {draw/paint draw/strip draw/route leaf/ring_segment tiler/pair tiler/guard_ring tiler/rows tiler/delay_line leaf/comparator} {
         source [file join $vietile::home $part.tcl]
     }
 }

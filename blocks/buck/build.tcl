@@ -16,11 +16,17 @@ proc build {root} {
         file mkdir $run
         cd $run
 
-        set leaf vietile::leaf::[dict get $description leaf]
-        if {[info commands $leaf] eq ""} {
-            error "cell $cell: no leaf [dict get $description leaf]"
+        if {[dict exists $description leaf]} {
+            set drawer vietile::leaf::[dict get $description leaf]
+        } elseif {[dict exists $description tiler]} {
+            set drawer vietile::tiler::[dict get $description tiler]
+        } else {
+            error "cell $cell names no leaf or tiler"
         }
-        set drawn [$leaf $cell $description]
+        if {[info commands $drawer] eq ""} {
+            error "cell $cell: no $drawer"
+        }
+        set drawn [$drawer $cell $description]
         magic::save $cell
         magic::gds write [file join $build gds $cell.gds]
         magic::lef write

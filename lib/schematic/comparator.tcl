@@ -5,15 +5,22 @@ namespace eval vietile::schematic {
 # writes CELL to PATH, returns its device count
 proc vietile::schematic::write {parameters cell path} {
     set description [vietile::parameters::cell $parameters $cell]
-    if {![dict exists $description leaf]} {
-        error "cell $cell names no leaf"
+    if {[dict exists $description leaf]} {
+        set kind [dict get $description leaf]
+    } elseif {[dict exists $description tiler]} {
+        set kind [dict get $description tiler]
+    } else {
+        error "cell $cell names no leaf or tiler"
     }
-    switch -- [dict get $description leaf] {
+    switch -- $kind {
         comparator {
             lassign [comparator $description] ports devices
         }
+        delay_line {
+            lassign [delay_line $description] ports devices
+        }
         default {
-            error "cell $cell: no schematic for leaf [dict get $description leaf]"
+            error "cell $cell: no schematic for $kind"
         }
     }
     set lines [list "* $cell" ".subckt $cell [join $ports]"]

@@ -41,9 +41,14 @@ proc vietile::tiler::rows {cell pairs ports} {
                 set slots [dict create source [expr {5 * $i + 4}] gate [expr {5 * $i + 3}]]
                 set home_rail [expr {$i + 1}]
             }
-            set plan [row_plan $devices $side]
+            set plan [row_plan [pair_groups [lindex $pairs $i] $type] $side \
+                [group_starts [lindex $pairs $i]]]
+            set order {}
+            if {[dict exists [lindex $pairs $i] order $type]} {
+                set order [dict get [lindex $pairs $i] order $type]
+            }
             lappend rows [dict create pair $i type $type side $side slots $slots \
-                rail $home_rail home [rail_net $home_rail] plan $plan]
+                rail $home_rail home [rail_net $home_rail] plan $plan order $order]
         }
     }
 
@@ -105,6 +110,9 @@ proc vietile::tiler::rows {cell pairs ports} {
             }
             if {$kind eq "source"} {
                 dict set options -skip [list [dict get $row home]]
+            }
+            if {[dict exists $row order $kind]} {
+                dict set options -order [dict get $row order $kind]
             }
             set step [expr {$direction * $rule(track_pitch) * [dict get $plan sign]}]
             set band [vietile::draw::band [dict get $plan $key] [dict get $plan ${kind}_origin] \
@@ -312,9 +320,12 @@ proc vietile::tiler::rows_ports {pairs ports} {
             error "rows: pair $index is not a dict"
         }
         foreach key [dict keys $pair] {
-            if {$key ni {n p}} {
-                error "rows: pair $index has a key $key besides n and p"
+            if {$key ni {n p groups order}} {
+                error "rows: pair $index has a key $key besides n, p, groups and order"
             }
+        }
+        if {[dict exists $pair groups] && ([dict exists $pair n] || [dict exists $pair p])} {
+            error "rows: pair $index has groups beside its n and p rows"
         }
         if {![llength [pair_devices $pair n]] && ![llength [pair_devices $pair p]]} {
             error "rows: pair $index has no device"
@@ -398,10 +409,52 @@ proc vietile::tiler::check_name {what name} {
 }
 
 proc vietile::tiler::pair_devices {pair type} {
-    if {[dict exists $pair $type]} {
-        return [dict get $pair $type]
+    concat {*}[pair_groups $pair $type]
+}
+
+# A pair may also give the order {n {source NETS gate NETS} p {..}} in which
+# nets of a band take their levels first, for example to keep two nets that
+# switch at different times apart with a quiet net between them.
+
+# The devices of one row of PAIR in groups. A pair given as groups {{n
+# DEVICES p DEVICES} ..} has each group start at one x in both of its rows,
+# so that the two halves of a gate stay above each other.
+proc vietile::tiler::pair_groups {pair type} {
+    if {![dict exists $pair groups]} {
+        if {[dict exists $pair $type]} {
+            return [list [dict get $pair $type]]
+        }
+        return {{}}
     }
-    return {}
+    lmap group [dict get $pair groups] {
+        if {![dict exists $group $type]} {
+            list
+        } else {
+            dict get $group $type
+        }
+    }
+}
+
+# the x at which each group of PAIR starts in both rows
+proc vietile::tiler::group_starts {pair} {
+    variable ::vietile::draw::rule
+    set widths {}
+    foreach type {n p} {
+        dict set widths $type [lmap devices [pair_groups $pair $type] {
+            if {![llength $devices]} {
+                expr 0
+            } else {
+                expr {[dict get [row_plan [list $devices] top] width] + $rule(diffusion_space)}
+            }
+        }]
+    }
+    set starts {}
+    set x 0
+    foreach n [dict get $widths n] p [dict get $widths p] {
+        lappend starts $x
+        set x [expr {$x + max($n, $p)}]
+    }
+    return $starts
 }
 
 # half the height of the n-well around a well tap alone
@@ -428,31 +481,37 @@ proc vietile::tiler::supply_rail {net pair} {
     expr {[rail_net $pair] eq $net ? $pair : $pair + 1}
 }
 
-# Plan one row from DEVICES, left to right from x = 0, with its gate pads on
-# SIDE. Runs of one model are chained into strips, which share one pad row.
-proc vietile::tiler::row_plan {devices side} {
+# Plan one row from GROUPS of devices, left to right from x = 0, with its
+# gate pads on SIDE. Each group starts at or after its entry of STARTS.
+# Runs of one model within a group are chained into strips, which share one
+# pad row.
+proc vietile::tiler::row_plan {groups side {starts {}}} {
     variable ::vietile::draw::rule
-    set runs {}
-    foreach device $devices {
-        lassign $device name d g s b model w l
-        set entry [dict create d $d g $g s $s w $w l $l fingers 1]
-        if {[llength $runs] && [lindex $runs end 0] eq $model} {
-            lset runs end 1 end+1 $entry
-        } else {
-            lappend runs [list $model [list $entry]]
-        }
-    }
     set strips {}
-    foreach run $runs {
-        lassign $run model entries
-        foreach strip [vietile::draw::chain $entries] {
-            lappend strips [list $model $strip]
+    foreach devices $groups index [lsearch -all $groups *] {
+        set runs {}
+        foreach device $devices {
+            lassign $device name d g s b model w l
+            set entry [dict create d $d g $g s $s w $w l $l fingers 1]
+            if {[llength $runs] && [lindex $runs end 0] eq $model} {
+                lset runs end 1 end+1 $entry
+            } else {
+                lappend runs [list $model [list $entry]]
+            }
+        }
+        set start [expr {[llength $starts] ? [lindex $starts $index] : 0}]
+        foreach run $runs {
+            lassign $run model entries
+            foreach strip [vietile::draw::chain $entries] {
+                lappend strips [list $model $strip $start]
+                set start 0
+            }
         }
     }
 
     set top 0
     foreach entry $strips {
-        lassign $entry model strip
+        lassign $entry model strip start
         set trial [vietile::draw::strip $model {*}$strip -well 0]
         set top [expr {max($top, [dict get $trial top])}]
     }
@@ -460,7 +519,8 @@ proc vietile::tiler::row_plan {devices side} {
     set row [dict create shapes {} nodes {} gates {}]
     set x 0
     foreach entry $strips {
-        lassign $entry model strip
+        lassign $entry model strip start
+        set x [expr {max($x, $start)}]
         set plan [vietile::draw::strip $model {*}$strip -side $side -well 0 -top $top]
         set plan [vietile::draw::shift $plan $x 0]
         foreach key {shapes nodes gates} {

@@ -1,0 +1,161 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+KEYWORD = re.compile(r"transfer(?:_|\b)")
+NUMBER = re.compile(r"[+-]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|nan|inf(?:inity)?)", re.IGNORECASE)
+
+
+class Refused(Exception):
+    pass
+
+
+def value(text, where):
+    if not NUMBER.fullmatch(text):
+        return None
+    number = float(text)
+    if not math.isfinite(number):
+        raise Refused(f"{where}: {text} is not a finite number")
+    return number
+
+
+def whole(text, where):
+    number = value(text, where)
+    if number is None or number != int(number):
+        return None
+    return int(number)
+
+
+def read(log):
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise Refused(f"cannot read {log}: {error.strerror or error}") from None
+
+    settings = {}
+    delays = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or not KEYWORD.match(words[0]):
+            continue
+        where = f"{log} line {number}"
+        garbled = Refused(f"{where} does not parse: {line.strip()!r}")
+
+        if words[0] in ("transfer_codes", "transfer_fine") and len(words) == 2:
+            count = whole(words[1], where)
+            if count is None:
+                raise garbled
+            if words[0] in settings:
+                raise Refused(f"{where} repeats {words[0]}")
+            settings[words[0]] = count
+        elif words[0] == "transfer" and len(words) == 3:
+            code = whole(words[1], where)
+            delay = value(words[2], where)
+            if code is None or delay is None:
+                raise garbled
+            delays.append((code, delay, number))
+        else:
+            raise garbled
+
+    if not settings and not delays:
+        raise Refused(f"{log} holds no transfer lines")
+    for name in ("transfer_codes", "transfer_fine"):
+        if name not in settings:
+            raise Refused(f"{log} lacks the {name} line")
+    return settings["transfer_codes"], settings["transfer_fine"], delays
+
+
+def order(codes, fine, delays, log):
+    if codes < 2:
+        raise Refused(f"transfer_codes is {codes}, and a line needs at least 2 codes")
+    if fine < 1 or codes % fine:
+        raise Refused(f"transfer_codes {codes} is not a multiple of transfer_fine {fine}")
+    if codes == fine:
+        raise Refused(f"transfer_fine {fine} equals transfer_codes, so the line has no coarse boundary")
+
+    # every code once, then in order
+    first = {}
+    for code, _, line in delays:
+        if code in first:
+            raise Refused(f"{log} line {line} repeats code {code} of line {first[code]}")
+        first[code] = line
+    missing = [code for code in range(codes) if code not in first]
+    outside = [code for code in sorted(first) if not 0 <= code < codes]
+    if missing or outside:
+        problems = []
+        if missing:
+            problems.append(f"{listed(missing)} missing")
+        if outside:
+            problems.append(f"{listed(outside)} outside 0 to {codes - 1}")
+        raise Refused(f"{log} has {len(delays)} delay lines for transfer_codes {codes}, {' and '.join(problems)}")
+    for (earlier, _, _), (later, _, line) in zip(delays, delays[1:]):
+        if later < earlier:
+            raise Refused(f"{log} line {line} gives code {later} after code {earlier}, out of order")
+    return [delay for _, delay, _ in delays]
+
+
+def listed(codes):
+    return f"code {codes[0]}" if len(codes) == 1 else f"codes {', '.join(map(str, codes))}"
+
+
+def figures(delays, fine):
+    codes = len(delays)
+    steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
+    span = delays[-1] - delays[0]
+    if not all(map(math.isfinite, steps + [span])):
+        raise Refused("a delay difference overflows")
+    if span <= 0:
+        raise Refused(f"the delay does not rise from code 0 ({delays[0]:.3f} ps) to code {codes - 1} "
+                      f"({delays[-1]:.3f} ps), so the line has no LSB")
+
+    lsb = span / (codes - 1)
+    dnl = [step / lsb - 1 for step in steps]
+    highest = max(range(len(dnl)), key=dnl.__getitem__)
+    lowest = min(range(len(dnl)), key=dnl.__getitem__)
+    boundaries = [dnl[coarse * fine - 1] for coarse in range(1, codes // fine)]
+
+    lines = [
+        ("lsb_ps", lsb, 3),
+        ("range_ps", span, 3),
+        ("dnl_max_lsb", dnl[highest], 4),
+        ("dnl_max_code", highest, None),
+        ("dnl_min_lsb", dnl[lowest], 4),
+        ("dnl_min_code", lowest, None),
+        ("monotonic", int(all(step > 0 for step in steps)), None),
+    ]
+    lines += [(f"dnl_boundary_{coarse}_lsb", boundary, 4) for coarse, boundary in enumerate(boundaries, 1)]
+    lines += [("dnl_boundary_max_lsb", max(boundaries), 4), ("dnl_boundary_min_lsb", min(boundaries), 4)]
+    return [f"{name} = {shown(number, places)}" for name, number, places in lines]
+
+
+def shown(number, places):
+    if places is None:
+        return str(number)
+    text = f"{number:.{places}f}"
+    # rounding leaves -0.0000 for a tiny negative residue, which reads as a sign error
+    return f"{0:.{places}f}" if float(text) == 0 else text
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        raise Refused("takes at most one argument, the log to read")
+    if arguments:
+        log = Path(arguments[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        raise Refused("no log given, and SIGNOFF_DIR is not set")
+
+    codes, fine, delays = read(log)
+    return figures(order(codes, fine, delays, log), fine)
+
+
+if __name__ == "__main__":
+    try:
+        report = main(sys.argv[1:])
+    except Refused as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        sys.exit(1)
+    print("\n".join(report))

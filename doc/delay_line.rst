@@ -1,0 +1,267 @@
+Dead-time delay line
+====================
+
+``delay_line_dead`` delays the NMOS turn-on of ``buck`` by the code of the dead-time counter. A rising edge at IN leaves OUT as a rising edge after a delay that grows by one step of about 25 ps for each code, over 64 codes. The two high code bits choose one of four coarse segments, each the delay of one current-starved unit, and the four low bits divide the segment into 16 fine steps by interpolating between the two taps that bound it. The BIAS code sets the current of every starving device through the bias mirror inside the cell, and EN turns the mirror off between bursts.
+
+The cell is drawn by the delay-line array tiler from its description in the block's parameter file, with the delay unit leaf, the mirror tiler and the row tiler. The schematic is written from the same description.
+
+Operation
+---------
+
+A chain of five delay units runs from IN through the taps ``tap_0`` to ``tap_4``. Each unit is a current-starved inverter, whose output falls through a starving nfet on VBN, followed by a plain inverter that restores the edge. A rising edge at IN is therefore slowed in every unit, and a falling edge, which resets the line, passes unstarved. The first unit only shapes the edge, so that every tap carries an edge of the same slope, and a lone starved inverter loads the last tap as each unit loads the tap before it. Two inverters read each tap, so that the selects do not load the chain.
+
+Segment k, the value of CODE5 and CODE4, lies between taps k and k + 1. One select passes the even tap of the segment and the other the odd tap, each through one transmission gate, and two inverters drive each edge, ``even`` and ``odd``, to the ramp slots. The tap that two neighbouring segments share thus reaches the slots by the same path on both sides of their boundary. The odd select carries an off transmission gate, so that both select nodes see three gates.
+
+The ramp node is held at VDD while IN is low and floats once IN rises. Sixteen slots pull it down, each through its own starving nfet on VBN once the edge it has been given arrives. The earlier edge of the segment goes to 16 − f slots and the later edge to f slots, where f is the value of CODE3 to CODE0. The slots of bit k number 2^k and a base slot always takes the earlier edge. In even segments the earlier edge is the even one, in odd segments the odd one, so each fine bit is compared with CODE4 before it enables its slots. Three inverters take the ramp to OUT.
+
+While the ramp crosses the threshold of the first output inverter after the later edge has arrived, the crossing comes f · Δ / 16 later than at f = 0, where Δ is the time between the two edges, since every slot draws the same current. The fine range therefore equals the coarse step at every corner and bias, as vietile architecture, section Error budgets, asks. The ramp capacitance is chosen so that with 15 slots on the earlier edge the ramp stays above the threshold until the later edge. The plan's thermometer-weighted drivers are built here as binary groups of equal slots: every code puts the same number of slots on each edge as a thermometer code would, and no decoder is needed, since the counter changes the code between pulses and never while an edge is in flight.
+
+The bias mirror takes its reference current from a long nfet, on while EN is high, through four diode-connected pfet units. Binary groups of the same units, 63 in all, copy it into the VBN diode as the BIAS bits switch them in. EN low turns the reference off and pulls VBN to VSS, so that no unit or slot draws current. Four nfet capacitors of 25 µm² hold VBN while the units and slots switch. Each delay line of the block has its own mirror, and the bias lock sets one BIAS code for all of them, so that no analog bias crosses the block.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - IN
+     - input
+     - a rising edge starts the delay, low resets the line and holds the ramp at VDD
+   * - OUT
+     - output
+     - rises after the delay of the code
+   * - CODE0 to CODE5
+     - input
+     - dead-time code, CODE5 and CODE4 the segment, CODE3 to CODE0 the fine step
+   * - BIAS0 to BIAS5
+     - input
+     - bias code, a higher code gives more current and a shorter delay
+   * - EN
+     - input
+     - high turns the bias mirror on
+   * - VDD
+     - supply
+     - controller supply
+   * - VSS
+     - ground
+     - controller ground and substrate
+
+The taps, the selects, ``even``, ``odd``, ``ramp``, ``VBN`` and the other routed nets are labelled in the top cell for probing.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Part
+     - Devices
+     - Contents
+   * - delay units
+     - 28
+     - five units and the load of the last tap, starving nfet 1.5/0.25 µm
+   * - tap buffers
+     - 20
+     - two inverters for each tap
+   * - selects and edge drivers
+     - 20
+     - five transmission gates, the off gate and two inverters for each edge
+   * - code logic
+     - 62
+     - code inverters, the even-tap decoder and the parity compare of the fine bits
+   * - ramp, slots and output
+     - 93
+     - 16 slots of five nfets, starving nfet 0.42/0.25 µm, four shield gates, two 4 µm² ramp capacitors, the reset and three output inverters
+   * - bias mirror
+     - 100
+     - reference, 67 pfet units 0.42/1.0 µm between two dummies, six switches with their inverters, VBN diode 0.42/0.3 µm and its decoupling
+
+The cell has 323 devices, within the 350 of vietile architecture, section Budgets. It measures 120.5 µm by 49.5 µm, set by the row of mirror units, and its extracted wiring is 880 fF, from ``signoff run signoff/buck.toml`` on the revision that added the cell.
+
+Layout
+------
+
+The row tiler stacks four pairs of rows: the mirror, the chain with each tap buffer beside the unit that drives its tap, the selects with the code logic, and the ramp with its slots and the output. Every gate is one group, whose n and p halves start at one x. The mirror units lie in one row in a pattern that reads the same from both ends, so that the reference units and each BIAS weight have their centroid on the middle of the row.
+
+The even path takes the left end of the select row and the odd path the right end, with the code logic between them. In the slot row's gate band ``even`` has the VSS track beside it and ``odd`` the VSS and VDD tracks, from gates tied to the supplies at both ends of the slots. A coupling from one path into the other moves an edge by whether the other edge has already come, which changes at every coarse boundary. In an earlier placement, with the two edge drivers next to each other, the step from code 15 to code 16 came out 49.6 ps against an LSB near 25 ps, in an ngspice run of that extracted netlist at tt and BIAS 23. With the couplings between the two paths deleted from the netlist the same run gave 26.5 ps.
+
+Transfer
+--------
+
+The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code in six steps for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on the revision that added the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - BIAS code
+     - 18
+     - 63
+     - 11
+   * - coarse step (ps)
+     - 406.1
+     - 408.0
+     - 411.3
+   * - LSB (ps)
+     - 25.64
+     - 26.33
+     - 25.66
+   * - delay at code 0 (ps)
+     - 2029.5
+     - 2337.5
+     - 1640.0
+   * - range, code 0 to 63 (ps)
+     - 1615.1
+     - 1658.7
+     - 1616.4
+   * - largest DNL (LSB), at step
+     - 0.404, 15
+     - 0.215, 15
+     - 0.339, 15
+   * - smallest DNL (LSB), at step
+     - −0.105, 33
+     - −0.311, 47
+     - −0.094, 33
+   * - DNL at step 15 to 16 (LSB)
+     - 0.404
+     - 0.215
+     - 0.339
+   * - DNL at step 31 to 32 (LSB)
+     - 0.075
+     - −0.087
+     - 0.160
+   * - DNL at step 47 to 48 (LSB)
+     - 0.072
+     - −0.311
+     - 0.152
+   * - monotonic
+     - 1
+     - 1
+     - 1
+   * - timepoints, whole run
+     - 18950
+     - 20006
+     - 17707
+   * - timepoints, longest code
+     - 233
+     - 251
+     - 214
+   * - bench time (s)
+     - 94
+     - 94
+     - 97
+
+The bench times are wall times of that run, in which other benches shared the eight cores, and the run holds 82 transients: 14 for the search, two for the run lengths and one for each code.
+
+Delay from IN to OUT in ps at some codes, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Code
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 2029.5
+     - 2337.5
+     - 1640.0
+   * - 8
+     - 2239.4
+     - 2547.1
+     - 1852.8
+   * - 15
+     - 2427.0
+     - 2738.0
+     - 2043.0
+   * - 16
+     - 2463.0
+     - 2770.0
+     - 2077.4
+   * - 24
+     - 2662.8
+     - 2979.0
+     - 2279.2
+   * - 31
+     - 2839.4
+     - 3163.0
+     - 2457.0
+   * - 32
+     - 2867.0
+     - 3187.1
+     - 2486.8
+   * - 40
+     - 3053.2
+     - 3373.4
+     - 2675.2
+   * - 47
+     - 3220.4
+     - 3543.5
+     - 2844.4
+   * - 48
+     - 3247.8
+     - 3561.7
+     - 2874.0
+   * - 56
+     - 3458.4
+     - 3793.1
+     - 3077.4
+   * - 63
+     - 3644.6
+     - 3996.3
+     - 3256.5
+
+Each transient is capped at 20 ps. ``tests/transfer_step.py`` runs the bench on the extracted cell at tt once as it is and once with a 10 ps cap, at the same BIAS code, and requires every delay, taken from that of code 0, to agree within 0.05 LSB. In its run on this revision the two differed by at most 0.030 LSB, at code 63.
+
+Wake-up and disabled current
+----------------------------
+
+The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the last moment at which VBN lies more than 1 mV from its value at 3 µs, at BIAS codes 16, 32 and 63. It also gives the supply current of the idle line, enabled at BIAS 32 and disabled. Signoff run leaves it out, since no row uses it; the figures are from ``signoff sim signoff/buck.toml wake_dead`` on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - wake-up, longest of the three codes (ns)
+     - 159.5
+     - 263.5
+     - 95.5
+   * - current enabled, BIAS 32 (µA)
+     - 22.3
+     - 12.2
+     - 39.5
+   * - current disabled (nA)
+     - 4.05
+     - 12.7
+     - 0.80
+
+The longest wake-up is at BIAS 16 at every corner. It is well inside the 1 µs that the first pulse of a burst waits.
+
+Fault
+-----
+
+The planted fault ``skipped_delay_unit`` leaves out the unit that drives ``tap_2`` in the description, joins ``tap_1`` to the unit after it and reads ``tap_1`` for the select of tap 2. The faulty copy still matches its schematic, and every code is measured. The sign-off run catches it through the smallest DNL, −1.0096 LSB at ff and no higher than −1.0033 LSB at any corner.
+
+Limits
+------
+
+- At ss the highest BIAS code gives a coarse step of 408 ps, not 400 ps. The mirror units run out of headroom at 1.35 V, so the top codes add little current. The bias lock will need a wider range there.
+- At ff the search settles at BIAS 11, where one code moves the current by about 9 %. The lock's step at ff is that coarse, against the 2 % step of design review finding T3.
+- The delay at code 0 is 1.6 ns to 2.3 ns. The dead-time loop needs 0.5 ns to 1.4 ns, so stage 4 has to start the line that much earlier in the PMOS turn-off path or delay the PMOS gate by a copy of it.
+- The bench runs without mismatch and at the three corners only.
+- Each line's transfer costs about 95 s a corner and again for the fault, 9.5 core-minutes for this line alone, against the 14 core-minutes that vietile architecture, section Budgets, gives both lines.
+- The boundary DNL depends on the coupling between the even and odd paths in the layout, which the row tiler does not control beyond placement and band order.

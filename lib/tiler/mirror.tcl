@@ -1,0 +1,70 @@
+namespace eval vietile::tiler {}
+
+# Place the units of the bias mirror in one row whose pattern reads the same
+# from both ends, with a dummy at each end. Every group of units (the
+# reference diodes and each weight of the BIAS code) then has its centroid
+# on the middle of the row. The one group with an odd count takes the
+# middle place, and the pairs of places around it are dealt out so that
+# each group is spread along the row. Returns the mirror rows with the p
+# row reordered, the units first.
+proc vietile::tiler::mirror {rows} {
+    set groups [dict create]
+    set dummies {}
+    set others {}
+    foreach device [dict get $rows p] {
+        set name [lindex $device 0]
+        if {[regexp {^weight_dummy_} $name]} {
+            lappend dummies $device
+        } elseif {[regexp {^(weight_[0-9]+)_[0-9]+$} $name - group]
+                || [regexp {^(reference_diode)_[0-9]+$} $name - group]} {
+            dict lappend groups $group $device
+        } else {
+            lappend others $device
+        }
+    }
+    if {[llength $dummies] != 2} {
+        error "mirror: [llength $dummies] end dummies, not 2"
+    }
+
+    set order [centroid_order [dict map {group devices} $groups {llength $devices}]]
+    set placed {}
+    set taken [dict create]
+    foreach group $order {
+        set index [expr {[dict exists $taken $group] ? [dict get $taken $group] : 0}]
+        lappend placed [lindex [dict get $groups $group] $index]
+        dict set taken $group [expr {$index + 1}]
+    }
+    dict set rows p [concat [lrange $dummies 0 0] $placed [lrange $dummies 1 1] $others]
+    return $rows
+}
+
+# A sequence of group names, COUNTS {group count} of each, that reads the
+# same from both ends
+proc vietile::tiler::centroid_order {counts} {
+    set odd [dict keys [dict filter $counts script {group count} {expr {$count % 2}}]]
+    if {[llength $odd] > 1} {
+        error "mirror: groups $odd have odd counts, and only one can take the middle"
+    }
+    set pairs [dict map {group count} $counts {expr {$count / 2}}]
+    set total [tcl::mathop::+ {*}[dict values $pairs]]
+    set half {}
+    set dealt [dict map {group count} $pairs {expr 0}]
+
+    # each pair of places goes to the group furthest behind its share
+    for {set k 1} {$k <= $total} {incr k} {
+        set best ""
+        dict for {group count} $pairs {
+            if {[dict get $dealt $group] >= $count} {
+                continue
+            }
+            set lag [expr {double($k) * $count / $total - [dict get $dealt $group]}]
+            if {$best eq "" || $lag > $best_lag} {
+                set best $group
+                set best_lag $lag
+            }
+        }
+        lappend half $best
+        dict incr dealt $best
+    }
+    concat [lreverse $half] $odd $half
+}

@@ -8,8 +8,9 @@ The first block is `buck`, a synchronous PFM buck converter from a 1.5 V button 
 |---|---|---|
 | `comparator_vout` | clocked StrongARM comparator with a NAND RS latch, nfet_01v8_lvt input pair, in a substrate guard ring | doc/comparator.rst |
 | `comparator_vx` | clocked StrongARM comparator with a NOR RS latch, pfet_01v8 input pair, in a substrate guard ring | doc/comparator.rst |
+| `delay_line_dead` | dead-time line of 64 codes of about 25 ps, current-starved coarse units with an interpolating fine stage and its own bias mirror | doc/delay_line.rst |
 
-Every cell is drawn from leaves and tilers of the library. The leaves so far are the StrongARM comparator and the tap ring segment, and the tilers are the common-centroid pair, the guard ring and the row tiler. `make test` runs two checks of the project's own on the built layouts, the centroid check on every input pair and the ring check on every guard ring, each with its own tests.
+Every cell is drawn from leaves and tilers of the library. The leaves so far are the StrongARM comparator, the tap ring segment and the current-starved delay unit, and the tilers are the common-centroid pair, the guard ring, the row tiler, the mirror and the delay-line array. `make test` runs two checks of the project's own on the built layouts, the centroid check on every input pair and the ring check on every guard ring, each with its own tests.
 
 ## Commands
 
@@ -18,7 +19,7 @@ Every cell is drawn from leaves and tilers of the library. The leaves so far are
 | `make` | builds every view of every cell under build/ |
 | `make test` | runs the project's own tests, then `signoff run signoff/buck.toml` |
 
-`make test` also runs the inductor study, which chooses the bench inductor and exits with an error if the part fails a condition at any corner. Three benches characterise `comparator_vx` without being held to a row of the specification, `timing_vx`, `sampling_vx` and `range_vx`. The sign-off run leaves them out, and each runs on the extracted cell at every corner with `signoff sim signoff/buck.toml BENCH`.
+`make test` also runs the inductor study, which chooses the bench inductor and exits with an error if the part fails a condition at any corner. Four benches characterise cells without being held to a row of the specification, `timing_vx`, `sampling_vx` and `range_vx` for `comparator_vx` and `wake_dead` for the bias mirror of `delay_line_dead`. The sign-off run leaves them out, and each runs on the extracted cell at every corner with `signoff sim signoff/buck.toml BENCH`. `make test` also runs the transfer bench of `delay_line_dead` once more at tt with a 10 ps step cap, to check the bench's own step control.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
@@ -58,5 +59,6 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | doc/inductor.rst | the bench inductor: its bounds over VIN and L, the chosen part, and the IPK, NMOS on-time, VX slew and fall-time ranges for the delay lines |
 | doc/guard_ring.rst | the ring segment, the guard ring tiler, the rings of the comparators and the ring check |
 | doc/rows.rst | the row tiler: layout of its pairs, rows and routing, its arguments and results, and its limits |
+| doc/delay_line.rst | `delay_line_dead` and its bias mirror: operation, pins, transfer at three corners, wake-up and the planted fault |
 | doc/design_review.rst | findings of the reviews of the plan, each with its fix and the test or stage that covers it |
 | doc/controller_notes.rst | rules for the sequencer and the counters that the review findings add |
