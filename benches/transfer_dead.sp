@@ -63,24 +63,32 @@ let search_steps = 0
 
 * The bias lock does not exist yet. In its place a binary search over the
 * BIAS code finds the code whose coarse step, a third of the delay from
-* code 0 to code 48, lies nearest 400 ps. A larger BIAS code is faster.
+* code 0 to code 48, lies nearest 400 ps. A larger BIAS code is faster. A
+* trial whose output does not switch within the run keeps the 1 s set in
+* its own plot before the measure, and counts as too slow; the measure of
+* an earlier plot would otherwise be read in its place.
 while high - low > 1
   let middle = floor((low + high)/2)
   alterparam bias = $&middle
   alterparam code = 0
   reset
   tran 10p $&stop 0 $&cap
-  meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
-  let first_delay = delay
+  let trial = 1
+  meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
+  let first_delay = trial
   let points = points + length(time)
   alterparam code = 48
   reset
   tran 10p $&stop 0 $&cap
-  meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
-  let last_delay = delay
+  let trial = 1
+  meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
+  let last_delay = trial
   let points = points + length(time)
   let runs = runs + 2
   let coarse = (last_delay - first_delay)/3
+  if last_delay > 0.5
+    let coarse = 1
+  end
   if coarse > target
     let low = middle
   else
@@ -99,17 +107,22 @@ while choice < 2
   alterparam code = 0
   reset
   tran 10p $&stop 0 $&cap
-  meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
-  let first_delay = delay
+  let trial = 1
+  meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
+  let first_delay = trial
   let points = points + length(time)
   alterparam code = 48
   reset
   tran 10p $&stop 0 $&cap
-  meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
-  let last_delay = delay
+  let trial = 1
+  meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
+  let last_delay = trial
   let points = points + length(time)
   let runs = runs + 2
   let coarse_steps[choice] = (last_delay - first_delay)/3
+  if last_delay > 0.5
+    let coarse_steps[choice] = 1
+  end
   let choice = choice + 1
 end
 let pick = 0
@@ -120,8 +133,9 @@ let bias_code = choices[pick]
 let coarse_step_ps = 1e12*coarse_steps[pick]
 alterparam bias = $&bias_code
 
-* Every code, each run stopped 0.5 ns after the output edge that the
-* delays of codes 0 and 63 predict.
+* Every code, each run stopped after the output edge that the delays of
+* codes 0 and 63 predict, by 0.5 ns and a quarter of the range, which leaves
+* room for a line whose segments differ.
 alterparam code = 0
 reset
 tran 10p $&stop 0 $&cap
@@ -138,7 +152,7 @@ echo transfer_fine 16
 let step = 0
 while step < 64
   alterparam code = $&step
-  let stop = 225p + shortest + step*(longest - shortest)/63 + 0.5n
+  let stop = 225p + shortest + step*(longest - shortest)/63 + 0.5n + (longest - shortest)/4
   reset
   tran 10p $&stop 0 $&cap
   meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1

@@ -64,7 +64,7 @@ Devices
      - Contents
    * - delay units
      - 28
-     - five units and the load of the last tap, starving nfet 1.5/0.25 µm
+     - five units and the load of the last tap, starving nfet 3.0/0.25 µm
    * - tap buffers
      - 20
      - two inverters for each tap
@@ -75,13 +75,13 @@ Devices
      - 62
      - code inverters, the even-tap decoder and the parity compare of the fine bits
    * - ramp, slots and output
-     - 93
-     - 16 slots of five nfets, starving nfet 0.42/0.25 µm, four shield gates, two 4 µm² ramp capacitors, the reset and three output inverters
+     - 94
+     - 16 slots of five nfets, starving nfet 0.84/0.25 µm, four shield gates, three 4 µm² ramp capacitors, the reset and three output inverters
    * - bias mirror
      - 100
-     - reference, 67 pfet units 0.42/1.0 µm between two dummies, six switches with their inverters, VBN diode 0.42/0.3 µm and its decoupling
+     - reference, 67 pfet units 0.42/1.0 µm between two dummies, six switches with their inverters, VBN diode 0.84/0.3 µm and its decoupling
 
-The cell has 323 devices, within the 350 of vietile architecture, section Budgets. It measures 120.5 µm by 49.5 µm, set by the row of mirror units, and its extracted wiring is 880 fF, from ``signoff run signoff/buck.toml`` on the revision that added the cell.
+The cell has 324 devices, within the 350 of vietile architecture, section Budgets. It measures 120.5 µm by 51.5 µm, set by the row of mirror units, and its extracted wiring is 899 fF, from ``signoff run signoff/buck.toml`` on the revision that added the cell.
 
 Layout
 ------
@@ -104,61 +104,61 @@ The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 cro
      - ss
      - ff
    * - BIAS code
-     - 18
-     - 63
+     - 23
+     - 44
      - 11
    * - coarse step (ps)
-     - 406.1
-     - 408.0
-     - 411.3
+     - 397.7
+     - 402.2
+     - 412.9
    * - LSB (ps)
-     - 25.64
-     - 26.33
-     - 25.66
+     - 25.31
+     - 26.23
+     - 25.85
    * - delay at code 0 (ps)
-     - 2029.5
-     - 2337.5
-     - 1640.0
+     - 2886.8
+     - 3456.8
+     - 2730.0
    * - range, code 0 to 63 (ps)
-     - 1615.1
-     - 1658.7
-     - 1616.4
+     - 1594.5
+     - 1652.5
+     - 1628.5
    * - largest DNL (LSB), at step
-     - 0.404, 15
-     - 0.215, 15
-     - 0.339, 15
+     - 0.363, 47
+     - 0.454, 15
+     - 0.359, 15
    * - smallest DNL (LSB), at step
-     - −0.105, 33
-     - −0.311, 47
-     - −0.094, 33
+     - −0.162, 32
+     - −0.237, 39
+     - −0.133, 32
    * - DNL at step 15 to 16 (LSB)
-     - 0.404
-     - 0.215
-     - 0.339
+     - 0.359
+     - 0.454
+     - 0.359
    * - DNL at step 31 to 32 (LSB)
-     - 0.075
-     - −0.087
-     - 0.160
+     - 0.066
+     - −0.070
+     - 0.170
    * - DNL at step 47 to 48 (LSB)
-     - 0.072
-     - −0.311
-     - 0.152
+     - 0.363
+     - 0.376
+     - 0.255
    * - monotonic
      - 1
      - 1
      - 1
    * - timepoints, whole run
-     - 18950
-     - 20006
-     - 17707
+     - 22936
+     - 24900
+     - 22517
    * - timepoints, longest code
-     - 233
-     - 251
-     - 214
+     - 295
+     - 327
+     - 289
    * - bench time (s)
-     - 94
-     - 94
-     - 97
+     - 122
+     - 133
+     - 139
 
 The bench times are wall times of that run, in which other benches shared the eight cores, and the run holds 82 transients: 14 for the search, two for the run lengths and one for each code.
 
@@ -173,60 +173,80 @@ Delay from IN to OUT in ps at some codes, from the same run:
      - ss
      - ff
    * - 0
-     - 2029.5
-     - 2337.5
-     - 1640.0
+     - 2886.8
+     - 3456.8
+     - 2730.0
    * - 8
-     - 2239.4
-     - 2547.1
-     - 1852.8
+     - 3086.4
+     - 3652.7
+     - 2937.7
    * - 15
-     - 2427.0
-     - 2738.0
-     - 2043.0
+     - 3269.0
+     - 3832.8
+     - 3128.2
    * - 16
-     - 2463.0
-     - 2770.0
-     - 2077.4
+     - 3303.4
+     - 3870.9
+     - 3163.3
    * - 24
-     - 2662.8
-     - 2979.0
-     - 2279.2
+     - 3504.0
+     - 4084.5
+     - 3367.8
    * - 31
-     - 2839.4
-     - 3163.0
-     - 2457.0
+     - 3686.8
+     - 4280.1
+     - 3554.8
    * - 32
-     - 2867.0
-     - 3187.1
-     - 2486.8
+     - 3713.8
+     - 4304.5
+     - 3585.0
    * - 40
-     - 3053.2
-     - 3373.4
-     - 2675.2
+     - 3887.0
+     - 4472.6
+     - 3768.4
    * - 47
-     - 3220.4
-     - 3543.5
-     - 2844.4
+     - 4045.4
+     - 4627.4
+     - 3936.2
    * - 48
-     - 3247.8
-     - 3561.7
-     - 2874.0
+     - 4079.9
+     - 4663.5
+     - 3968.6
    * - 56
-     - 3458.4
-     - 3793.1
-     - 3077.4
+     - 4289.7
+     - 4896.2
+     - 4172.3
    * - 63
-     - 3644.6
-     - 3996.3
-     - 3256.5
+     - 4481.3
+     - 5109.3
+     - 4358.6
 
-Each transient is capped at 20 ps. ``tests/transfer_step.py`` runs the bench on the extracted cell at tt once as it is and once with a 10 ps cap, at the same BIAS code, and requires every delay, taken from that of code 0, to agree within 0.05 LSB. In its run on this revision the two differed by at most 0.030 LSB, at code 63.
+Each transient is capped at 20 ps. ``tests/transfer_step.py`` runs the bench on the extracted cell at tt once as it is and once with a 10 ps cap, at the same BIAS code, and requires every delay, taken from that of code 0, to agree within 0.05 LSB. In its run on this revision the two differed by at most 0.013 LSB, at code 43.
+
+Unstarved delay
+---------------
+
+The bias lock can only slow the units down, so the coarse step it holds must lie well above the delay of a unit with its starving devices fully on (design review finding T1). The ``unstarved_dead`` bench holds VBN at VDD from outside the cell and takes a third of the delay from ``tap_1`` to ``tap_4``. The sign-off run leaves it out as well, and the figures are from ``signoff sim signoff/buck.toml unstarved_dead`` on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - unstarved unit (ps)
+     - 155.3
+     - 231.9
+     - 110.3
+
+At ss the 400 ps coarse step is 1.7 times the unstarved unit.
 
 Wake-up and disabled current
 ----------------------------
 
-The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the last moment at which VBN lies more than 1 mV from its value at 3 µs, at BIAS codes 16, 32 and 63. It also gives the supply current of the idle line, enabled at BIAS 32 and disabled. Signoff run leaves it out, since no row uses it; the figures are from ``signoff sim signoff/buck.toml wake_dead`` on the extracted cell.
+The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the last moment at which VBN lies more than 1 mV from its value at 3 µs, at BIAS codes 16, 32 and 63. It also gives the supply current of the idle line, enabled at BIAS 32 and disabled. The sign-off run leaves it out, since no row uses it, and the figures are from ``signoff sim signoff/buck.toml wake_dead`` on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -237,31 +257,30 @@ The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the la
      - ss
      - ff
    * - wake-up, longest of the three codes (ns)
-     - 159.5
-     - 263.5
-     - 95.5
+     - 237.5
+     - 394.5
+     - 137.5
    * - current enabled, BIAS 32 (µA)
-     - 22.3
-     - 12.2
-     - 39.5
+     - 14.2
+     - 7.8
+     - 26.7
    * - current disabled (nA)
-     - 4.05
-     - 12.7
-     - 0.80
+     - 4.36
+     - 13.2
+     - 0.88
 
 The longest wake-up is at BIAS 16 at every corner. It is well inside the 1 µs that the first pulse of a burst waits.
 
 Fault
 -----
 
-The planted fault ``skipped_delay_unit`` leaves out the unit that drives ``tap_2`` in the description, joins ``tap_1`` to the unit after it and reads ``tap_1`` for the select of tap 2. The faulty copy still matches its schematic, and every code is measured. The sign-off run catches it through the smallest DNL, −1.0096 LSB at ff and no higher than −1.0033 LSB at any corner.
+The planted fault ``skipped_delay_unit`` leaves out the unit that drives ``tap_2`` in the description, joins ``tap_1`` to the unit after it and reads ``tap_1`` for the select of tap 2. The faulty copy still matches its schematic, and every code is measured. The sign-off run catches it through the smallest DNL, −1.0035 LSB at ff and −0.9404 LSB or lower at every corner.
 
 Limits
 ------
 
-- At ss the highest BIAS code gives a coarse step of 408 ps, not 400 ps. The mirror units run out of headroom at 1.35 V, so the top codes add little current. The bias lock will need a wider range there.
-- At ff the search settles at BIAS 11, where one code moves the current by about 9 %. The lock's step at ff is that coarse, against the 2 % step of design review finding T3.
-- The delay at code 0 is 1.6 ns to 2.3 ns. The dead-time loop needs 0.5 ns to 1.4 ns, so stage 4 has to start the line that much earlier in the PMOS turn-off path or delay the PMOS gate by a copy of it.
+- At ff the search settles at BIAS 11, where one code moves the current by about 9 %. The lock's step at ff is that coarse, against the 2 % step of design review finding T3. The DNL does not depend on the BIAS code, since the fine range follows the coarse step.
+- The delay at code 0 is 2.7 ns to 3.5 ns, most of it the ramp, which must stay above the output threshold until the later edge. The dead-time loop needs 0.5 ns to 1.4 ns, so stage 4 has to start the line that much earlier in the PMOS turn-off path or delay the PMOS gate by a copy of it.
 - The bench runs without mismatch and at the three corners only.
-- Each line's transfer costs about 95 s a corner and again for the fault, 9.5 core-minutes for this line alone, against the 14 core-minutes that vietile architecture, section Budgets, gives both lines.
+- The transfer bench took 122 s to 139 s a corner in the sign-off run and runs again at every corner for the fault, about 13 core-minutes for this line alone, against the 14 core-minutes that vietile architecture, section Budgets, gives both lines.
 - The boundary DNL depends on the coupling between the even and odd paths in the layout, which the row tiler does not control beyond placement and band order.

@@ -24,7 +24,7 @@ Review of the plan
      - One current-starved inverter pair takes 93 ps at ff and 238 ps at ss with its starving devices fully on, so it cannot serve as a 50 ps dead-time step. At 2 V/ns one such code moves VX at turn-on by 170 mV to 280 mV.
      - Blocks the vx_on rows.
      - The dead-time line is a coarse chain of units followed by a fine stage whose load is switched by a thermometer code, in steps of 25 ps or finer.
-     - Stage 3. ``transfer_dead`` runs every code of ``delay_line_dead`` at tt, ss and ff, with an LSB of 25.6 ps to 26.3 ps (Dead-time delay line, section Transfer). The vx_on rows wait for the transient of stage 6.
+     - Stage 3. ``transfer_dead`` runs every code of ``delay_line_dead`` at tt, ss and ff, with an LSB of 25.3 ps to 26.2 ps (Dead-time delay line, section Transfer). The vx_on rows wait for the transient of stage 6.
    * - R3
      - The VX-at-turn-on budget did not close. A 50 ps step, 25 ps of skew and a 20 mV offset gave 170 mV to 182 mV at 2 V/ns. The 1 Ω switches alone give only about 2 pF, so CX was near 4 pF and the slew near 4.3 V/ns.
      - Blocks the vx_on rows.
@@ -44,7 +44,7 @@ Review of the plan
      - The delay bias had no reference, and a mirrored long-channel bias moved the unit delay from 0.58 times (ff) to 2.14 times (slow and cold) its typical value. At ff TON fell to 144 ns and a pulse carried 1.8 nC, so at 400 Ω with L at +20 % VOUT sagged to 0.726 V. A 5-bit code could not span ss to ff.
      - Blocks vx_on at ss and vout_mean_400 at a crossing.
      - The bias lock compares the TON line, run as a replica, with the CLK period and sets the starving current through a binary-weighted mirror DAC.
-     - Open, stage 3. The mirror DAC is built into ``delay_line_dead``, and ``transfer_dead`` searches its BIAS code in place of the lock. At ss the top code reaches 408 ps, not 400 ps. The lock and its bench come next.
+     - Open, stage 3. The mirror DAC is built into ``delay_line_dead``, and ``transfer_dead`` searches its BIAS code in place of the lock, which settles at BIAS 23 at tt, 44 at ss and 11 at ff. The lock and its bench come next.
    * - R7
      - From VOUT = 0 V the NMOS on-time removes almost no current. A pulse model ratcheted the inductor current to 85 mA at ss and to about 200 mA at the slow and cold crossing with L at −20 %, while the turn-off code ran up.
      - Risks every transient row after a start from 0 V, and the device ratings.
@@ -69,7 +69,7 @@ Review of the plan
      - The always-on delay bias draws about 3 µA at tt, three times the idle-current stretch target.
      - Costs the idle_current stretch row.
      - The mirror is switched off between bursts and woken by the VL decision, and the bias lock repeats once every 16 CLK cycles.
-     - Open. The mirror of ``delay_line_dead`` is off while EN is low, drawing 0.8 nA to 12.7 nA, and VBN settles within 96 ns to 264 ns of EN rising (Dead-time delay line, section Wake-up and disabled current). Its wake-up in the sequencer follows in stage 5, and the ``idle`` bench of stage 6 runs at tt, ss and ff.
+     - Open. The mirror of ``delay_line_dead`` is off while EN is low, when the line draws 0.9 nA to 13.2 nA, and VBN settles within 138 ns to 395 ns of EN rising (Dead-time delay line, section Wake-up and disabled current). Its wake-up in the sequencer follows in stage 5, and the ``idle`` bench of stage 6 runs at tt, ss and ff.
 
 Second reading of the plan
 --------------------------
@@ -119,7 +119,7 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - A bias lock can only slow a delay unit down, and one unit with its starving devices fully on already takes 238 ps at ss. A line of 16 coarse units of about 100 ps with 4 fine steps of 25 ps therefore has coarse steps of at least 238 ps at ss. The step across each coarse boundary is then 163 ps, a DNL of +1.82 LSB, and each fine step −0.57 LSB. A settled loop that sits on a boundary moves VX at turn-on by 224 mV.
      - Blocks the DNL rows of the dead-time line, and vx_on at ss.
      - The coarse step is locked well above the unstarved delay at ss, about 400 ps from 4 units, and the fine stage divides the actual coarse step into 16 steps of about 25 ps, for example by interpolating between adjacent taps with thermometer-weighted drivers. The fine range then equals the coarse step at every corner.
-     - Stage 3. ``delay_line_dead`` interpolates between adjacent taps, 400 ps apart, with 16 equal ramp slots, so the fine range is the coarse step. ``transfer_dead`` prints the DNL at the coarse boundaries, at most 0.404 LSB at tt, 0.215 LSB at ss and 0.339 LSB at ff (Dead-time delay line, section Transfer). The unstarved delay at ss is not printed.
+     - Stage 3. ``delay_line_dead`` interpolates between adjacent taps, 400 ps apart, with 16 equal ramp slots, so the fine range is the coarse step. ``transfer_dead`` prints the DNL at the coarse boundaries, at most 0.363 LSB at tt, 0.454 LSB at ss and 0.359 LSB at ff (Dead-time delay line, section Transfer). With VBN at VDD a unit takes 232 ps at ss, so the 400 ps coarse step lies 1.7 times above it.
    * - T2
      - If the dead-time comparator samples VX when the NMOS gate passes VIN/2, it samples late. By then the switch is about 0.3 V above its threshold and has already pulled VX down, so the loop reads near 0 V while VX was +81 mV to +226 mV when the channel opened. A StrongARM that integrates for some 100 ps after its clock sees mostly −IL·RON, so the loop drifts earlier whatever its code, and tt reaches 168 mV to 175 mV.
      - Blocks the vx_on rows, or lets them pass while the switch turns on hard.
@@ -134,9 +134,9 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - A turn-off line of 128 codes from 170 ns to 424 ns, as S3 asks, needs about 38,000 timepoints a corner at a 1 ns step cap, 240 s on 450 devices or 12 core-minutes at three corners, and as much again if ``skipped_delay_unit`` is planted in that line. CI then takes 62 to 75 minutes, and the lock bench was in no budget.
      - Blocks CI.
      - ``skipped_delay_unit`` is planted in the dead-time line, whose rerun is short. The transfer benches are budgeted from the sum of the code delays, the device count and the measured time per device and timepoint, and the lock bench has its own budget row.
-     - Stage 3 for the dead-time line. ``skipped_delay_unit`` is planted there, and its rerun and the three corners of ``transfer_dead`` took about 95 s a corner each on a loaded machine, 9.5 core-minutes in all. Open for the turn-off line and the lock bench. CI prints the time of every sign-off item.
+     - Stage 3 for the dead-time line. ``skipped_delay_unit`` is planted there, and its rerun and the three corners of ``transfer_dead`` took 122 s to 139 s a corner each in a sign-off run on eight shared cores, about 13 core-minutes in all. Open for the turn-off line and the lock bench. CI prints the time of every sign-off item.
    * - T5
      - Without a step cap, 100 starved pairs of 1.1 ns each came out 6 % short, 103.6 ns against 110.1 ns at a 10 ps cap, and a 100 ps cap cost 1,511 timepoints, about 14 a unit. With tapped chains for TON and the turn-off delay, about 560 ns of edges are in flight in every pulse, at some 5,600 timepoints a pulse, so the plan's 7,000 timepoints a corner hold barely one pulse. A 351 ns delay from a starved nfet discharging a 1.6 pF MOS capacitor into an inverter came within 0.02 % of its 10 ps capped run at the default step control.
      - Blocks CI through the transient.
      - The transient is budgeted by the pulse, about 1,200 timepoints a pulse and 150 an idle CLK cycle at 2,500 devices. TON and the turn-off delay are built as ramps, for example a current-starved unit charging a capacitor array that the code switches, in place of long chains of short units.
-     - Stage 3 for the dead-time line. ``transfer_dead`` prints its timepoints, 214 to 251 for the longest code, and its 20 ps step cap agrees with a 10 ps cap within 0.030 LSB at tt. Open for the turn-off line, whose bench must do the same, and for the transient of stage 6, which prints its timepoints per pulse.
+     - Stage 3 for the dead-time line. ``transfer_dead`` prints its timepoints, 289 to 327 for the longest code, and its 20 ps step cap agrees with a 10 ps cap within 0.013 LSB at tt. Open for the turn-off line, whose bench must do the same, and for the transient of stage 6, which prints its timepoints per pulse.

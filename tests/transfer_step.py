@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from comparator_vx import check, failures
 from offset_shift import SPICEINIT, CheckFailed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,14 +15,6 @@ BENCH = ROOT / "benches" / "transfer_dead.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "delay_line_dead.spice"
 CAP = "10p"
 LIMIT_LSB = 0.05
-
-failures = []
-
-
-def check(name, passed, detail=""):
-    print(f"{'ok  ' if passed else 'FAIL'} {name}" + (f": {detail}" if detail else ""))
-    if not passed:
-        failures.append(name)
 
 
 def delays(log):
@@ -62,7 +55,7 @@ def largest_move(bench, capped):
 
 
 def self_test():
-    """The comparison on short made-up lines, worked out by hand."""
+    """The comparison on short made-up lines whose answers the cases give."""
     line = [100.0, 110.0, 120.0, 130.0]
     cases = [
         ("same line", line, line, 0.0, 0),
@@ -76,7 +69,10 @@ def self_test():
         try:
             move, worst = largest_move(bench, capped)
             passed = abs(move - expected) < 1e-9 and (expected == 0 or worst == code)
-            check(f"comparison, {name}", passed, f"{move:.4f} LSB at code {worst}, hand value {expected} at {code}")
+            passed = passed and (move <= LIMIT_LSB) == (expected <= LIMIT_LSB)
+            verdict = "within" if move <= LIMIT_LSB else "past"
+            check(f"comparison, {name}", passed,
+                  f"{move:.4f} LSB at code {worst}, {verdict} the limit, expected {expected} at {code}")
         except CheckFailed as error:
             check(f"comparison, {name}", False, str(error))
     for name, log in [

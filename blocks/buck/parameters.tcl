@@ -46,26 +46,26 @@ cell delay_line_dead {
     chain {IN tap_0 tap_1 tap_2 tap_3 tap_4}
     taps {tap_0 tap_1 tap_2 tap_3 tap_4}
     unit {
-        starve {device nfet_01v8 w 1.5 l 0.25}
-        switch_n {device nfet_01v8 w 0.84 l 0.15}
+        starve {device nfet_01v8 w 3.0 l 0.25}
+        switch_n {device nfet_01v8 w 1.26 l 0.15}
         switch_p {device pfet_01v8 w 0.84 l 0.15}
-        restore_n {device nfet_01v8 w 0.42 l 0.15}
-        restore_p {device pfet_01v8 w 0.84 l 0.15}
+        restore_n {device nfet_01v8 w 0.84 l 0.15}
+        restore_p {device pfet_01v8 w 1.68 l 0.15}
     }
     tap_buffer {n {device nfet_01v8 w 0.84 l 0.15} p {device pfet_01v8 w 1.68 l 0.15}}
     tap_driver {n {device nfet_01v8 w 1.68 l 0.15} p {device pfet_01v8 w 3.36 l 0.15}}
     select {n {device nfet_01v8 w 0.84 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
     logic {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
     edge_buffer {n {device nfet_01v8 w 1.68 l 0.15} p {device pfet_01v8 w 3.36 l 0.15}}
-    slot {starve {device nfet_01v8 w 0.42 l 0.25} switch {device nfet_01v8 w 0.42 l 0.15}}
-    ramp {load {device nfet_01v8 w 2.0 l 2.0 fingers 2}}
+    slot {starve {device nfet_01v8 w 0.84 l 0.25} switch {device nfet_01v8 w 0.42 l 0.15}}
+    ramp {load {device nfet_01v8 w 2.0 l 2.0 fingers 3}}
     output {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
     mirror {
         bits 6
         unit {device pfet_01v8 w 0.42 l 1.0}
         reference 4
-        source {device nfet_01v8 w 0.42 l 2.0 fingers 4}
-        diode {device nfet_01v8 w 0.42 l 0.3}
+        source {device nfet_01v8 w 0.42 l 4.0 fingers 4}
+        diode {device nfet_01v8 w 0.84 l 0.3}
         switch {device pfet_01v8 w 0.42 l 0.15}
         decouple {device nfet_01v8 w 5.0 l 5.0 fingers 4}
     }

@@ -6,6 +6,7 @@ namespace eval vietile::tiler {}
 # slots and output. Returns the plan of vietile::tiler::rows.
 proc vietile::tiler::delay_line {cell description} {
     set parts [vietile::schematic::delay_line_parts $description]
+
     # Each tap buffer sits beside the unit that drives its tap, so that
     # the taps stay short, and every gate is one group whose n and p halves
     # start at one x.
@@ -20,9 +21,12 @@ proc vietile::tiler::delay_line {cell description} {
         }
     }
     lappend chain [dict get $parts unit_load]
+
+    # mirror units in common-centroid order
     set mirror [dict values [dict filter $parts key mirror_*]]
     set index [lsearch -exact [dict keys [dict filter $parts key mirror_*]] mirror_units]
     lset mirror $index [mirror [lindex $mirror $index]]
+
     # The even and odd paths take opposite ends of the select row, with the
     # code logic between them, and in the slot row's gate band each edge
     # lies beside quiet supply tracks only. A coupling from one path into
@@ -34,7 +38,7 @@ proc vietile::tiler::delay_line {cell description} {
     }
     set ramp [list [dict get $parts ramp] [dict get $parts slots] \
         [dict get $parts output_first] [dict get $parts output_second] [dict get $parts output_third]]
-    set fine [expr {[dict get $description code fine]}]
+    set fine [dict get $description code fine]
     set between [list VBN]
     for {set bit [expr {$fine - 1}]} {$bit >= 0} {incr bit -1} {
         lappend between take_even_$bit take_odd_$bit
@@ -44,6 +48,8 @@ proc vietile::tiler::delay_line {cell description} {
         [dict create groups $chain] \
         [dict create groups $selects] \
         [dict create groups $ramp order [dict create n [dict create gate [list even VSS odd VDD {*}$between]]]]]
+
+    # as many devices placed as the schematic holds
     set used [concat {*}[lmap pair $pairs {
         concat [vietile::tiler::pair_devices $pair n] [vietile::tiler::pair_devices $pair p]
     }]]
@@ -52,6 +58,7 @@ proc vietile::tiler::delay_line {cell description} {
         error "delay line: the rows hold [llength $used] devices and the schematic [llength $listed]"
     }
 
+    # ports
     set ports {}
     foreach net [vietile::schematic::delay_line_ports $description] {
         switch -glob -- $net {
