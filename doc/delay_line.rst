@@ -14,7 +14,7 @@ Segment k, the value of CODE5 and CODE4, lies between taps k and k + 1. One sele
 
 The ramp node is held at VDD while IN is low and floats once IN rises. Sixteen slots pull it down, each through its own starving nfet on VBN once the edge it has been given arrives. The earlier edge of the segment goes to 16 − f slots and the later edge to f slots, where f is the value of CODE3 to CODE0. The slots of bit k number 2^k and a base slot always takes the earlier edge. In even segments the earlier edge is the even one, in odd segments the odd one, so each fine bit is compared with CODE4 before it enables its slots. Three inverters take the ramp to OUT.
 
-While the ramp crosses the threshold of the first output inverter after the later edge has arrived, the crossing comes f · Δ / 16 later than at f = 0, where Δ is the time between the two edges, since every slot draws the same current. The fine range therefore equals the coarse step at every corner and bias, as vietile architecture, section Error budgets, asks. The ramp capacitance is chosen so that with 15 slots on the earlier edge the ramp stays above the threshold until the later edge. The plan's thermometer-weighted drivers are built here as binary groups of equal slots: every code puts the same number of slots on each edge as a thermometer code would, and no decoder is needed, since the counter changes the code between pulses and never while an edge is in flight.
+While the ramp crosses the threshold of the first output inverter after the later edge has arrived, the crossing comes f · Δ / 16 later than at f = 0, where Δ is the time between the two edges, since every slot draws the same current. The fine range therefore equals the coarse step at every corner and bias, as vietile architecture, section Error budgets, asks. At code 1, with 15 slots on the earlier edge, the ramp still stands at 1.36 V at tt, 1.27 V at ss and 1.46 V at ff when the later edge arrives, against output thresholds of 0.52 V, 0.41 V and 0.63 V, in ngspice runs of the extracted cell at the BIAS codes that the transfer search chose. The plan's thermometer-weighted drivers are built here as binary groups of equal slots: every code puts the same number of slots on each edge as a thermometer code would, and no decoder is needed, since the counter changes the code between pulses and never while an edge is in flight.
 
 The bias mirror takes its reference current from a long nfet, on while EN is high, through four diode-connected pfet units. Binary groups of the same units, 63 in all, copy it into the VBN diode as the BIAS bits switch them in. EN low turns the reference off and pulls VBN to VSS, so that no unit or slot draws current. Four nfet capacitors of 25 µm² hold VBN while the units and slots switch. Each delay line of the block has its own mirror, and the bias lock sets one BIAS code for all of them, so that no analog bias crosses the block.
 
