@@ -3,6 +3,8 @@ Dead-time delay line
 
 ``delay_line_dead`` delays the NMOS turn-on of ``buck`` by the code of the dead-time counter. A rising edge at IN leaves OUT as a rising edge after a delay that grows by one step of about 25 ps for each code, over 64 codes. The two high code bits choose one of four coarse segments, each the delay of one current-starved unit, and the four low bits divide the segment into 16 fine steps by interpolating between the two taps that bound it. The BIAS code sets the current of every starving device through the bias mirror inside the cell, and EN turns the mirror off between bursts.
 
+The 63 steps span about 1.6 ns. The inductor study puts the VX fall time between 0.62 ns and 1.19 ns over VIN and L within ±20 % (The bench inductor, section Figures over VIN and L), so the range covers that spread with room for the driver and comparator delays around it, and the 25 ps step keeps the step term of the VX-at-turn-on budget at the plan's value.
+
 The cell is drawn by the delay-line array tiler from its description in the block's parameter file, with the delay unit leaf, the mirror tiler and the row tiler. The schematic is written from the same description.
 
 Operation
