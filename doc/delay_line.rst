@@ -83,7 +83,7 @@ Devices
      - 100
      - reference, 67 pfet units 0.42/1.0 µm between two dummies, six switches with their inverters, VBN diode 0.84/0.3 µm and its decoupling
 
-The cell has 324 devices, within the 350 of vietile architecture, section Budgets. It measures 120.5 µm by 51.5 µm, set by the row of mirror units, and its extracted wiring is 899 fF, from ``signoff run signoff/buck.toml`` on the revision that added the cell.
+The cell has 324 devices, within the 350 of vietile architecture, section Budgets. It measures 120.5 µm by 51.5 µm, set by the row of mirror units, and its extracted wiring is 899 fF, from ``signoff run signoff/buck.toml`` on revision 4f21886.
 
 Layout
 ------
@@ -95,7 +95,7 @@ The even path takes the left end of the select row and the odd path the right en
 Transfer
 --------
 
-The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code in six steps for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on the revision that added the cell.
+The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code in six steps for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision 4f21886.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ Delay from IN to OUT in ps at some codes, from the same run:
      - 5109.3
      - 4358.6
 
-Each transient is capped at 20 ps. ``tests/transfer_step.py`` runs the bench on the extracted cell at tt once as it is and once with a 10 ps cap, at the same BIAS code, and requires every delay, taken from that of code 0, to agree within 0.05 LSB. In its run on this revision the two differed by at most 0.013 LSB, at code 43.
+Each transient is capped at 20 ps. ``tests/transfer_step.py`` runs the bench on the extracted cell at tt once as it is and once with a 10 ps cap, at the same BIAS code, and requires every delay, taken from that of code 0, to agree within 0.05 LSB. In its run on revision 4f21886 the two differed by at most 0.013 LSB, at code 43.
 
 Unstarved delay
 ---------------
