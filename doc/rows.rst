@@ -95,8 +95,6 @@ The result is a dict in internal units of 5 nm.
    * - ``pins``
      - for each port, its label box ``{layer x0 y0 x1 y1}``
 
-``vietile::tiler::rows_netlist CELL PAIRS PORTS`` returns the schematic as a SPICE subcircuit, with the ports in the order in which the tiler makes them and one line for each device entry, ``X$name $d $g $s $b sky130_fd_pr__$model w=$w l=$l``. It checks its arguments as the tiler does, so both accept the same lists.
-
 Errors
 ------
 

@@ -60,3 +60,14 @@ proc vietile::parameters::entries {description name} {
         set key
     }
 }
+
+# The kind of drawer that a cell names and its name, {leaf comparator} or
+# {tiler delay_line}
+proc vietile::parameters::drawer {cell description} {
+    foreach kind {leaf tiler} {
+        if {[dict exists $description $kind]} {
+            return [list $kind [dict get $description $kind]]
+        }
+    }
+    error "cell $cell names no leaf or tiler"
+}

@@ -4,6 +4,7 @@ namespace eval vietile {
 
 # parts that run anywhere
 source [file join $vietile::home parameters.tcl]
+source [file join $vietile::home schematic write.tcl]
 source [file join $vietile::home schematic comparator.tcl]
 source [file join $vietile::home leaf delay_unit.tcl]
 source [file join $vietile::home schematic delay_line.tcl]

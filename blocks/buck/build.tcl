@@ -16,13 +16,8 @@ proc build {root} {
         file mkdir $run
         cd $run
 
-        if {[dict exists $description leaf]} {
-            set drawer vietile::leaf::[dict get $description leaf]
-        } elseif {[dict exists $description tiler]} {
-            set drawer vietile::tiler::[dict get $description tiler]
-        } else {
-            error "cell $cell names no leaf or tiler"
-        }
+        lassign [vietile::parameters::drawer $cell $description] kind name
+        set drawer vietile::${kind}::$name
         if {[info commands $drawer] eq ""} {
             error "cell $cell: no $drawer"
         }

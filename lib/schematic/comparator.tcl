@@ -1,48 +1,4 @@
-namespace eval vietile::schematic {
-    variable home [file dirname [file normalize [info script]]]
-}
-
-# writes CELL to PATH, returns its device count
-proc vietile::schematic::write {parameters cell path} {
-    set description [vietile::parameters::cell $parameters $cell]
-    if {[dict exists $description leaf]} {
-        set kind [dict get $description leaf]
-    } elseif {[dict exists $description tiler]} {
-        set kind [dict get $description tiler]
-    } else {
-        error "cell $cell names no leaf or tiler"
-    }
-    switch -- $kind {
-        comparator {
-            lassign [comparator $description] ports devices
-        }
-        delay_line {
-            lassign [delay_line $description] ports devices
-        }
-        default {
-            error "cell $cell: no schematic for $kind"
-        }
-    }
-    set lines [list "* $cell" ".subckt $cell [join $ports]"]
-    foreach device $devices {
-        lassign $device name d g s b model w l
-        lappend lines "X$name $d $g $s $b sky130_fd_pr__$model w=$w l=$l"
-    }
-    lappend lines ".ends $cell" ""
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
-    count $path
-}
-
-# device instances in a schematic
-proc vietile::schematic::count {path} {
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    llength [lsearch -all -regexp $lines {^[XxMm]}]
-}
+namespace eval vietile::schematic {}
 
 # Description keys and nets of the comparator by the type of its input
 # pair. The devices of the pair's type form the input row, next to the rail
@@ -134,23 +90,4 @@ proc vietile::schematic::comparator {description} {
         }
     }
     list [list INP INN $clock Q QB VDD VSS] $devices
-}
-
-# tclsh lib/schematic/comparator.tcl PARAMETERS CELL OUTPUT
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh [info script] PARAMETERS CELL OUTPUT"
-        exit 2
-    }
-    if {[info commands vietile::parameters::load] eq ""} {
-        source [file join $vietile::schematic::home .. parameters.tcl]
-    }
-    lassign $argv parameters cell output
-    if {[catch {
-        set count [vietile::schematic::write [vietile::parameters::load $parameters] $cell $output]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
-    puts "$cell: $count devices"
 }

@@ -284,23 +284,6 @@ proc vietile::tiler::stack_rows {rows count clearance} {
     list $placed $rail_ys
 }
 
-# The schematic of the same rows as a SPICE subcircuit, one line for each
-# finger, with the ports in the order that rows makes them.
-proc vietile::tiler::rows_netlist {cell pairs ports} {
-    set ports [rows_ports $pairs $ports]
-    set lines [list "* $cell" ".subckt $cell [join [lmap port $ports {lindex $port 0}]]"]
-    foreach pair $pairs {
-        foreach type {n p} {
-            foreach device [pair_devices $pair $type] {
-                lassign $device name d g s b model w l
-                lappend lines "X$name $d $g $s $b sky130_fd_pr__$model w=$w l=$l"
-            }
-        }
-    }
-    lappend lines ".ends $cell" ""
-    join $lines \n
-}
-
 # Check the pairs and ports, and return the ports with VDD and VSS added
 # where missing.
 proc vietile::tiler::rows_ports {pairs ports} {
