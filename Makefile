@@ -54,3 +54,9 @@ unit: all
 	python3 tests/study_test.py
 	python3 study/inductor.py
 	python3 tests/inductor_test.py
+	python3 tests/crossings_test.py
+
+# shortest benches of every built cell at the crossings, outside make test
+.PHONY: crossings
+crossings: all
+	python3 study/crossings.py
