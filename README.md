@@ -18,6 +18,7 @@ Every cell is drawn from leaves and tilers of the library. The leaves so far are
 |---|---|
 | `make` | builds every view of every cell under build/ |
 | `make test` | runs the project's own tests, then `signoff run signoff/buck.toml` |
+| `make crossings` | runs the shortest benches of every built cell on the extracted cells at the crossings of signoff/crossings.toml and writes doc/crossings.rst |
 
 `make test` also runs the inductor study, which chooses the bench inductor and exits with an error if the part fails a condition at any corner. Five benches characterise cells without being held to a row of the specification, `timing_vx`, `sampling_vx` and `range_vx` for `comparator_vx`, and `wake_dead` and `unstarved_dead` for `delay_line_dead`. The sign-off run leaves them out, and each runs on the extracted cell at every corner with `signoff sim signoff/buck.toml BENCH`. `make test` also runs the transfer bench of `delay_line_dead` at tt as it is and with a 10 ps step cap, to check the bench's own step control.
 
