@@ -20,7 +20,7 @@ BENCHES = ("offset_vout", "offset_vx", "timing_vout", "timing_vx", "sampling_vx"
            "unstarved_dead")
 
 # the longest runs start first, so that the short ones fill the cores at the end
-FIRST = ("offset_vout", "offset_vx", "transfer_dead")
+LONGEST = ("transfer_dead", "offset_vx", "offset_vout")
 
 # figures shown in the table, in this order
 SHOWN = {
@@ -117,7 +117,7 @@ def plan(benches, configured, crossings):
                 runs.append((bench, crossing))
             else:
                 absent.append(Result(bench, crossing, failures=[f"not in {BENCH_FILE}"]))
-    runs.sort(key=lambda run: run[0] not in FIRST)
+    runs.sort(key=lambda run: LONGEST.index(run[0]) if run[0] in LONGEST else len(LONGEST))
     return runs, absent
 
 
