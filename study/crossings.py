@@ -34,7 +34,7 @@ SHOWN = {
     "unstarved_dead": ("unstarved_unit_ps",),
 }
 
-# shown only where a bench prints it, since the timing benches gained their latch probes later
+# shown only where a bench prints it, since not every timing bench probes its latch
 OPTIONAL = {"latch_1mv_ps"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
