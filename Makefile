@@ -48,6 +48,7 @@ unit: all
 	python3 tests/offset_shift.py
 	python3 tests/offset_bench.py
 	python3 tests/comparator_vx.py
+	python3 tests/decision_energy.py
 	python3 tests/transfer_test.py
 	tclsh tests/mirror_order.tcl
 	python3 tests/transfer_step.py

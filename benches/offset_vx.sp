@@ -25,6 +25,10 @@ vminus INN 0 {-difference/2}
 set num_threads=1
 
 * binary search, +-64 mV to 1/8 mV
+* A trial within about 1/16 mV of the threshold can hold the latch at its balance point for 15 ns at ss
+* and -40 C, so a trial that has not settled in 20 ns is run again for 45 ns of the 50 ns high phase.
+let first_window = 20n
+let last_window = 45n
 let low = -0.064
 let high = 0.064
 let low_moved = 0
@@ -34,13 +38,19 @@ let step = 0
 while step < 10
   let middle = (low + high)/2
   alterparam difference = $&middle
-  reset
-  tran 100p 20n 0 100p
-  let last = length(time) - 1
-  let split = abs(v(xdut.out_p)[last] - v(xdut.out_n)[last])
-  let swing = abs(v(q)[last] - v(qb)[last])
-  let agree = (v(xdut.out_p)[last] lt v(xdut.out_n)[last]) - (v(q)[last] gt v(qb)[last])
-  let unsettled = (split lt 0.5*v(vdd)[last]) + (swing lt 0.5*v(vdd)[last]) + abs(agree)
+  let attempt = 0
+  let unsettled = 1
+  while unsettled > 0.5 & attempt < 2
+    let window = first_window + attempt*(last_window - first_window)
+    reset
+    tran 100p $&window 0 100p
+    let last = length(time) - 1
+    let split = abs(v(xdut.out_p)[last] - v(xdut.out_n)[last])
+    let swing = abs(v(q)[last] - v(qb)[last])
+    let agree = (v(xdut.out_p)[last] lt v(xdut.out_n)[last]) - (v(q)[last] gt v(qb)[last])
+    let unsettled = (split lt 0.5*v(vdd)[last]) + (swing lt 0.5*v(vdd)[last]) + abs(agree)
+    let attempt = attempt + 1
+  end
   if unsettled > 0.5
     let unresolved = unresolved + 1
   end

@@ -15,7 +15,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * CLKB falls through VDD/2 at 5 ns
-vclock CLKB 0 pulse({vdd} 0 4.95n 100p 100p 20n 40n)
+vclock CLKB 0 pulse({vdd} 0 4.95n 100p 100p 45n 90n)
 
 * VX falls from VDD through PGND at CROSSING after the clock edge and stops at a diode drop below it
 vplus INP 0 pwl(0 {vdd} {5n + crossing - vdd/slew} {vdd} {5n + crossing + 0.7/slew} -0.7)
@@ -42,6 +42,10 @@ let outside = 0
 
 * Binary search of the crossing time that flips the decision, +-2 ns to 1/4 ps. A crossing
 * after the sampling instant leaves VX above PGND at the sample and sets Q.
+* A crossing within a fraction of a picosecond of the instant can hold the latch at its balance point
+* for over 15 ns at ss and -40 C, so a trial that has not settled by 20 ns is run again to 48 ns.
+let first_window = 20n
+let last_window = 48n
 let case = 0
 while case < 4
   let value = inductances[case]
@@ -56,13 +60,19 @@ while case < 4
   while step < 14
     let middle = (early + late)/2
     alterparam crossing = $&middle
-    reset
-    tran 5p 20n 0 20p
-    let last = length(time) - 1
-    let split = abs(v(xdut.out_p)[last] - v(xdut.out_n)[last])
-    let swing = abs(v(q)[last] - v(qb)[last])
-    let agree = (v(xdut.out_p)[last] lt v(xdut.out_n)[last]) - (v(q)[last] gt v(qb)[last])
-    let unsettled = (split lt 0.5*v(vdd)[last]) + (swing lt 0.5*v(vdd)[last]) + abs(agree)
+    let attempt = 0
+    let unsettled = 1
+    while unsettled > 0.5 & attempt < 2
+      let window = first_window + attempt*(last_window - first_window)
+      reset
+      tran 5p $&window 0 20p
+      let last = length(time) - 1
+      let split = abs(v(xdut.out_p)[last] - v(xdut.out_n)[last])
+      let swing = abs(v(q)[last] - v(qb)[last])
+      let agree = (v(xdut.out_p)[last] lt v(xdut.out_n)[last]) - (v(q)[last] gt v(qb)[last])
+      let unsettled = (split lt 0.5*v(vdd)[last]) + (swing lt 0.5*v(vdd)[last]) + abs(agree)
+      let attempt = attempt + 1
+    end
     if unsettled > 0.5
       let unresolved = unresolved + 1
     end

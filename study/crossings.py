@@ -34,9 +34,6 @@ SHOWN = {
     "unstarved_dead": ("unstarved_unit_ps",),
 }
 
-# shown only where a bench prints it, since not every timing bench probes its latch
-OPTIONAL = {"latch_1mv_ps"}
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER})(?:\(sigma {NUMBER}\))?)?|none|nan")
 ITEM = re.compile(r"(?P<name>\w+)=(?P<value>.+)")
@@ -230,7 +227,7 @@ def read(bench, crossing, text, status, rows=None, timed_out=False, guard=GUARD_
     if not failures:
         for name in SHOWN.get(bench, ()):
             value = result.figures.get(name)
-            if result.verdict(name) or value is None and name in OPTIONAL:
+            if result.verdict(name):
                 continue
             if value is None or value in ("none", "nan"):
                 failures.append(f"no value of {name}")

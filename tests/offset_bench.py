@@ -38,19 +38,22 @@ for bench in BENCHES:
         failures.append(bench)
         continue
     text = deck.read_text()
-    window = "tran 100p 20n 0 100p"
-    if window not in text:
-        print(f"FAIL {bench}: the trial line '{window}' is not in the bench")
+    windows = ("let first_window = 20n", "let last_window = 45n")
+    missing = [line for line in windows if text.count(line) != 1]
+    if missing:
+        print(f"FAIL {bench}: the bench does not set '{missing[0]}' once")
         failures.append(bench)
         continue
+    short = text
+    for line in windows:
+        short = short.replace(line, line.rsplit("=", 1)[0] + "= 0.5n")
 
     with tempfile.TemporaryDirectory(prefix="offset_bench.") as name:
         folder = Path(name)
         (folder / ".spiceinit").write_text(SPICEINIT)
 
-        # a window that ends before the latches settle
-        expect_no_figure(folder, bench, "short_window", 0, text.replace(window, "tran 100p 0.5n 0 100p"),
-                         "did not resolve within the window")
+        # both windows end before the latches settle
+        expect_no_figure(folder, bench, "short_window", 0, short, "did not resolve within the window")
 
         # thresholds beyond the search range, in both directions
         expect_no_figure(folder, bench, "beyond_low", 0.1, text, "the threshold lies outside")

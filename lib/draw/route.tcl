@@ -21,7 +21,7 @@
 # for each plain track and two from the left for a twisted one.
 proc vietile::draw::band {terminals origin step args} {
     variable rule
-    set options [dict merge {-reach {} -force {} -skip {} -order {} -partners {} -stack {} -even {}} $args]
+    set options [dict merge {-reach {} -force {} -skip {} -order {} -partners {} -stack {} -even {} -apart {}} $args]
     set reach [dict get $options -reach]
     set partners [dict get $options -partners]
 
@@ -131,27 +131,30 @@ proc vietile::draw::band {terminals origin step args} {
         }
 
         # Overlapping images twist. The crossovers of two twisted pairs need
-        # a level between them, or their m3 bridges would be too close.
+        # a level between them, or their m3 bridges would be too close. A
+        # pair named in -apart keeps an empty level between its two tracks.
         set low [expr {min($low, $image_low)}]
         set high [expr {max($high, $image_high)}]
         dict set spans $net [list $low $high]
         dict set spans $image [list $low $high]
+        set width [expr {$net in [dict get $options -apart] || $image in [dict get $options -apart] ? 2 : 1}]
         set level 0
-        while {![free $taken $level $low $high] || ![free $taken [expr {$level + 1}] $low $high]
-                || [expr {$level - 2}] in $hops || [expr {$level + 2}] in $hops} {
+        while {![levels_free $taken $level $width $low $high] || ![clear_of $hops $level $width]} {
             incr level
         }
-        lappend taken [list $level $low $high] [list [expr {$level + 1}] $low $high]
+        for {set used $level} {$used <= $level + $width} {incr used} {
+            lappend taken [list $used $low $high]
+        }
         set roles [twist_roles $terminals $reach $net $image]
         if {![llength $roles]} {
             dict set placed $net [list plain [list $level]]
-            dict set placed $image [list plain [list [expr {$level + 1}]]]
+            dict set placed $image [list plain [list [expr {$level + $width}]]]
             continue
         }
-        lappend hops $level
+        lappend hops [list $level [expr {$level + $width}]]
         lassign $roles straight bridged
-        dict set placed $straight [list straight $level]
-        dict set placed $bridged [list bridged $level]
+        dict set placed $straight [list straight [list $level $width]]
+        dict set placed $bridged [list bridged [list $level $width]]
     }
 
     # tracks
@@ -165,8 +168,9 @@ proc vietile::draw::band {terminals origin step args} {
                 list [expr {$origin + $level * $step}] $low $high
             }]
         } else {
-            set y [expr {$origin + $levels * $step}]
-            lassign [crossover $kind $y [expr {$y + $step}] $low $high] segments more
+            lassign $levels level width
+            set y [expr {$origin + $level * $step}]
+            lassign [crossover $kind $y [expr {$y + $width * $step}] $low $high] segments more
             lappend shapes {*}$more
         }
         foreach segment $segments {
@@ -313,6 +317,27 @@ proc vietile::draw::tracks_at {kind segments x} {
         return [lmap segment $segments {lindex $segment 0}]
     }
     list [lindex $segments [expr {$x < 0 ? 0 : 1}] 0]
+}
+
+# levels LEVEL to LEVEL + WIDTH free over the span
+proc vietile::draw::levels_free {taken level width low high} {
+    for {set used $level} {$used <= $level + $width} {incr used} {
+        if {![free $taken $used $low $high]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a crossover on LEVEL to LEVEL + WIDTH at least one level away from every hop
+proc vietile::draw::clear_of {hops level width} {
+    foreach hop $hops {
+        lassign $hop from to
+        if {$level <= $to + 1 && $from <= $level + $width + 1} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc vietile::draw::first_free {taken level low high} {

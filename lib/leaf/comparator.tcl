@@ -6,6 +6,11 @@ namespace eval vietile::leaf {
     }
     variable partners {side_p side_n out_p out_n Q QB stack_q stack_qb CLK CLK VSS VSS VDD VDD tail tail}
 
+    # The latch outputs twist with an empty level between them. Side by side
+    # their tracks coupled 4 fF, which slowed the regeneration at ss and -40 C
+    # by about 1 ns.
+    variable apart {out_p out_n}
+
     # Tracks take their levels in this order. The clock lies on the gate pads,
     # where no strap crosses it. The nets that cross the axis twist there with
     # their partners, and of each twisted pair the net named first runs
@@ -27,6 +32,7 @@ namespace eval vietile::leaf {
 # pfet pair the complement with a NOR RS latch. Returns the bounds.
 proc vietile::leaf::comparator {cell description} {
     variable partners
+    variable apart
     variable bands
     variable ::vietile::draw::rule
     set clearance 60
@@ -94,7 +100,7 @@ proc vietile::leaf::comparator {cell description} {
             set reach [dict filter $columns script {net xs} {expr {$net in $order}}]
             set step [expr {$direction * $rule(track_pitch) * [dict get $row sign]}]
             set band [vietile::draw::band [dict get $row $key] [dict get $row ${kind}_origin] \
-                $step -reach $reach -skip {VSS VDD} -order $order -partners $partners]
+                $step -reach $reach -skip {VSS VDD} -order $order -partners $partners -apart $apart]
             lappend shapes {*}[dict get $band shapes]
             dict set rows $name ${kind}_tracks [dict get $band tracks]
         }
