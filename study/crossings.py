@@ -37,7 +37,8 @@ SHOWN = {
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER})(?:\(sigma {NUMBER}\))?)?|none|nan")
 ITEM = re.compile(r"(?P<name>\w+)=(?P<value>.+)")
-LABEL = re.compile(r"(?P<bench>\S+) (?P<corner>\S+?)(?P<mismatch> mismatch)?: (?P<body>.*)")
+LABEL = re.compile(r"(?P<bench>\S+) (?P<corner>[^\s:]+?)(?P<at>(?: \w+=[^\s:]+)*)(?P<mismatch> mismatch)?: (?P<body>.*)")
+CONDITIONS = re.compile(r"\S+ \w+=")
 ROW = re.compile(r"row (?P<row>\w[\w.+-]*), (?P<status>[a-z ]+?): (?P<text>.*)")
 ROW_VALUE = re.compile(rf"(?P<value>{NUMBER})(?: (?P<unit>[^\s(]+))? \([^)]*\) at (?P<where>[^;]*)")
 STATISTIC = re.compile(r", (\S+) of \d+ samples")
@@ -157,6 +158,8 @@ def run(bench, crossing, guard=GUARD_SECONDS, command=None, out=None):
 def read_row(bench, line, rows):
     match = ROW.fullmatch(line)
     said = ROW_VALUE.match(match["text"])
+    if said and CONDITIONS.match(said["where"]):
+        return None
     if match["status"] not in RANKS:
         return f"row {match['row']} {match['status']}: {match['text']}"
     if not said:
@@ -182,6 +185,7 @@ def read(bench, crossing, text, status, rows=None, timed_out=False, guard=GUARD_
         return result
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     printed = {}
+    own_missed = False
 
     for line in lines:
         if line.startswith("Not a sign-off."):
@@ -191,6 +195,9 @@ def read(bench, crossing, text, status, rows=None, timed_out=False, guard=GUARD_
             continue
         if ROW.fullmatch(line):
             found = read_row(bench, line, rows or {})
+            if found is None:
+                own_missed = own_missed or ROW.fullmatch(line)["status"] == "missed"
+                continue
             if isinstance(found, Verdict):
                 result.verdicts.append(found)
             else:
@@ -199,6 +206,11 @@ def read(bench, crossing, text, status, rows=None, timed_out=False, guard=GUARD_
         match = LABEL.fullmatch(line)
         if not match or match["bench"] != bench or match["corner"] != crossing:
             failures.append(f"unreadable line '{line}'")
+            continue
+
+        # A row with conditions of its own, such as a cold row, runs once more at every
+        # crossing under those conditions. Those lines are left out of the crossing's figures.
+        if match["at"]:
             continue
         if not ITEM.match(match["body"]):
             failures.append(match["body"])
@@ -233,7 +245,7 @@ def read(bench, crossing, text, status, rows=None, timed_out=False, guard=GUARD_
                 failures.append(f"no value of {name}")
 
     # signoff exits 1 for a missed row as well, which is no failure
-    if status != 0 and not failures and not (status == 1 and result.missed):
+    if status != 0 and not failures and not (status == 1 and (result.missed or own_missed)):
         failures.append(f"signoff exited with status {status}")
     return result
 
@@ -309,7 +321,9 @@ def report(results, benches, crossings, revision, runs, seconds, workers):
     lines += ["", "Figures", "-------", ""]
     lines.append("Each cell holds the figures that the bench printed at the crossing. Where a row of the "
                  "specification holds a figure, the cell gives the row's figure and signoff's verdict on it, "
-                 "which for the offsets is the 3-sigma figure of the mismatch samples.")
+                 "which for the offsets is the 3-sigma figure of the mismatch samples. Rows with a temperature "
+                 "of their own, the cold rows, also run at every crossing at that temperature, and those runs are "
+                 "left out of this table.")
     lines.append("")
     body = []
     for bench in benches:

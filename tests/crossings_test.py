@@ -44,6 +44,13 @@ result = case("offset_vx", "offset_met")
 check("met offset row has no failure", not result.failures, result.failures)
 check("met offset row shows signoff's figure", "``offset_mv`` -6.9111 mV 3sigma, met" in text(result), text(result))
 
+# a row with its own temperature, run again at the crossing, is left out
+result = case("offset_vx", "own_conditions", status=1, crossing="fast_hot")
+check("own-temperature lines are no failure", not result.failures, result.failures)
+check("own-temperature row is not shown", "6.1 mV 3sigma, met" in text(result) and "26.0" not in text(result),
+      text(result))
+check("own-temperature miss leaves the missed rows alone", not result.missed, result.missed)
+
 # mismatch with a missed row
 result = case("offset_vout", "offset_missed", status=1)
 check("missed offset row is no failure", not result.failures, result.failures)
