@@ -278,11 +278,68 @@ Fault
 
 The planted fault ``skipped_delay_unit`` leaves out the unit that drives ``tap_2`` in the description, joins ``tap_1`` to the unit after it and reads ``tap_1`` for the select of tap 2. The faulty copy still matches its schematic, and every code is measured. The sign-off run catches it through the smallest DNL, −1.0035 LSB at ff and −0.9404 LSB or lower at every corner.
 
+Crossings
+---------
+
+``make crossings`` ran the transfer, wake and unstarved benches on the extracted cell at the crossings of signoff/crossings.toml on revision 48dab15, whose line is that of revision 4f21886. The report Crossings holds every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 1.35 V, −40 °C
+     - ff, 1.35 V, 85 °C
+     - ss, 1.35 V, 85 °C, low R and C
+     - ff, 1.65 V, −40 °C, high R and C
+   * - BIAS code
+     - 60
+     - 30
+     - 44
+     - 11
+   * - LSB
+     - 27.00 ps
+     - 25.35 ps
+     - 26.23 ps
+     - 25.85 ps
+   * - largest DNL
+     - 0.665 LSB
+     - 0.375 LSB
+     - 0.454 LSB
+     - 0.359 LSB
+   * - smallest DNL
+     - −0.334 LSB
+     - −0.163 LSB
+     - −0.238 LSB
+     - −0.133 LSB
+   * - monotonic
+     - 1
+     - 1
+     - 1
+     - 1
+   * - unstarved unit
+     - 300 ps
+     - 162 ps
+     - 232 ps
+     - 110 ps
+   * - wake-up
+     - 362 ns
+     - 286 ns
+     - 395 ns
+     - 138 ns
+   * - disabled current
+     - 0.18 nA
+     - 540 nA
+     - 13.2 nA
+     - 0.88 nA
+
+The crossings with R and C against the transistors give the figures of ss and ff, since the cell has no bench passives and its extracted capacitances carry no corner scale. At ss, 1.35 V and −40 °C the BIAS search ends at code 60 of 63, and the largest DNL, 0.665 LSB between codes 47 and 48, misses its limit of 0.5 LSB. The rows ``dnl_max_dead_cold``, ``dnl_min_dead_cold`` and ``monotonic_dead_cold`` hold the line there in every sign-off run, and ``dnl_max_dead_cold`` stays open until the bias DAC is redesigned with the bias lock. The disabled current rises to 540 nA at ff and 85 °C, and where it flows was not traced.
+
 Limits
 ------
 
 - At ff the search settles at BIAS 11, where one code moves the current by about 9 %. The lock's step at ff is that coarse, against the 2 % step of design review finding T3. The DNL does not depend on the BIAS code, since the fine range follows the coarse step.
 - The delay at code 0 is 2.7 ns to 3.5 ns, most of it the ramp, which must stay above the output threshold until the later edge. The dead-time loop needs 0.5 ns to 1.4 ns, so stage 4 has to start the line that much earlier in the PMOS turn-off path or delay the PMOS gate by a copy of it.
-- The bench runs without mismatch and at the three corners only.
+- The bench runs without mismatch.
 - The transfer bench took 122 s to 139 s a corner in the sign-off run and runs again at every corner for the fault, about 13 core-minutes for this line alone, against the 14 core-minutes that vietile architecture, section Budgets, gives both lines.
 - The boundary DNL depends on the coupling between the even and odd paths in the layout, which the row tiler does not control beyond placement and band order.

@@ -34,7 +34,7 @@ Review of the plan
      - The turn-off comparator samples TD after the NMOS opens and reads zero at about VOUT·TD/(2L), 121 µA at 3 ns in an LC deck. With a 5 ns code step, a 20 mV offset and L at −20 % the worst IL at turn-off came to 575 µA to 882 µA.
      - Blocks the il_off rows.
      - The budget step × VOUT/L + VOUT·TD/(2L) + Voff·CX/TD stays below 400 µA with L at −20 %. TD is about 2 ns from plain inverters, the turn-off code has 6 bits of 2 ns, and ``comparator_vx`` is designed for 10 mV.
-     - Stage 2 for the offset. ``comparator_vx`` is designed for 10 mV, and ``offset_vx`` holds its mean ± 3 sigma between −6.96 mV and 5.57 mV over tt, ss and ff on the extracted cell. Open for the rest. Stage 3 holds ``transfer_off``, and stage 6 the transient, which prints TD and holds the il_off rows, and the crossing with L at the tolerance of the bench inductor.
+     - Stage 2 for the offset. ``comparator_vx`` is designed for 10 mV, and ``offset_vx`` holds its mean ± 3 sigma between −8.18 mV and 7.77 mV over tt, ss and ff on the extracted cell, and ``offset_vx_cold`` between −5.94 mV and 6.02 mV at ss, 1.35 V and −40 °C (sign-off run of revision b7fd47f). Open for the rest. Stage 3 holds ``transfer_off``, and stage 6 the transient, which prints TD and holds the il_off rows, and the crossing with L at the tolerance of the bench inductor.
    * - R5
      - With VH − VL at 20 mV a burst held 4 to 11 pulses instead of one to three. A measuring window of whole pulses read the ripple as 16 mV instead of 23 mV and put the mean off by up to half the ripple.
      - Risks the vout_mean and ripple rows.
