@@ -47,6 +47,7 @@ for bench in BENCHES:
     short = text
     for line in windows:
         short = short.replace(line, line.rsplit("=", 1)[0] + "= 0.5n")
+    rerun = text.replace(windows[0], "let first_window = 0.5n")
 
     with tempfile.TemporaryDirectory(prefix="offset_bench.") as name:
         folder = Path(name)
@@ -54,6 +55,18 @@ for bench in BENCHES:
 
         # both windows end before the latches settle
         expect_no_figure(folder, bench, "short_window", 0, short, "did not resolve within the window")
+
+        # every trial unsettled in the first window must settle in the second, with the same threshold
+        try:
+            plain = simulate(folder, bench, f"{bench}_plain", 0, text)
+            second = simulate(folder, bench, f"{bench}_rerun", 0, rerun)
+            passed = second == plain
+            detail = f"{second} mV from the second window, {plain} mV from the first"
+        except CheckFailed as error:
+            passed, detail = False, str(error)
+        print(f"{'ok  ' if passed else 'FAIL'} {bench}_rerun: {detail}")
+        if not passed:
+            failures.append(f"{bench}_rerun")
 
         # thresholds beyond the search range, in both directions
         expect_no_figure(folder, bench, "beyond_low", 0.1, text, "the threshold lies outside")
