@@ -571,8 +571,13 @@ Crossings
      - 440 ps
      - 612 ps
      - 312 ps
+   * - ``comparator_vx`` ``offset_gain``
+     - 7.92
+     - 2.45
+     - 2.95
+     - 2.13
 
-The sampling instant at ss, 1.35 V and −40 °C is twice that at ss and 85 °C. The pair and the latch pfets need 0.97 V of gate drive there before the outputs move, so the point of the NMOS gate driver that clocks ``comparator_vx`` must track this spread as well as that of the three corners.
+The sampling instant at ss, 1.35 V and −40 °C is twice that at ss and 85 °C. The pair and the latch pfets need 0.97 V of gate drive there before the outputs move, so the point of the NMOS gate driver that clocks ``comparator_vx`` must track this spread as well as that of the three corners. There the instant hardly moves with the inductor (1190 ps at 9 µH and 10 µH, 1188 ps at 11 µH), and ``offset_gain`` is 7.92, so an offset of 7 mV would move VX at turn-on by about 55 mV, well past the 20 mV that the VX-at-turn-on budget allows for the offset. The cause was not traced, and the budget at this crossing stays open for stage 4. These figures come from the logs of the same ``make crossings`` run.
 
 Not run
 -------
