@@ -333,7 +333,7 @@ Crossings
      - 13.2 nA
      - 0.88 nA
 
-The crossings with R and C against the transistors give the figures of ss and ff, since the cell has no bench passives and its extracted capacitances carry no corner scale. At ss, 1.35 V and −40 °C the BIAS search ends at code 60 of 63, and the largest DNL, 0.665 LSB between codes 47 and 48, misses its limit of 0.5 LSB. The rows ``dnl_max_dead_cold``, ``dnl_min_dead_cold`` and ``monotonic_dead_cold`` hold the line there in every sign-off run, and ``dnl_max_dead_cold`` stays open until the bias DAC is redesigned with the bias lock. The disabled current rises to 540 nA at ff and 85 °C, and where it flows was not traced.
+The crossings with R and C against the transistors give the figures of ss and ff, since the cell has no bench passives and its extracted capacitances carry no corner scale. At ss, 1.35 V and −40 °C the BIAS search ends at code 60 of 63, and the largest DNL, 0.665 LSB between codes 47 and 48, misses its limit of 0.5 LSB. The rows ``dnl_min_dead_cold`` and ``monotonic_dead_cold`` hold the line there in every sign-off run. The largest DNL there is not yet a row of the sign-off run. ``make crossings`` reports it as missed, and its row ``dnl_max_dead_cold`` comes with the redesigned bias DAC. The disabled current rises to 540 nA at ff and 85 °C, and where it flows was not traced.
 
 Limits
 ------
