@@ -43,7 +43,7 @@ def read(log):
         where = f"{log} line {number}"
         garbled = Refused(f"{where} does not parse: {line.strip()!r}")
 
-        if words[0] in ("transfer_codes", "transfer_fine") and len(words) == 2:
+        if words[0] in ("transfer_codes", "transfer_fine", "transfer_bits") and len(words) == 2:
             count = whole(words[1], where)
             if count is None:
                 raise garbled
@@ -61,18 +61,27 @@ def read(log):
 
     if not settings and not delays:
         raise Refused(f"{log} holds no transfer lines")
-    for name in ("transfer_codes", "transfer_fine"):
-        if name not in settings:
-            raise Refused(f"{log} lacks the {name} line")
-    return settings["transfer_codes"], settings["transfer_fine"], delays
+    if "transfer_codes" not in settings:
+        raise Refused(f"{log} lacks the transfer_codes line")
+    if "transfer_fine" in settings and "transfer_bits" in settings:
+        raise Refused(f"{log} gives both transfer_fine and transfer_bits, and needs only one of them")
+    if "transfer_fine" not in settings and "transfer_bits" not in settings:
+        raise Refused(f"{log} lacks the transfer_fine line and the transfer_bits line, and needs one of them")
+    return settings["transfer_codes"], settings.get("transfer_fine"), settings.get("transfer_bits"), delays
 
 
-def order(codes, fine, delays, log):
+def order(codes, fine, bits, delays, log):
     if codes < 2:
         raise Refused(f"transfer_codes is {codes}, and a line needs at least 2 codes")
-    if fine < 1 or codes % fine:
+    if bits is not None:
+        if bits < 2:
+            raise Refused(f"transfer_bits is {bits}, so the line has no major transition")
+        # bit length first, so a huge transfer_bits never builds 2 ** bits
+        if bits >= codes.bit_length() or codes != 2 ** bits:
+            raise Refused(f"transfer_codes {codes} is not 2 ** {bits} for transfer_bits {bits}")
+    elif fine < 1 or codes % fine:
         raise Refused(f"transfer_codes {codes} is not a multiple of transfer_fine {fine}")
-    if codes == fine:
+    elif codes == fine:
         raise Refused(f"transfer_fine {fine} equals transfer_codes, so the line has no coarse boundary")
 
     # every code once, then in order
@@ -100,7 +109,7 @@ def listed(codes):
     return f"code {codes[0]}" if len(codes) == 1 else f"codes {', '.join(map(str, codes))}"
 
 
-def figures(delays, fine):
+def figures(delays, fine, bits):
     codes = len(delays)
     steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
     span = delays[-1] - delays[0]
@@ -114,7 +123,6 @@ def figures(delays, fine):
     dnl = [step / lsb - 1 for step in steps]
     highest = max(range(len(dnl)), key=dnl.__getitem__)
     lowest = min(range(len(dnl)), key=dnl.__getitem__)
-    boundaries = [dnl[coarse * fine - 1] for coarse in range(1, codes // fine)]
 
     lines = [
         ("lsb_ps", lsb, 3),
@@ -125,8 +133,16 @@ def figures(delays, fine):
         ("dnl_min_code", lowest, None),
         ("monotonic", int(all(step > 0 for step in steps)), None),
     ]
-    lines += [(f"dnl_boundary_{coarse}_lsb", boundary, 4) for coarse, boundary in enumerate(boundaries, 1)]
-    lines += [("dnl_boundary_max_lsb", max(boundaries), 4), ("dnl_boundary_min_lsb", min(boundaries), 4)]
+
+    # coarse boundaries, or the steps where bit K first rises
+    if bits is None:
+        group = "boundary"
+        picks = [dnl[coarse * fine - 1] for coarse in range(1, codes // fine)]
+    else:
+        group = "major"
+        picks = [dnl[2 ** bit - 1] for bit in range(1, bits)]
+    lines += [(f"dnl_{group}_{index}_lsb", pick, 4) for index, pick in enumerate(picks, 1)]
+    lines += [(f"dnl_{group}_max_lsb", max(picks), 4), (f"dnl_{group}_min_lsb", min(picks), 4)]
     return [f"{name} = {shown(number, places)}" for name, number, places in lines]
 
 
@@ -148,8 +164,8 @@ def main(arguments):
     else:
         raise Refused("no log given, and SIGNOFF_DIR is not set")
 
-    codes, fine, delays = read(log)
-    return figures(order(codes, fine, delays, log), fine)
+    codes, fine, bits, delays = read(log)
+    return figures(order(codes, fine, bits, delays, log), fine, bits)
 
 
 if __name__ == "__main__":

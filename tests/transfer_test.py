@@ -45,10 +45,13 @@ def lines(codes, fine, delays):
     return "\n".join(body) + "\n"
 
 
-def names(codes, fine):
-    fixed = ["lsb_ps", "range_ps", "dnl_max_lsb", "dnl_max_code", "dnl_min_lsb", "dnl_min_code", "monotonic",
-             "dnl_boundary_max_lsb", "dnl_boundary_min_lsb"]
-    return set(fixed) | {f"dnl_boundary_{coarse}_lsb" for coarse in range(1, codes // fine)}
+def names(codes, fine, bits=None):
+    fixed = {"lsb_ps", "range_ps", "dnl_max_lsb", "dnl_max_code", "dnl_min_lsb", "dnl_min_code", "monotonic"}
+    if bits is not None:
+        picks = {f"dnl_major_{bit}_lsb" for bit in range(1, bits)}
+        return fixed | picks | {"dnl_major_max_lsb", "dnl_major_min_lsb"}
+    picks = {f"dnl_boundary_{coarse}_lsb" for coarse in range(1, codes // fine)}
+    return fixed | picks | {"dnl_boundary_max_lsb", "dnl_boundary_min_lsb"}
 
 
 def places(name):
@@ -75,9 +78,9 @@ def figures(result):
     return found, problems
 
 
-def expect(name, result, codes, fine, expected):
+def expect(name, result, codes, fine, expected, bits=None):
     found, problems = figures(result)
-    wrong = sorted(set(found) ^ names(codes, fine))
+    wrong = sorted(set(found) ^ names(codes, fine, bits))
     if wrong:
         problems.append(f"missing or extra {', '.join(wrong)}")
     for figure, wanted in expected.items():
@@ -166,6 +169,25 @@ expect("boundary", run(case("boundary")), 64, 16, {
     "dnl_max_lsb": 14 * 63 / 633 - 1, "dnl_max_code": 47, "dnl_min_lsb": 7 * 63 / 633 - 1, "dnl_min_code": 31,
     "monotonic": 1})
 
+# binary line of 3 bits, steps of 9 ps but 16 ps at the MSB transition 3 -> 4, so the LSB is 70 / 7 ps
+expect("binary uneven", run(case("binary_uneven")), 8, None, {
+    "lsb_ps": 10.0, "range_ps": 70.0, "dnl_max_lsb": 16 / 10 - 1, "dnl_max_code": 3,
+    "dnl_min_lsb": 9 / 10 - 1, "dnl_min_code": 0, "monotonic": 1,
+    "dnl_major_1_lsb": 9 / 10 - 1, "dnl_major_2_lsb": 16 / 10 - 1,
+    "dnl_major_max_lsb": 16 / 10 - 1, "dnl_major_min_lsb": 9 / 10 - 1}, bits=3)
+
+# binary line of 4 bits on an LSB of 10 ps, steps of 14 and 7 ps at 1 -> 2 and 3 -> 4 in both orders,
+# 11 ps at 7 -> 8, and the line's extremes of 17 and 4 ps at codes 10 and 12, away from the major transitions
+expect("binary major first", run(case("binary_major_first")), 16, None, {
+    "lsb_ps": 10.0, "range_ps": 150.0, "dnl_max_lsb": 0.7, "dnl_max_code": 10, "dnl_min_lsb": -0.6,
+    "dnl_min_code": 12, "monotonic": 1,
+    "dnl_major_1_lsb": 0.4, "dnl_major_2_lsb": -0.3, "dnl_major_3_lsb": 0.1,
+    "dnl_major_max_lsb": 0.4, "dnl_major_min_lsb": -0.3}, bits=4)
+expect("binary major second", run(case("binary_major_second")), 16, None, {
+    "dnl_max_lsb": 0.7, "dnl_max_code": 10, "dnl_min_lsb": -0.6, "dnl_min_code": 12,
+    "dnl_major_1_lsb": -0.3, "dnl_major_2_lsb": 0.4, "dnl_major_3_lsb": 0.1,
+    "dnl_major_max_lsb": 0.4, "dnl_major_min_lsb": -0.3}, bits=4)
+
 # other number forms, and lines that only resemble transfer lines
 text = "transferred 4 vectors\n" + lines(4, 2, ["8E+02", "8.075e2", "+8.2252E+02", "830"]) + "transfers = 4\n"
 expect("number forms", run(written("forms", text)), 4, 2, {"lsb_ps": 10.0, "dnl_max_lsb": 0.502, "dnl_max_code": 1})
@@ -205,6 +227,16 @@ refuse("repeated count", run(written("twice", "transfer_codes 4\n" + straight)),
 refuse("no fine count", run(written("unfine", straight.replace("transfer_fine 2\n", ""))),
        "lacks the transfer_fine line")
 refuse("no log named", run(), "SIGNOFF_DIR is not set")
+
+# refused binary logs
+refuse("binary codes not a power of 2", run(case("binary_codes_not_power")), "not 2 ** 3 for transfer_bits 3")
+refuse("binary codes past the bits", run(case("binary_codes_past_bits")), "not 2 ** 4 for transfer_bits 4")
+refuse("binary with fine count", run(case("binary_both")), "both transfer_fine and transfer_bits")
+refuse("binary without bits", run(case("binary_neither")),
+       "lacks the transfer_fine line and the transfer_bits line")
+refuse("garbled bits", run(case("binary_garbled_bits")), "does not parse: 'transfer_bits 3.5'")
+refuse("repeated bits", run(case("binary_repeated_bits")), "repeats transfer_bits")
+refuse("one bit", run(case("binary_one_bit")), "transfer_bits is 1, so the line has no major transition")
 refuse("run folder without log", run(folder=scratch / "empty"), "cannot read")
 
 shutil.rmtree(scratch)
