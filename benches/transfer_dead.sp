@@ -3,8 +3,6 @@ delay_line_dead transfer over every code
 .include ../build/schematic/delay_line_dead.spice
 
 .param vdd=1.5
-.param code=0
-.param bias=32
 
 xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 EN VDD VSS delay_line_dead
 vdd VDD 0 {vdd}
@@ -15,41 +13,50 @@ cout OUT 0 5f
 * IN rises through VDD/2 at 225 ps
 vin IN 0 pulse(0 {vdd} 200p 50p 50p 20n 40n)
 
-* code bits, bit k of CODE and BIAS
-vcode0 CODE0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vcode1 CODE1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 CODE2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 CODE3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 CODE4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vcode5 CODE5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-vbias0 BIAS0 0 {vdd*(floor(bias/1) - 2*floor(bias/2))}
-vbias1 BIAS1 0 {vdd*(floor(bias/2) - 2*floor(bias/4))}
-vbias2 BIAS2 0 {vdd*(floor(bias/4) - 2*floor(bias/8))}
-vbias3 BIAS3 0 {vdd*(floor(bias/8) - 2*floor(bias/16))}
-vbias4 BIAS4 0 {vdd*(floor(bias/16) - 2*floor(bias/32))}
-vbias5 BIAS5 0 {vdd*(floor(bias/32) - 2*floor(bias/64))}
+* code bits, set by alter so that no run expands the netlist again
+vcode0 CODE0 0 0
+vcode1 CODE1 0 0
+vcode2 CODE2 0 0
+vcode3 CODE3 0 0
+vcode4 CODE4 0 0
+vcode5 CODE5 0 0
+vbias0 BIAS0 0 0
+vbias1 BIAS1 0 0
+vbias2 BIAS2 0 0
+vbias3 BIAS3 0 0
+vbias4 BIAS4 0 0
+vbias5 BIAS5 0 0
 
 .control
 set num_threads=1
 
 * Vectors that outlive a run are made before the first one.
+let supply = 1.5
 let target = 400p
 let cap = 20p
 let stop = 8n
 let low = 0
-let high = 63
-let middle = 0
+let high = 64
+let low_step = 0
+let high_step = 0
+let low_first = 0
+let high_first = 0
+let next = 32
+let last_bias = 0
+let last_coarse = 0
+let slope = 0
+let floor_step = 0
+let bias = 0
+let code = 0
+let k = 0
+let bit = 0
+let level = 0
 let steps = 0
 let points = 0
 let runs = 0
 let first_delay = 0
 let last_delay = 0
 let coarse = 0
-let choices = vector(2)
-let coarse_steps = vector(2)
-let choice = 0
-let value = 0
-let pick = 0
 let bias_code = 0
 let coarse_step_ps = 0
 let shortest = 0
@@ -61,24 +68,44 @@ let timepoints = 0
 let timepoints_traversal = 0
 let search_steps = 0
 
-* The bias lock does not exist yet. In its place a binary search over the
-* BIAS code finds the code whose coarse step, a third of the delay from
-* code 0 to code 48, lies nearest 400 ps. A larger BIAS code is faster. A
-* trial whose output does not switch within the run keeps the 1 s set in
-* its own plot before the measure, and counts as too slow; the measure of
-* an earlier plot would otherwise be read in its place.
+* The bias lock does not exist yet. In its place a search over the BIAS
+* code finds the code whose coarse step, a third of the delay from code 0
+* to code 48, lies nearest 400 ps. A larger BIAS code is faster. The step
+* is taken as A/BIAS + B, and from the second trial on each trial predicts
+* the next code from the last two, inside the codes still open; a trial
+* that did not switch is followed by the middle of the open codes. A trial
+* whose output does not switch within the run keeps the 1 s set in its own
+* plot before the measure, and counts as too slow.
 while high - low > 1
-  let middle = floor((low + high)/2)
-  alterparam bias = $&middle
-  alterparam code = 0
-  reset
+  let bias = next
+  let k = 0
+  while k < 6
+    let bit = floor(bias/2^k) - 2*floor(bias/2^(k+1))
+    let level = supply*bit
+    alter vbias$&k dc = $&level
+    let k = k + 1
+  end
+  let code = 0
+  let k = 0
+  while k < 6
+    let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
+    let level = supply*bit
+    alter vcode$&k dc = $&level
+    let k = k + 1
+  end
   tran 10p $&stop 0 $&cap
   let trial = 1
   meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
   let first_delay = trial
   let points = points + length(time)
-  alterparam code = 48
-  reset
+  let code = 48
+  let k = 0
+  while k < 6
+    let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
+    let level = supply*bit
+    alter vcode$&k dc = $&level
+    let k = k + 1
+  end
   tran 10p $&stop 0 $&cap
   let trial = 1
   meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
@@ -90,70 +117,98 @@ while high - low > 1
     let coarse = 1
   end
   if coarse > target
-    let low = middle
+    let low = bias
+    let low_step = coarse
+    let low_first = first_delay
   else
-    let high = middle
+    let high = bias
+    let high_step = coarse
+    let high_first = first_delay
   end
+
+  * next trial
+  let next = floor((low + high)/2)
+  if coarse < 0.5
+    if steps = 0
+      let next = floor(bias*coarse/target + 0.5)
+    else
+      if last_coarse < 0.5
+        let slope = (coarse - last_coarse)/(1/bias - 1/last_bias)
+        let floor_step = coarse - slope/bias
+        if slope > 0
+          if target > floor_step
+            let next = floor(slope/(target - floor_step) + 0.5)
+          end
+        end
+      end
+    end
+  end
+  if next < low + 1
+    let next = low + 1
+  end
+  if next > high - 1
+    let next = high - 1
+  end
+  let last_bias = bias
+  let last_coarse = coarse
   let steps = steps + 1
 end
 
-* the nearer of the two codes around the target
-let choices[0] = low
-let choices[1] = high
-let choice = 0
-while choice < 2
-  let value = choices[choice]
-  alterparam bias = $&value
-  alterparam code = 0
-  reset
-  tran 10p $&stop 0 $&cap
-  let trial = 1
-  meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
-  let first_delay = trial
-  let points = points + length(time)
-  alterparam code = 48
-  reset
-  tran 10p $&stop 0 $&cap
-  let trial = 1
-  meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
-  let last_delay = trial
-  let points = points + length(time)
-  let runs = runs + 2
-  let coarse_steps[choice] = (last_delay - first_delay)/3
-  if last_delay > 0.5
-    let coarse_steps[choice] = 1
+* the nearer of the two codes around the target, both measured above
+let bias_code = high
+let coarse = high_step
+let shortest = high_first
+if high > 63
+  let bias_code = low
+  let coarse = low_step
+  let shortest = low_first
+end
+if low > 0
+  if high < 64
+    if abs(low_step - target) < abs(high_step - target)
+      let bias_code = low
+      let coarse = low_step
+      let shortest = low_first
+    end
   end
-  let choice = choice + 1
 end
-let pick = 0
-if abs(coarse_steps[1] - target) < abs(coarse_steps[0] - target)
-  let pick = 1
+let coarse_step_ps = 1e12*coarse
+let k = 0
+while k < 6
+  let bit = floor(bias_code/2^k) - 2*floor(bias_code/2^(k+1))
+  let level = supply*bit
+  alter vbias$&k dc = $&level
+  let k = k + 1
 end
-let bias_code = choices[pick]
-let coarse_step_ps = 1e12*coarse_steps[pick]
-alterparam bias = $&bias_code
 
 * Every code, each run stopped after the output edge that the delays of
 * codes 0 and 63 predict, by 0.5 ns and a quarter of the range, which leaves
 * room for a line whose segments differ.
-alterparam code = 0
-reset
-tran 10p $&stop 0 $&cap
-meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
-let shortest = delay
-alterparam code = 63
-reset
+let code = 63
+let k = 0
+while k < 6
+  let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
+  let level = supply*bit
+  alter vcode$&k dc = $&level
+  let k = k + 1
+end
 tran 10p $&stop 0 $&cap
 meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
 let longest = delay
-let runs = runs + 2
+let points = points + length(time)
+let runs = runs + 1
 echo transfer_codes 64
 echo transfer_fine 16
 let step = 0
 while step < 64
-  alterparam code = $&step
+  let k = 0
+  while k < 6
+    let bit = floor(step/2^k) - 2*floor(step/2^(k+1))
+    let level = supply*bit
+    alter vcode$&k dc = $&level
+    let k = k + 1
+  end
   let stop = 225p + shortest + step*(longest - shortest)/63 + 0.5n + (longest - shortest)/4
-  reset
   tran 10p $&stop 0 $&cap
   meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
   let delay_ps = 1e12*delay

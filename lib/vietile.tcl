@@ -8,7 +8,9 @@ source [file join $vietile::home schematic write.tcl]
 source [file join $vietile::home schematic comparator.tcl]
 source [file join $vietile::home leaf delay_unit.tcl]
 source [file join $vietile::home schematic delay_line.tcl]
+source [file join $vietile::home schematic ramp_line.tcl]
 source [file join $vietile::home tiler mirror.tcl]
+source [file join $vietile::home tiler capacitor.tcl]
 
 # parts that need magic
 proc vietile::in_magic {} {
@@ -16,7 +18,7 @@ proc vietile::in_magic {} {
 }
 
 if {[vietile::in_magic]} {
-    foreach part {draw/paint draw/strip draw/route leaf/ring_segment tiler/pair tiler/guard_ring tiler/rows tiler/delay_line leaf/comparator} {
+    foreach part {draw/paint draw/strip draw/route leaf/ring_segment tiler/pair tiler/guard_ring tiler/rows tiler/delay_line tiler/ramp_line leaf/comparator} {
         source [file join $vietile::home $part.tcl]
     }
 }

@@ -70,3 +70,27 @@ cell delay_line_dead {
         decouple {device nfet_01v8 w 5.0 l 5.0 fingers 4}
     }
 }
+
+cell delay_line_off {
+    tiler ramp_line
+    code 7
+    fixed 7
+    end_units 1
+    unit {device nfet_01v8_lvt w 2.0 l 0.5}
+    driver {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15} per_unit 0.125 widest 2.0}
+    sink {device nfet_01v8 w 0.42 l 0.7}
+    start {device nfet_01v8 w 0.42 l 0.15}
+    reset {device pfet_01v8 w 1.68 l 0.15}
+    trip {n {device nfet_01v8 w 0.42 l 0.5} p {device pfet_01v8 w 0.42 l 0.5}}
+    output {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
+    logic {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
+    mirror {
+        bits 6
+        unit {device pfet_01v8 w 0.42 l 1.0}
+        reference 4
+        source {device nfet_01v8 w 0.42 l 4.0 fingers 4}
+        diode {device nfet_01v8 w 0.84 l 0.3}
+        switch {device pfet_01v8 w 0.42 l 0.15}
+        decouple {device nfet_01v8 w 5.0 l 5.0 fingers 4}
+    }
+}

@@ -13,6 +13,9 @@ proc vietile::schematic::write {parameters cell path} {
         delay_line {
             lassign [delay_line $description] ports devices
         }
+        ramp_line {
+            lassign [ramp_line $description] ports devices
+        }
         default {
             error "cell $cell: no schematic for $kind"
         }
@@ -44,7 +47,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh [info script] PARAMETERS CELL OUTPUT"
         exit 2
     }
-    foreach part {parameters.tcl schematic/comparator.tcl leaf/delay_unit.tcl schematic/delay_line.tcl} {
+    foreach part {parameters.tcl schematic/comparator.tcl leaf/delay_unit.tcl schematic/delay_line.tcl schematic/ramp_line.tcl} {
         source [file join $vietile::schematic::home .. $part]
     }
     lassign $argv parameters cell output

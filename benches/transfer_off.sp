@@ -1,0 +1,196 @@
+delay_line_off transfer over every code
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/schematic/delay_line_off.spice
+
+.param vdd=1.5
+
+* The ramp is slow and the output edge fast, and the default tolerances let
+* the step run over the edge, so trtol and reltol are tightened in place of
+* a step cap.
+.options trtol=1 reltol=1e-4
+
+xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 EN VDD VSS delay_line_off
+vdd VDD 0 {vdd}
+vss VSS 0 0
+ven EN 0 {vdd}
+cout OUT 0 5f
+
+* IN rises through VDD/2 at 1.025 ns
+vin IN 0 pulse(0 {vdd} 1n 50p 50p 5u 10u)
+
+* code bits, set by alter so that no run expands the netlist again
+vcode0 CODE0 0 0
+vcode1 CODE1 0 0
+vcode2 CODE2 0 0
+vcode3 CODE3 0 0
+vcode4 CODE4 0 0
+vcode5 CODE5 0 0
+vcode6 CODE6 0 0
+vbias0 BIAS0 0 0
+vbias1 BIAS1 0 0
+vbias2 BIAS2 0 0
+vbias3 BIAS3 0 0
+vbias4 BIAS4 0 0
+vbias5 BIAS5 0 0
+
+.control
+set num_threads=1
+
+* Vectors that outlive a run are made before the first one.
+let supply = 1.5
+let target = 2n
+let cap = 10n
+let stop = 1.5u
+let low = 0
+let high = 64
+let low_lsb = 0
+let high_lsb = 0
+let low_first = 0
+let high_first = 0
+let next = 32
+let bias = 0
+let code = 0
+let k = 0
+let bit = 0
+let level = 0
+let lsb = 0
+let steps = 0
+let points = 0
+let runs = 0
+let first_delay = 0
+let last_delay = 0
+let bias_code = 0
+let lsb_ps = 0
+let shortest = 0
+let longest = 0
+let step = 0
+let delay_ps = 0
+let traversal_max = 0
+let timepoints = 0
+let timepoints_traversal = 0
+let search_steps = 0
+
+* The bias lock does not exist yet. In its place a search over the BIAS
+* code finds the code whose LSB, a 127th of the delay from code 0 to code
+* 127, lies nearest 2 ns. The LSB falls about as 1/BIAS, so each trial
+* predicts the next code from its own LSB, inside the codes still open. A
+* trial whose output does not switch within the run keeps the 1 s set in
+* its own plot before the measure, and counts as too slow.
+while high - low > 1
+  let bias = next
+  let k = 0
+  while k < 6
+    let bit = floor(bias/2^k) - 2*floor(bias/2^(k+1))
+    let level = supply*bit
+    alter vbias$&k dc = $&level
+    let k = k + 1
+  end
+  let code = 0
+  let k = 0
+  while k < 7
+    let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
+    let level = supply*bit
+    alter vcode$&k dc = $&level
+    let k = k + 1
+  end
+  tran 1n $&stop 0 $&cap
+  let trial = 1
+  meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
+  let first_delay = trial
+  let points = points + length(time)
+  let code = 127
+  let k = 0
+  while k < 7
+    let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
+    let level = supply*bit
+    alter vcode$&k dc = $&level
+    let k = k + 1
+  end
+  tran 1n $&stop 0 $&cap
+  let trial = 1
+  meas tran trial trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
+  let last_delay = trial
+  let points = points + length(time)
+  let runs = runs + 2
+  let lsb = (last_delay - first_delay)/127
+  if last_delay > 0.5
+    let lsb = 1
+  end
+  if lsb > target
+    let low = bias
+    let low_lsb = lsb
+    let low_first = first_delay
+  else
+    let high = bias
+    let high_lsb = lsb
+    let high_first = first_delay
+  end
+  let next = floor(bias*lsb/target + 0.5)
+  if next < low + 1
+    let next = low + 1
+  end
+  if next > high - 1
+    let next = high - 1
+  end
+  let steps = steps + 1
+end
+
+* the nearer of the two codes around the target
+let bias_code = high
+let lsb = high_lsb
+let shortest = high_first
+if high > 63
+  let bias_code = low
+  let lsb = low_lsb
+  let shortest = low_first
+end
+if low > 0
+  if high < 64
+    if abs(low_lsb - target) < abs(high_lsb - target)
+      let bias_code = low
+      let lsb = low_lsb
+      let shortest = low_first
+    end
+  end
+end
+let lsb_ps = 1e12*lsb
+let k = 0
+while k < 6
+  let bit = floor(bias_code/2^k) - 2*floor(bias_code/2^(k+1))
+  let level = supply*bit
+  alter vbias$&k dc = $&level
+  let k = k + 1
+end
+
+* Every code, each run stopped 20 ns after the output edge that the delay
+* of code 0 and the LSB of the chosen code predict.
+echo transfer_codes 128
+echo transfer_bits 7
+let step = 0
+while step < 128
+  let k = 0
+  while k < 7
+    let bit = floor(step/2^k) - 2*floor(step/2^(k+1))
+    let level = supply*bit
+    alter vcode$&k dc = $&level
+    let k = k + 1
+  end
+  let stop = 1n + shortest + step*lsb + 20n
+  tran 1n $&stop 0 $&cap
+  meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
+  let delay_ps = 1e12*delay
+  echo transfer $&step $&delay_ps
+  let points = points + length(time)
+  let runs = runs + 1
+  if length(time) > traversal_max
+    let traversal_max = length(time)
+  end
+  let step = step + 1
+end
+let timepoints = points
+let timepoints_traversal = traversal_max
+let search_steps = steps
+setplot const
+print bias_code lsb_ps search_steps timepoints timepoints_traversal runs
+.endc
+.end

@@ -1,0 +1,51 @@
+namespace eval vietile::tiler {}
+
+# Draw the ramp line of DESCRIPTION into CELL in four pairs of rows, from
+# the bottom: the two rows of the capacitor array on either side of one VDD
+# rail, the plate drivers with the ramp and its output, and the bias mirror.
+# Returns the plan of vietile::tiler::rows.
+proc vietile::tiler::ramp_line {cell description} {
+    set parts [vietile::schematic::ramp_line_parts $description]
+    lassign [capacitor_rows [dict get $parts units n] [dict get $description end_units]] first second
+
+    # The drivers of the heavy bits sit nearest the middle, where most of
+    # their plates' columns land.
+    set bits [dict get $description code]
+    set drivers {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set place [expr {$bit % 2 ? "end" : 0}]
+        set drivers [linsert $drivers $place [dict get $parts plate_$bit]]
+    }
+    set ramp [list [dict get $parts discharge] [dict get $parts trip] \
+        [dict get $parts output_first] [dict get $parts output_second]]
+
+    set mirror [dict values [dict filter $parts key mirror_*]]
+    set index [lsearch -exact [dict keys [dict filter $parts key mirror_*]] mirror_units]
+    lset mirror $index [mirror [lindex $mirror $index]]
+
+    set pairs [list \
+        [dict create n $first] \
+        [dict create n $second] \
+        [dict create groups [concat $drivers $ramp]] \
+        [dict create groups $mirror]]
+
+    # as many devices placed as the schematic holds
+    set used [concat {*}[lmap pair $pairs {
+        concat [vietile::tiler::pair_devices $pair n] [vietile::tiler::pair_devices $pair p]
+    }]]
+    set listed [lindex [vietile::schematic::ramp_line $description] 1]
+    if {[llength $used] != [llength $listed]} {
+        error "ramp line: the rows hold [llength $used] devices and the schematic [llength $listed]"
+    }
+
+    set ports {}
+    foreach net [vietile::schematic::ramp_line_ports $description] {
+        switch -glob -- $net {
+            OUT { lappend ports {OUT output signal} }
+            VDD { lappend ports {VDD inout power} }
+            VSS { lappend ports {VSS inout ground} }
+            default { lappend ports [list $net input signal] }
+        }
+    }
+    vietile::tiler::rows $cell $pairs $ports
+}
