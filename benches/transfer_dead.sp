@@ -13,25 +13,25 @@ cout OUT 0 5f
 * IN rises through VDD/2 at 225 ps
 vin IN 0 pulse(0 {vdd} 200p 50p 50p 20n 40n)
 
-* code bits, set by alter so that no run expands the netlist again
-vcode0 CODE0 0 0
-vcode1 CODE1 0 0
-vcode2 CODE2 0 0
-vcode3 CODE3 0 0
-vcode4 CODE4 0 0
-vcode5 CODE5 0 0
-vbias0 BIAS0 0 0
-vbias1 BIAS1 0 0
-vbias2 BIAS2 0 0
-vbias3 BIAS3 0 0
-vbias4 BIAS4 0 0
-vbias5 BIAS5 0 0
+* Code bits follow VDD with a gain of 0 or 1, set by alter, so that no run
+* expands the netlist again.
+ecode0 CODE0 0 VDD 0 0
+ecode1 CODE1 0 VDD 0 0
+ecode2 CODE2 0 VDD 0 0
+ecode3 CODE3 0 VDD 0 0
+ecode4 CODE4 0 VDD 0 0
+ecode5 CODE5 0 VDD 0 0
+ebias0 BIAS0 0 VDD 0 0
+ebias1 BIAS1 0 VDD 0 0
+ebias2 BIAS2 0 VDD 0 0
+ebias3 BIAS3 0 VDD 0 0
+ebias4 BIAS4 0 VDD 0 0
+ebias5 BIAS5 0 VDD 0 0
 
 .control
 set num_threads=1
 
 * Vectors that outlive a run are made before the first one.
-let supply = 1.5
 let target = 400p
 let cap = 20p
 let stop = 8n
@@ -50,7 +50,6 @@ let bias = 0
 let code = 0
 let k = 0
 let bit = 0
-let level = 0
 let steps = 0
 let points = 0
 let runs = 0
@@ -81,16 +80,14 @@ while high - low > 1
   let k = 0
   while k < 6
     let bit = floor(bias/2^k) - 2*floor(bias/2^(k+1))
-    let level = supply*bit
-    alter vbias$&k dc = $&level
+    alter ebias$&k gain = $&bit
     let k = k + 1
   end
   let code = 0
   let k = 0
   while k < 6
     let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
-    let level = supply*bit
-    alter vcode$&k dc = $&level
+    alter ecode$&k gain = $&bit
     let k = k + 1
   end
   tran 10p $&stop 0 $&cap
@@ -102,8 +99,7 @@ while high - low > 1
   let k = 0
   while k < 6
     let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
-    let level = supply*bit
-    alter vcode$&k dc = $&level
+    alter ecode$&k gain = $&bit
     let k = k + 1
   end
   tran 10p $&stop 0 $&cap
@@ -176,8 +172,7 @@ let coarse_step_ps = 1e12*coarse
 let k = 0
 while k < 6
   let bit = floor(bias_code/2^k) - 2*floor(bias_code/2^(k+1))
-  let level = supply*bit
-  alter vbias$&k dc = $&level
+  alter ebias$&k gain = $&bit
   let k = k + 1
 end
 
@@ -188,8 +183,7 @@ let code = 63
 let k = 0
 while k < 6
   let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
-  let level = supply*bit
-  alter vcode$&k dc = $&level
+  alter ecode$&k gain = $&bit
   let k = k + 1
 end
 tran 10p $&stop 0 $&cap
@@ -204,8 +198,7 @@ while step < 64
   let k = 0
   while k < 6
     let bit = floor(step/2^k) - 2*floor(step/2^(k+1))
-    let level = supply*bit
-    alter vcode$&k dc = $&level
+    alter ecode$&k gain = $&bit
     let k = k + 1
   end
   let stop = 225p + shortest + step*(longest - shortest)/63 + 0.5n + (longest - shortest)/4
