@@ -40,22 +40,25 @@ checks: all
 		lib/check/run.sh ring build/gds/$$cell.gds $$cell $(PARAMETERS) || exit 1; \
 	done
 
-# tests of the project's own checks, benches and studies
+# tests of the project's own checks, benches and studies, each timed
+TIMED := tests/timed.sh
 unit: all
-	tests/centroid.sh
-	tests/ring.sh
-	python3 tests/offset_shift_cases.py
-	python3 tests/offset_shift.py
-	python3 tests/offset_bench.py
-	python3 tests/comparator_vx.py
-	python3 tests/decision_energy.py
-	python3 tests/transfer_test.py
-	tclsh tests/mirror_order.tcl
-	python3 tests/transfer_step.py
-	python3 tests/study_test.py
-	python3 study/inductor.py
-	python3 tests/inductor_test.py
-	python3 tests/crossings_test.py
+	@rm -f build/test_times.txt
+	@$(TIMED) centroid tests/centroid.sh
+	@$(TIMED) ring tests/ring.sh
+	@$(TIMED) offset_shift_cases python3 tests/offset_shift_cases.py
+	@$(TIMED) offset_shift python3 tests/offset_shift.py
+	@$(TIMED) offset_bench python3 tests/offset_bench.py
+	@$(TIMED) comparator_vx python3 tests/comparator_vx.py
+	@$(TIMED) decision_energy python3 tests/decision_energy.py
+	@$(TIMED) transfer_test python3 tests/transfer_test.py
+	@$(TIMED) mirror_order tclsh tests/mirror_order.tcl
+	@$(TIMED) capacitor_order tclsh tests/capacitor_order.tcl
+	@$(TIMED) transfer_step python3 tests/transfer_step.py
+	@$(TIMED) study_test python3 tests/study_test.py
+	@$(TIMED) inductor python3 study/inductor.py
+	@$(TIMED) inductor_test python3 tests/inductor_test.py
+	@$(TIMED) crossings_test python3 tests/crossings_test.py
 
 # shortest benches of every built cell at the crossings, outside make test
 .PHONY: crossings

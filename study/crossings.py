@@ -17,10 +17,10 @@ GUARD_SECONDS = 1800
 STOP_SECONDS = 30
 
 BENCHES = ("offset_vout", "offset_vx", "timing_vout", "timing_vx", "sampling_vx", "transfer_dead", "wake_dead",
-           "unstarved_dead")
+           "unstarved_dead", "transfer_off")
 
 # the longest runs start first, so that the short ones fill the cores at the end
-LONGEST = ("transfer_dead", "offset_vx", "offset_vout")
+LONGEST = ("transfer_dead", "offset_vx", "offset_vout", "transfer_off")
 
 # figures shown in the table, in this order
 SHOWN = {
@@ -32,6 +32,7 @@ SHOWN = {
     "transfer_dead": ("bias_code", "lsb_ps", "dnl_max_lsb", "dnl_min_lsb", "monotonic"),
     "wake_dead": ("wake_ns", "enabled_current_ua", "disabled_current_na"),
     "unstarved_dead": ("unstarved_unit_ps",),
+    "transfer_off": ("bias_code", "lsb_ps", "range_ps", "dnl_max_lsb", "dnl_min_lsb", "monotonic"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
