@@ -64,3 +64,12 @@ unit: all
 .PHONY: crossings
 crossings: all
 	python3 study/crossings.py
+
+# transfers with mismatch at tt, outside make test
+MONTE_CARLO_JOBS ?= 3
+.PHONY: monte-carlo
+monte-carlo: all
+	signoff sim signoff/buck.toml transfer_off --corner tt --samples 10 -j $(MONTE_CARLO_JOBS) --out build/monte_carlo/off
+	signoff sim signoff/buck.toml transfer_dead --corner tt --samples 5 -j $(MONTE_CARLO_JOBS) --out build/monte_carlo/dead
+	@grep -H -E '^(dnl_max_lsb|dnl_min_lsb|monotonic|dnl_major_6_lsb|dnl_boundary_max_lsb) ' \
+		build/monte_carlo/*/spec/transfer_*/*/post.log

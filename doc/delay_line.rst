@@ -1,5 +1,10 @@
-Dead-time delay line
-====================
+Delay lines
+===========
+
+``buck`` has two signed-off delay lines that take a code from a counter and delay a rising edge. ``delay_line_dead`` sets the dead time before the NMOS turns on, in steps of about 25 ps, and ``delay_line_off`` sets how long the NMOS stays on, in steps of about 2 ns. Both take the same BIAS code bus and EN, so that one bias lock serves both, and each has its own copy of the bias mirror.
+
+Dead-time line
+--------------
 
 ``delay_line_dead`` delays the NMOS turn-on of ``buck`` by the code of the dead-time counter. A rising edge at IN leaves OUT as a rising edge after a delay that grows by one step of about 25 ps for each code, over 64 codes. The two high code bits choose one of four coarse segments, each the delay of one current-starved unit, and the four low bits divide the segment into 16 fine steps by interpolating between the two taps that bound it. The BIAS code sets the current of every starving device through the bias mirror inside the cell, and EN turns the mirror off between bursts.
 
@@ -8,7 +13,7 @@ The 63 steps span about 1.6 ns. The inductor study puts the VX fall time between
 The cell is drawn by the delay-line array tiler from its description in the block's parameter file, with the delay unit leaf, the mirror tiler and the row tiler. The schematic is written from the same description.
 
 Operation
----------
+~~~~~~~~~
 
 A chain of five delay units runs from IN through the taps ``tap_0`` to ``tap_4``. Each unit is a current-starved inverter, whose output falls through a starving nfet on VBN, followed by a plain inverter that restores the edge. A rising edge at IN is therefore slowed in every unit, and a falling edge, which resets the line, passes unstarved. The first unit only shapes the edge, so that every tap carries an edge of the same slope, and a lone starved inverter loads the last tap as each unit loads the tap before it. Two inverters read each tap, so that the selects do not load the chain.
 
@@ -21,7 +26,7 @@ While the ramp crosses the threshold of the first output inverter after the late
 The bias mirror takes its reference current from a long nfet, on while EN is high, through four diode-connected pfet units. Binary groups of the same units, 63 in all, copy it into the VBN diode as the BIAS bits switch them in. EN low turns the reference off and pulls VBN to VSS, so that no unit or slot draws current. Four nfet capacitors of 25 µm² hold VBN while the units and slots switch. Each delay line of the block has its own mirror, and the bias lock sets one BIAS code for all of them, so that no analog bias crosses the block.
 
 Pins
-----
+~~~~
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +60,7 @@ Pins
 The taps, the selects, ``even``, ``odd``, ``ramp``, ``VBN`` and the other routed nets are labelled in the top cell for probing.
 
 Devices
--------
+~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -86,16 +91,16 @@ Devices
 The cell has 324 devices, within the 350 of vietile architecture, section Budgets. It measures 120.5 µm by 51.5 µm, set by the row of mirror units, and its extracted wiring is 899 fF, from ``signoff run signoff/buck.toml`` on revision 4f21886.
 
 Layout
-------
+~~~~~~
 
 The row tiler stacks four pairs of rows: the mirror, the chain with each tap buffer beside the unit that drives its tap, the selects with the code logic, and the ramp with its slots and the output. Every gate is one group, whose n and p halves start at one x. The mirror units lie in one row in a pattern that reads the same from both ends, so that the reference units and each BIAS weight have their centroid on the middle of the row.
 
 The even path takes the left end of the select row and the odd path the right end, with the code logic between them. In the slot row's gate band ``even`` has the VSS track beside it and ``odd`` the VSS and VDD tracks, from gates tied to the supplies at both ends of the slots. A coupling from one path into the other moves an edge by whether the other edge has already come, which changes at every coarse boundary. In an earlier placement, with the two edge drivers next to each other, the step from code 15 to code 16 came out 49.6 ps against an LSB near 25 ps, in an ngspice run of that extracted netlist at tt and BIAS 23. With the couplings between the two paths deleted from the netlist the same run gave 26.5 ps.
 
 Transfer
---------
+~~~~~~~~
 
-The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code in six steps for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision 4f21886.
+The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It takes the step as A/BIAS + B and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after four trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision 5acfaf0, and every figure of the line equals that of the first sign-off run on revision 4f21886, where a bisection over the BIAS code chose the same codes.
 
 .. list-table::
    :header-rows: 1
@@ -150,21 +155,21 @@ The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 cro
      - 1
      - 1
    * - timepoints, whole run
-     - 22936
-     - 24900
-     - 22517
+     - 20038
+     - 22002
+     - 19619
    * - timepoints, longest code
      - 295
      - 327
      - 289
    * - bench time (s)
-     - 122
-     - 133
-     - 139
+     - 97
+     - 97
+     - 108
 
-The bench times are wall times of that run, in which other benches shared the eight cores, and the run holds 82 transients: 14 for the search, two for the run lengths and one for each code.
+The bench times are wall times of that run, in which other benches shared the eight cores. The run holds 73 transients: 8 for the search, one for the run lengths and one for each code. On revision 4f21886 the bisection took 82 transients, 22936 to 24900 timepoints and 122 s to 139 s a corner.
 
-Delay from IN to OUT in ps at some codes, from the same run:
+Delay from IN to OUT in ps at some codes, from the run of revision 5acfaf0:
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +231,7 @@ Delay from IN to OUT in ps at some codes, from the same run:
 Each transient is capped at 20 ps. ``tests/transfer_step.py`` runs the bench on the extracted cell at tt once as it is and once with a 10 ps cap, at the same BIAS code, and requires every delay, taken from that of code 0, to agree within 0.05 LSB. In its run on revision 4f21886 the two differed by at most 0.013 LSB, at code 43.
 
 Unstarved delay
----------------
+~~~~~~~~~~~~~~~
 
 The bias lock can only slow the units down, so the coarse step it holds must lie well above the delay of a unit with its starving devices fully on (design review finding T1). The ``unstarved_dead`` bench holds VBN at VDD from outside the cell and takes a third of the delay from ``tap_1`` to ``tap_4``. The sign-off run leaves it out as well, and the figures are from ``signoff sim signoff/buck.toml unstarved_dead`` on the extracted cell.
 
@@ -246,7 +251,7 @@ The bias lock can only slow the units down, so the coarse step it holds must lie
 At ss the 400 ps coarse step is 1.7 times the unstarved unit.
 
 Wake-up and disabled current
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the last moment at which VBN lies more than 1 mV from its value at 3 µs, at BIAS codes 16, 32 and 63. It also gives the supply current of the idle line, enabled at BIAS 32 and disabled. The sign-off run leaves it out, since no row uses it, and the figures are from ``signoff sim signoff/buck.toml wake_dead`` on the extracted cell.
 
@@ -274,12 +279,12 @@ The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the la
 The longest wake-up is at BIAS 16 at every corner. It is well inside the 1 µs that the first pulse of a burst waits.
 
 Fault
------
+~~~~~
 
 The planted fault ``skipped_delay_unit`` leaves out the unit that drives ``tap_2`` in the description, joins ``tap_1`` to the unit after it and reads ``tap_1`` for the select of tap 2. The faulty copy still matches its schematic, and every code is measured. The sign-off run catches it through the smallest DNL, −1.0035 LSB at ff and −0.9404 LSB or lower at every corner.
 
 Crossings
----------
+~~~~~~~~~
 
 ``make crossings`` ran the transfer, wake and unstarved benches on the extracted cell at the crossings of signoff/crossings.toml on revision 48dab15, whose line is that of revision 4f21886. The report Crossings holds every figure.
 
@@ -336,10 +341,238 @@ Crossings
 The crossings with R and C against the transistors give the figures of ss and ff, since the cell has no bench passives and its extracted capacitances carry no corner scale. At ss, 1.35 V and −40 °C the BIAS search ends at code 60 of 63, and the largest DNL, 0.665 LSB between codes 47 and 48, misses its limit of 0.5 LSB. The rows ``dnl_min_dead_cold`` and ``monotonic_dead_cold`` hold the line there in every sign-off run. The largest DNL there is not yet a row of the sign-off run. ``make crossings`` reports it as missed, and its row ``dnl_max_dead_cold`` comes with the redesigned bias DAC. The disabled current rises to 540 nA at ff and 85 °C, and where it flows was not traced.
 
 Limits
-------
+~~~~~~
 
 - At ff the search settles at BIAS 11, where one code moves the current by about 9 %. The lock's step at ff is that coarse, against the 2 % step of design review finding T3. The DNL does not depend on the BIAS code, since the fine range follows the coarse step.
 - The delay at code 0 is 2.7 ns to 3.5 ns, most of it the ramp, which must stay above the output threshold until the later edge. The dead-time loop needs 0.5 ns to 1.4 ns, so stage 4 has to start the line that much earlier in the PMOS turn-off path or delay the PMOS gate by a copy of it.
 - The bench runs without mismatch.
 - The transfer bench took 122 s to 139 s a corner in the sign-off run and runs again at every corner for the fault, about 13 core-minutes for this line alone, against the 14 core-minutes that vietile architecture, section Budgets, gives both lines.
 - The boundary DNL depends on the coupling between the even and odd paths in the layout, which the row tiler does not control beyond placement and band order.
+
+Turn-off line
+-------------
+
+``delay_line_off`` holds the NMOS on for the delay of the turn-off code. A rising edge at IN leaves OUT as a rising edge after a delay of about 160 ns at code 0 that grows by about 2 ns a code over 128 codes, to about 414 ns at code 127 at tt. The range reaches below the 170 ns that design review finding S3 asks for, and its top lies 30 % above the longest NMOS on-time of the inductor study, 319 ns at 1.65 V, which does not depend on L. The margin above it is for the switch resistance, the step of the bias lock and the spread that the lock leaves. The code is 7 bits wide, since 2 ns steps over that range need 128 codes.
+
+The line is a ramp, so that an edge in flight costs few timepoints (design review finding T5). It is drawn by the ramp-line tiler, with the capacitor array tiler, the mirror tiler and the row tiler, from its description in the block's parameter file, and the schematic is written from the same description.
+
+Operation
+~~~~~~~~~
+
+While IN is low a pfet holds the ramp node at VDD, and OUT is low. A rising edge at IN turns the pfet off and switches an nfet in series with the starving nfet, whose gate is VBN, so the ramp falls at a current set by the BIAS code. The ramp is the gate of every unit of a capacitor array. When it falls through the threshold of the trip inverter, two inverters take the edge to OUT. IN low resets the line.
+
+Each capacitor unit is an nfet_01v8_lvt of 2.0/0.5 µm whose gate is the ramp and whose source and drain, the plate, go to a driver of its code bit. While the bit is set the plate sits at VSS and the channel is inverted over the whole ramp, down to the trip point. While the bit is clear the plate sits at VDD, no channel forms, and the unit holds only its depletion and overlap charge. Bit k switches 2^k units, and 7 more units have their plates on VSS and set the delay at code 0.
+
+The delay is the charge that the sink removes from the ramp between VDD and the trip point, divided by the sink's current. Every unit is drawn alike, and the sink current depends only on the ramp voltage, so the delay is the charge of the fixed part plus the code times the difference between the charge of an inverted unit and that of an empty one. That difference is positive at every ramp voltage, so the delay rises with the code by construction, and the step at every code is one unit's difference. At the major transitions the step is that of one unit plus the mismatch of the units that turn on against those that turn off, 64 against 63 at the step from code 63 to code 64.
+
+No switch lies in the ramp node. The plates are driven between pulses, when the counter changes the code, and not while an edge is in flight, so no charge is injected into the ramp. The driver's own capacitance hangs on the plate, and the ramp's couplings to the plate tracks and to the rails see nodes held steady during the ramp, so they add to the fixed part whatever the code. The one effect of the drivers on the weights is the lift of a set bit's plates while the ramp draws inversion charge through its nfet, which shifts that bit's delay by the square of its weight. The driver nfet therefore widens with the weight, 0.125 µm a unit and at least 0.42 µm, up to four fingers of 2.0 µm for bit 6, so that every bit's plates lift alike.
+
+The bias mirror is the one of the dead-time line, from the same part of the schematic writer, with its reference, 63 units in six binary groups between two dummies, the VBN diode and its decoupling. The sink is an nfet_01v8 of 0.42/0.7 µm on VBN. The mirror's width and weights are parameters of the cell's description, so the finer bias DAC of the bias lock replaces the mirror without touching the ramp, the array or the ports other than the BIAS bus.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - IN
+     - input
+     - a rising edge starts the delay, low resets the line and holds the ramp at VDD
+   * - OUT
+     - output
+     - rises after the delay of the code
+   * - CODE0 to CODE6
+     - input
+     - turn-off code, bit k switches 2^k capacitor units
+   * - BIAS0 to BIAS5
+     - input
+     - bias code, a higher code gives more current and a shorter delay
+   * - EN
+     - input
+     - high turns the bias mirror on
+   * - VDD
+     - supply
+     - controller supply
+   * - VSS
+     - ground
+     - controller ground and substrate
+
+The ramp, the plates, ``trip``, ``VBN`` and the other routed nets are labelled in the top cell for probing.
+
+Devices and layout
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Part
+     - Devices
+     - Contents
+   * - capacitor array
+     - 134
+     - 127 switched units and 7 fixed units, nfet_01v8_lvt 2.0/0.5 µm
+   * - plate drivers
+     - 18
+     - one inverter for each bit, the nfet of the heavy bits in fingers of 2.0 µm
+   * - ramp and output
+     - 9
+     - reset pfet 1.68/0.15 µm, sink 0.42/0.7 µm and its start switch, trip inverter of 0.42/0.5 µm devices and two output inverters
+   * - bias mirror
+     - 100
+     - as in the dead-time line
+
+The cell has 261 devices, within the 300 of vietile architecture, section Budgets. It measures 120.2 µm by 31.4 µm, set by the row of mirror units.
+
+The row tiler stacks four pairs of rows: the two rows of the capacitor array on either side of one VDD rail, the plate drivers with the ramp and its output, and the mirror. The second row of the array is the first turned end for end, so every bit whose units split evenly between the rows has its centroid on the middle of the array in both directions. Bit 0, a single unit, takes the middle of the first row and a fixed unit the middle of the second, so its centroid lies half a row off the middle. A fixed unit stands at each end of both rows as a dummy, and the remaining places are dealt so that each bit spreads along the row. ``tests/capacitor_order.tcl``, run by ``make test``, checks the centroids of the array by place, row and group for the parameter file's array and for made-up ones, and that the array refuses a set of units it can't place.
+
+Transfer
+~~~~~~~~
+
+The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet, and in its place the bench searches the BIAS code whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns. The LSB falls about as 1/BIAS, so each trial predicts the next code from its own LSB inside the codes still open, and the search ends after four trials at every corner. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 in place of a step cap. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision 5acfaf0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - BIAS code
+     - 20
+     - 36
+     - 10
+   * - LSB (ns)
+     - 2.002
+     - 2.003
+     - 2.006
+   * - delay at code 0 (ns)
+     - 160.0
+     - 171.9
+     - 153.0
+   * - delay at code 127 (ns)
+     - 414.3
+     - 426.3
+     - 407.8
+   * - largest DNL (LSB), at step
+     - 0.050, 14
+     - 0.049, 63
+     - 0.061, 28
+   * - smallest DNL (LSB), at step
+     - −0.042, 62
+     - −0.029, 47
+     - −0.062, 27
+   * - DNL at step 1 to 2
+     - 0.006
+     - 0.028
+     - 0.009
+   * - DNL at step 3 to 4
+     - −0.008
+     - 0.013
+     - −0.052
+   * - DNL at step 7 to 8
+     - −0.018
+     - 0.022
+     - −0.006
+   * - DNL at step 15 to 16
+     - −0.006
+     - 0.031
+     - 0.002
+   * - DNL at step 31 to 32
+     - −0.019
+     - 0.001
+     - −0.037
+   * - DNL at step 63 to 64
+     - 0.036
+     - 0.049
+     - 0.043
+   * - monotonic
+     - 1
+     - 1
+     - 1
+   * - timepoints, whole run
+     - 14675
+     - 14320
+     - 15321
+   * - timepoints, longest code
+     - 114
+     - 110
+     - 118
+   * - bench time (s)
+     - 64
+     - 65
+     - 75
+
+The longest traversal costs at most 118 timepoints against the 300 that the line may cost. The run holds 136 transients, 8 for the search and one for each code, and the bench times are wall times of that run, in which other benches shared the eight cores. The delay at code 0 is 76 to 86 LSB, with the fixed units, the depletion charge of the empty units and the wiring of the ramp all in the fixed part.
+
+Mismatch
+~~~~~~~~
+
+``make monte-carlo`` runs ``transfer_off`` at tt with 10 mismatch samples and ``transfer_dead`` with 5, through ``signoff sim`` with its fixed seeds, each sample with its own BIAS search. These are characterisation figures outside CI. The turn-off line's figures are from that run on revision 5acfaf0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 22 26
+
+   * - Sample (seed)
+     - BIAS code
+     - largest DNL (LSB), at step
+     - smallest DNL (LSB), at step
+     - DNL at step 63 to 64 (LSB)
+   * - 1
+     - 19
+     - 0.069, 63
+     - −0.050, 62
+     - 0.069
+   * - 2
+     - 21
+     - 0.072, 63
+     - −0.042, 11
+     - 0.072
+   * - 3
+     - 14
+     - 0.052, 11
+     - −0.037, 23
+     - 0.032
+   * - 4
+     - 14
+     - 0.075, 11
+     - −0.054, 1
+     - 0.001
+   * - 5
+     - 22
+     - 0.087, 63
+     - −0.058, 31
+     - 0.087
+   * - 6
+     - 20
+     - 0.053, 63
+     - −0.051, 45
+     - 0.053
+   * - 7
+     - 21
+     - 0.056, 31
+     - −0.044, 24
+     - 0.055
+   * - 8
+     - 19
+     - 0.062, 2
+     - −0.048, 1
+     - 0.058
+   * - 9
+     - 22
+     - 0.074, 31
+     - −0.069, 43
+     - 0.044
+   * - 10
+     - 22
+     - 0.070, 63
+     - −0.040, 25
+     - 0.070
+
+Every sample is monotonic and within ±0.5 LSB, the worst at 0.087 LSB (seed 5) and −0.069 LSB (seed 9). The mismatch of the mirror moves the BIAS code that the search settles on from 14 to 22, against 20 without mismatch, and the largest DNL moves to the step from code 63 to code 64 in six samples.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. Stage 2 is complete, with the ring segment, the guard ring tiler, the ring check, ``comparator_vx`` and the inductor study built. Stage 3 has the dead-time line ``delay_line_dead`` with its bias mirror, and the turn-off line and the bias lock come next. A finding that no current test covers is open until the stage named in its row.
+This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. Stage 2 is complete, with the ring segment, the guard ring tiler, the ring check, ``comparator_vx`` and the inductor study built. Stage 3 has the dead-time line ``delay_line_dead`` and the turn-off line ``delay_line_off``, each with its bias mirror, and the bias lock comes next. A finding that no current test covers is open until the stage named in its row.
 
 Review of the plan
 ------------------
@@ -99,7 +99,7 @@ A second reading of the plan raised two cases about start-up and about bursts, S
      - The switch and inductor losses shorten the NMOS on-time that the turn-off loop settles on, most of all at low VIN. ``study/burst_pulses.py --set vin=1.35`` settles the turn-off code at 0 and 1 of 63 at both loads, on the bottom end of the 200 ns fixed part. With 1.6 Ω switches as well (``--set ron_nmos=1.6 --set ron_pmos=1.6``) the code is pinned at 0 and, with the values of S2, the NMOS turns off between −164 µA and −124 µA at 400 Ω. At 1.65 V (``--set vin=1.65``) the code settles at 48 to 54. The 6-bit code of 2 ns spans 128 ns, about as much as the two ends of the VIN range need, which leaves nothing for L, the switch resistance and the bias lock.
      - Risks the il_off rows at ss, where VIN is 1.35 V.
      - None yet. The turn-off line of stage 3 must reach down to about 170 ns, either by a shorter fixed part with a seventh code bit of 2 ns or by another split of its range, within the line's device budget.
-     - ``study/burst_pulses.py`` with the options above now. Stage 3 holds ``transfer_off`` over the new range, and the transient of stage 6 holds the il_off rows at ss.
+     - ``study/burst_pulses.py`` with the options above now. ``delay_line_off`` has a seventh code bit and reaches down to 160.0 ns at tt, 171.9 ns at ss and 153.0 ns at ff, and up to 414.3 ns, 426.3 ns and 407.8 ns, in ``transfer_off`` of the sign-off run on revision 5acfaf0 (Delay lines, section Turn-off line). The transient of stage 6 holds the il_off rows at ss.
 
 Review before stages 2 and 3
 ----------------------------
@@ -134,9 +134,29 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - A turn-off line of 128 codes from 170 ns to 424 ns, as S3 asks, needs about 38,000 timepoints a corner at a 1 ns step cap, 240 s on 450 devices or 12 core-minutes at three corners, and as much again if ``skipped_delay_unit`` is planted in that line. CI then takes 62 to 75 minutes, and the lock bench was in no budget.
      - Blocks CI.
      - ``skipped_delay_unit`` is planted in the dead-time line, whose rerun is short. The transfer benches are budgeted from the sum of the code delays, the device count and the measured time per device and timepoint, and the lock bench has its own budget row.
-     - Stage 3 for the dead-time line. ``skipped_delay_unit`` is planted there, and its rerun and the three corners of ``transfer_dead`` took 122 s to 139 s a corner each in a sign-off run on eight shared cores, about 13 core-minutes in all. Open for the turn-off line and the lock bench. CI prints the time of every sign-off item.
+     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 118 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision 5acfaf0 on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 14.8 core-minutes, against 16. CI prints the time of every sign-off item and of every bench, the latter from its run folder. Open for the lock bench.
    * - T5
      - Without a step cap, 100 starved pairs of 1.1 ns each came out 6 % short, 103.6 ns against 110.1 ns at a 10 ps cap, and a 100 ps cap cost 1,511 timepoints, about 14 a unit. With tapped chains for TON and the turn-off delay, about 560 ns of edges are in flight in every pulse, at some 5,600 timepoints a pulse, so the plan's 7,000 timepoints a corner hold barely one pulse. A 351 ns delay from a starved nfet discharging a 1.6 pF MOS capacitor into an inverter came within 0.02 % of its 10 ps capped run at the default step control.
      - Blocks CI through the transient.
      - The transient is budgeted by the pulse, about 1,200 timepoints a pulse and 150 an idle CLK cycle at 2,500 devices. TON and the turn-off delay are built as ramps, for example a current-starved unit charging a capacitor array that the code switches, in place of long chains of short units.
-     - Stage 3 for the dead-time line. ``transfer_dead`` prints its timepoints, 289 to 327 for the longest code, and its 20 ps step cap agrees with a 10 ps cap within 0.013 LSB at tt. Open for the turn-off line, whose bench must do the same, and for the transient of stage 6, which prints its timepoints per pulse.
+     - Stage 3. ``transfer_dead`` prints its timepoints, 289 to 327 for the longest code. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 110 to 118 timepoints for its longest code at tt, ss and ff (sign-off run on revision 5acfaf0). STEP_CONTROL Open for the transient of stage 6, which prints its timepoints per pulse.
+
+Review before the lock and the power stage
+------------------------------------------
+
+Before the bias lock, the power stage and the power path were built, one more review of the revised plan read the documents of the built cells and looked for faults in the parts about to be built. Its numbers came from hand calculations and short single-threaded ngspice decks with the sky130 models. The findings on the damping switch, the CX capacitor, the lock's acquisition and the device budget go into this table with the parts that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 23 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U5
+     - The own tests took 400 s to 790 s against 6 minutes, the turn_on and turn_off benches of ``power_path`` had no CI line (about 20 core-minutes at every code), and a comparison of the turn-off line with a 10 ps step cap at codes 0, 63, 64 and 127 costs about 119,000 timepoints, 4 to 6 core-minutes. The sum came to 85 to 97 minutes.
+     - Blocks CI.
+     - Every bench has a CI line before it is built. turn_on and turn_off run three codes each in CI and every code outside it. The capped comparison runs in CI only at the cheapest code pair and the rest outside CI.
+     - Stage 3 for the delay lines. STEP_U5 CI prints the time of each step of ``make test`` before the sign-off run. Open for ``power_path``.
