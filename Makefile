@@ -73,3 +73,8 @@ monte-carlo: all
 	signoff sim signoff/buck.toml transfer_dead --corner tt --samples 5 -j $(MONTE_CARLO_JOBS) --out build/monte_carlo/dead
 	@grep -H -E '^(dnl_max_lsb|dnl_min_lsb|monotonic|dnl_major_6_lsb|dnl_boundary_max_lsb) ' \
 		build/monte_carlo/*/spec/transfer_*/*/post.log
+
+# step control of both delay lines over more codes, outside make test
+.PHONY: step-control
+step-control: all
+	python3 tests/transfer_step.py --full
