@@ -228,7 +228,7 @@ Delay from IN to OUT in ps at some codes, from the run of revision 5acfaf0:
      - 5109.3
      - 4358.6
 
-Each transient is capped at 20 ps. ``tests/transfer_step.py`` runs the bench on the extracted cell at tt once as it is and once with a 10 ps cap, at the same BIAS code, and requires every delay, taken from that of code 0, to agree within 0.05 LSB. In its run on revision 4f21886 the two differed by at most 0.013 LSB, at code 43.
+Each transient is capped at 20 ps. ``tests/transfer_step.py`` builds a short deck from the bench, with the bench's circuit, step and cap, on the extracted cell at tt and BIAS 23, and runs it once as it is and once with a 10 ps cap. It compares the step between two adjacent codes in the two runs, in LSB of a nominal 25 ps, and requires them to agree within 0.05 LSB. ``make test`` runs it at the coarse boundary from code 15 to code 16, where the step control of this line matters, for 15 core-seconds, and ``make step-control`` runs every code. In that run on revision b5f0c1b the steps agreed within 0.0088 LSB, the worst at the step from code 26 to code 27, and within 0.002, 0.006 and 0.000 LSB at the three coarse boundaries. In CI the boundary gave 0.0020 LSB. On revision 4f21886 the whole bench at both caps differed by at most 0.013 LSB in the delay from code 0.
 
 Unstarved delay
 ~~~~~~~~~~~~~~~
@@ -510,8 +510,13 @@ The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 cros
 
 The longest traversal costs at most 118 timepoints against the 300 that the line may cost. The run holds 136 transients, 8 for the search and one for each code, and the bench times are wall times of that run, in which other benches shared the eight cores. The delay at code 0 is 76 to 86 LSB, with the fixed units, the depletion charge of the empty units and the wiring of the ramp all in the fixed part.
 
+Step control
+~~~~~~~~~~~~
+
+``tests/transfer_step.py`` builds a short deck from ``transfer_off``, with the bench's circuit, options, step and cap, on the extracted cell at tt and BIAS 20, and runs each code once as the bench does and once capped at 10 ps. It compares the step between adjacent codes in the two runs, in LSB of a nominal 2 ns. ``make test`` runs the cheapest pair, codes 0 and 1, whose capped runs cost 34,442 timepoints and about one core-minute (54 to 62 core-seconds in three runs of the test), and the pair agreed within 0.0105 LSB. ``make step-control`` adds codes 31, 32, 63, 64, 126 and 127. In its run on revision b5f0c1b the steps agreed within 0.0285 LSB, the worst at the step from code 31 to code 32, and within 0.010, 0.017 and 0.009 LSB at the steps from code 0, 63 and 126. The capped runs of the eight codes cost 225,768 timepoints and 351 core-seconds. The span from code 0 to code 127 came out 0.195 LSB, 0.39 ns, longer in the bench than in the capped run, a gain error of 0.15 % that moves no step by more than the figures above.
+
 Mismatch
-~~~~~~~~
+--------
 
 ``make monte-carlo`` runs ``transfer_off`` at tt with 10 mismatch samples and ``transfer_dead`` with 5, through ``signoff sim`` with its fixed seeds, each sample with its own BIAS search. These are characterisation figures outside CI. The turn-off line's figures are from that run on revision 5acfaf0.
 
@@ -576,3 +581,43 @@ Mismatch
      - 0.070
 
 Every sample is monotonic and within ±0.5 LSB, the worst at 0.087 LSB (seed 5) and −0.069 LSB (seed 9). The mismatch of the mirror moves the BIAS code that the search settles on from 14 to 22, against 20 without mismatch, and the largest DNL moves to the step from code 63 to code 64 in six samples.
+
+The dead-time line's figures are from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 22 26
+
+   * - Sample (seed)
+     - BIAS code
+     - largest DNL (LSB), at step
+     - smallest DNL (LSB), at step
+     - monotonic
+   * - 1
+     - 19
+     - 0.956, 23
+     - −1.367, 39
+     - 0
+   * - 2
+     - 24
+     - 0.912, 55
+     - −0.709, 39
+     - 1
+   * - 3
+     - 21
+     - 0.766, 61
+     - −1.014, 23
+     - 0
+   * - 4
+     - 21
+     - 1.039, 55
+     - −0.483, 17
+     - 1
+   * - 5
+     - 23
+     - 0.612, 15
+     - −0.278, 32
+     - 1
+
+No sample of the dead-time line holds ±0.5 LSB, and samples 1 and 3 are not monotonic. These are misses. The worst steps lie inside the segments, most of them where the fine code goes from 7 to 8 and the eight slots of the top fine bit change edge (the steps from code 23, 39 and 55), and not at the coarse boundaries, whose DNL stays within 0.61 LSB. The fine step is the current of the slots that move, so the mismatch of the slots' starving nfets of 0.84/0.25 µm sets it, and a line that holds its DNL with mismatch needs larger slot devices or slots placed in common centroid. The sign-off rows run without mismatch and do not see this.
+

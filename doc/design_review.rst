@@ -139,7 +139,7 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - Without a step cap, 100 starved pairs of 1.1 ns each came out 6 % short, 103.6 ns against 110.1 ns at a 10 ps cap, and a 100 ps cap cost 1,511 timepoints, about 14 a unit. With tapped chains for TON and the turn-off delay, about 560 ns of edges are in flight in every pulse, at some 5,600 timepoints a pulse, so the plan's 7,000 timepoints a corner hold barely one pulse. A 351 ns delay from a starved nfet discharging a 1.6 pF MOS capacitor into an inverter came within 0.02 % of its 10 ps capped run at the default step control.
      - Blocks CI through the transient.
      - The transient is budgeted by the pulse, about 1,200 timepoints a pulse and 150 an idle CLK cycle at 2,500 devices. TON and the turn-off delay are built as ramps, for example a current-starved unit charging a capacitor array that the code switches, in place of long chains of short units.
-     - Stage 3. ``transfer_dead`` prints its timepoints, 289 to 327 for the longest code. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 110 to 118 timepoints for its longest code at tt, ss and ff (sign-off run on revision 5acfaf0). STEP_CONTROL Open for the transient of stage 6, which prints its timepoints per pulse.
+     - Stage 3. ``transfer_dead`` prints its timepoints, 289 to 327 for the longest code. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 110 to 118 timepoints for its longest code at tt, ss and ff (sign-off run on revision 5acfaf0). Its step control agrees with a 10 ps cap within 0.0105 LSB at codes 0 and 1 in ``make test`` and within 0.0285 LSB at the major transitions and the top code in ``make step-control`` on revision b5f0c1b. Open for the transient of stage 6, which prints its timepoints per pulse.
 
 Review before the lock and the power stage
 ------------------------------------------
@@ -159,4 +159,4 @@ Before the bias lock, the power stage and the power path were built, one more re
      - The own tests took 400 s to 790 s against 6 minutes, the turn_on and turn_off benches of ``power_path`` had no CI line (about 20 core-minutes at every code), and a comparison of the turn-off line with a 10 ps step cap at codes 0, 63, 64 and 127 costs about 119,000 timepoints, 4 to 6 core-minutes. The sum came to 85 to 97 minutes.
      - Blocks CI.
      - Every bench has a CI line before it is built. turn_on and turn_off run three codes each in CI and every code outside it. The capped comparison runs in CI only at the cheapest code pair and the rest outside CI.
-     - Stage 3 for the delay lines. STEP_U5 CI prints the time of each step of ``make test`` before the sign-off run. Open for ``power_path``.
+     - Stage 3 for the delay lines. ``tests/transfer_step.py`` compares each line's step control with a 10 ps cap at one code pair in ``make test``, about 15 core-seconds for the dead-time line and one core-minute for the turn-off line, and ``make step-control`` runs the major transitions and the top code outside CI. The whole test took 60 s to 65 s, against about 4 minutes for the dead-time line alone before. CI prints the time of each step of ``make test`` before the sign-off run. Open for ``power_path``.
