@@ -345,8 +345,7 @@ Limits
 
 - At ff the search settles at BIAS 11, where one code moves the current by about 9 %. The lock's step at ff is that coarse, against the 2 % step of design review finding T3. The DNL does not depend on the BIAS code, since the fine range follows the coarse step.
 - The delay at code 0 is 2.7 ns to 3.5 ns, most of it the ramp, which must stay above the output threshold until the later edge. The dead-time loop needs 0.5 ns to 1.4 ns, so stage 4 has to start the line that much earlier in the PMOS turn-off path or delay the PMOS gate by a copy of it.
-- The bench runs without mismatch.
-- The transfer bench took 122 s to 139 s a corner in the sign-off run and runs again at every corner for the fault, about 13 core-minutes for this line alone, against the 14 core-minutes that vietile architecture, section Budgets, gives both lines.
+- The sign-off bench runs without mismatch, and with mismatch no sample of ``make monte-carlo`` holds ±0.5 LSB (section Mismatch).
 - The boundary DNL depends on the coupling between the even and odd paths in the layout, which the row tiler does not control beyond placement and band order.
 
 Turn-off line
@@ -510,6 +509,53 @@ The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 cros
 
 The longest traversal costs at most 118 timepoints against the 300 that the line may cost. The run holds 136 transients, 8 for the search and one for each code, and the bench times are wall times of that run, in which other benches shared the eight cores. The delay at code 0 is 76 to 86 LSB, with the fixed units, the depletion charge of the empty units and the wiring of the ramp all in the fixed part.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` ran ``transfer_off`` on the extracted cell at the crossings of signoff/crossings.toml on revision 1ebb55f, and the report Crossings holds every figure. The line holds its rows at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 1.35 V, −40 °C
+     - ff, 1.35 V, 85 °C
+     - ss, 1.35 V, 85 °C, low R and C
+     - ff, 1.65 V, −40 °C, high R and C
+   * - BIAS code
+     - 38
+     - 21
+     - 36
+     - 10
+   * - LSB
+     - 1.988 ns
+     - 2.001 ns
+     - 2.003 ns
+     - 2.006 ns
+   * - delay at code 0
+     - 193.9 ns
+     - 165.7 ns
+     - 171.9 ns
+     - 153.0 ns
+   * - largest DNL
+     - 0.079 LSB
+     - 0.063 LSB
+     - 0.049 LSB
+     - 0.061 LSB
+   * - smallest DNL
+     - −0.025 LSB
+     - −0.050 LSB
+     - −0.029 LSB
+     - −0.062 LSB
+   * - monotonic
+     - 1
+     - 1
+     - 1
+     - 1
+
+At ss, 1.35 V and −40 °C the delay at code 0 rises to 193.9 ns, 98 LSB, against 80 LSB at tt. The cause was not traced. A higher threshold of the units in the cold, which leaves less of the ramp in inversion, would shrink each unit's step against the fixed charge in this way. At 1.35 V the turn-off code settles lowest (design review finding S3), and the shortest NMOS on-time of the inductor study, 198 ns with losses, lies only 4 ns above the bottom of the range there.
+
 Step control
 ~~~~~~~~~~~~
 
@@ -620,4 +666,13 @@ The dead-time line's figures are from the same run.
      - 1
 
 No sample of the dead-time line holds ±0.5 LSB, and samples 1 and 3 are not monotonic. These are misses. The worst steps lie inside the segments, most of them where the fine code goes from 7 to 8 and the eight slots of the top fine bit change edge (the steps from code 23, 39 and 55), and not at the coarse boundaries, whose DNL stays within 0.61 LSB. The fine step is the current of the slots that move, so the mismatch of the slots' starving nfets of 0.84/0.25 µm sets it, and a line that holds its DNL with mismatch needs larger slot devices or slots placed in common centroid. The sign-off rows run without mismatch and do not see this.
+
+Limits of the turn-off line
+---------------------------
+
+- At ff the search settles at BIAS 10, where one code moves the current by about 10 %, so a lock on today's mirror could hold the LSB only within about ±5 % there. The finer bias DAC comes with the bias lock.
+- The delay at code 0 is 153 ns at ff and 172 ns at ss, slightly above the 170 ns that S3 asks for, and 194 ns at the slow and cold crossing, 4 ns below the shortest NMOS on-time of the inductor study. With the 1.6 Ω switches of S3 the turn-off code would sit at 0 there. This is a miss of the range at that crossing. The fixed part was set to 7 units from runs of the extracted cell, since the wiring of the ramp adds to it.
+- Only the rising edge is characterised. The time that the reset pfet takes to bring the ramp back to VDD after IN falls, the current the line draws during a ramp and the wake-up of its mirror are not measured.
+- The trip point follows VDD, so a supply step during a ramp moves the delay. That is not characterised.
+- The bias mirror's description is repeated in the parameter file for each line.
 
