@@ -671,7 +671,7 @@ Limits of the turn-off line
 ---------------------------
 
 - At ff the search settles at BIAS 10, where one code moves the current by about 10 %, so a lock on today's mirror could hold the LSB only within about ±5 % there. The finer bias DAC comes with the bias lock.
-- The delay at code 0 is 153 ns at ff and 172 ns at ss, slightly above the 170 ns that S3 asks for, and 194 ns at the slow and cold crossing, 4 ns below the shortest NMOS on-time of the inductor study. With the 1.6 Ω switches of S3 the turn-off code would sit at 0 there. This is a miss of the range at that crossing. The fixed part was set to 7 units from runs of the extracted cell, since the wiring of the ramp adds to it.
+- The delay at code 0 is 153 ns at ff and 172 ns at ss, slightly above the 170 ns that S3 asks for, and 194 ns at the slow and cold crossing, 4 ns below the shortest NMOS on-time of the inductor study. This is a miss of the range at that crossing. The fixed part was set to 7 units from runs of the extracted cell, since the wiring of the ramp adds to it.
 - Only the rising edge is characterised. The time that the reset pfet takes to bring the ramp back to VDD after IN falls, the current the line draws during a ramp and the wake-up of its mirror are not measured.
 - The trip point follows VDD, so a supply step during a ramp moves the delay. That is not characterised.
 - The bias mirror's description is repeated in the parameter file for each line.
