@@ -5,8 +5,8 @@ delay_line_off transfer over every code
 .param vdd=1.5
 
 * The ramp is slow and the output edge fast, and the default tolerances let
-* the step run over the edge, so trtol and reltol are tightened in place of
-* a step cap.
+* the step run over the edge, so trtol and reltol are tightened, and the
+* step cap of 10 ns only bounds the steps along the ramp.
 .options trtol=1 reltol=1e-4
 
 xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 EN VDD VSS delay_line_off

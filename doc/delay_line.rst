@@ -432,7 +432,7 @@ The row tiler stacks four pairs of rows: the two rows of the capacitor array on 
 Transfer
 ~~~~~~~~
 
-The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet, and in its place the bench searches the BIAS code whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns. The LSB falls about as 1/BIAS, so each trial predicts the next code from its own LSB inside the codes still open, and the search ends after four trials at every corner. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 in place of a step cap. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision 5acfaf0.
+The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet, and in its place the bench searches the BIAS code whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns. The LSB falls about as 1/BIAS, so each trial predicts the next code from its own LSB inside the codes still open, and the search ends after four trials at every corner. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 and caps the step at only 10 ns. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision 5acfaf0.
 
 .. list-table::
    :header-rows: 1

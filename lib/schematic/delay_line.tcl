@@ -269,13 +269,18 @@ proc vietile::schematic::delay_line_ports {description} {
 
 # ports, and devices {name d g s b model w l} one for each finger
 proc vietile::schematic::delay_line {description} {
+    list [delay_line_ports $description] [part_devices [delay_line_parts $description]]
+}
+
+# devices of PARTS {name {n DEVICES p DEVICES}}, each part's n row first
+proc vietile::schematic::part_devices {parts} {
     set devices {}
-    dict for {name rows} [delay_line_parts $description] {
+    dict for {name rows} $parts {
         foreach type {n p} {
             if {[dict exists $rows $type]} {
                 lappend devices {*}[dict get $rows $type]
             }
         }
     }
-    list [delay_line_ports $description] $devices
+    return $devices
 }

@@ -78,13 +78,5 @@ proc vietile::schematic::ramp_line_ports {description} {
 
 # ports, and devices {name d g s b model w l} one for each finger
 proc vietile::schematic::ramp_line {description} {
-    set devices {}
-    dict for {name rows} [ramp_line_parts $description] {
-        foreach type {n p} {
-            if {[dict exists $rows $type]} {
-                lappend devices {*}[dict get $rows $type]
-            }
-        }
-    }
-    list [ramp_line_ports $description] $devices
+    list [ramp_line_ports $description] [part_devices [ramp_line_parts $description]]
 }

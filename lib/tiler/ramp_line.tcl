@@ -8,8 +8,7 @@ proc vietile::tiler::ramp_line {cell description} {
     set parts [vietile::schematic::ramp_line_parts $description]
     lassign [capacitor_rows [dict get $parts units n] [dict get $description end_units]] first second
 
-    # The drivers of the heavy bits sit nearest the middle, where most of
-    # their plates' columns land.
+    # plate drivers
     set bits [dict get $description code]
     set drivers {}
     for {set bit 0} {$bit < $bits} {incr bit} {
