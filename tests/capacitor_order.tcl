@@ -3,6 +3,7 @@ source [file join $root lib parameters.tcl]
 source [file join $root lib leaf delay_unit.tcl]
 source [file join $root lib schematic delay_line.tcl]
 source [file join $root lib schematic ramp_line.tcl]
+source [file join $root lib tiler mirror.tcl]
 source [file join $root lib tiler capacitor.tcl]
 
 set failures 0

@@ -47,25 +47,7 @@ proc vietile::tiler::capacitor_rows {units ends} {
         error "capacitor array: too few fixed units for $ends at each end"
     }
 
-    # each place goes to the group furthest behind its share
-    set total [tcl::mathop::+ {*}[dict values $counts]]
-    set dealt [dict map {group count} $counts {expr 0}]
-    set inner {}
-    for {set k 1} {$k <= $total} {incr k} {
-        set best ""
-        dict for {group count} $counts {
-            if {[dict get $dealt $group] >= $count} {
-                continue
-            }
-            set lag [expr {double($k) * $count / $total - [dict get $dealt $group]}]
-            if {$best eq "" || $lag > $best_lag} {
-                set best $group
-                set best_lag $lag
-            }
-        }
-        lappend inner $best
-        dict incr dealt $best
-    }
+    set inner [deal $counts]
     set half [expr {[llength $inner] / 2}]
     set edge [lrepeat $ends fixed]
     set first [concat $edge [lrange $inner 0 $half-1] [list $single] [lrange $inner $half end] $edge]

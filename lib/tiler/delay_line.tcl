@@ -49,18 +49,22 @@ proc vietile::tiler::delay_line {cell description} {
         [dict create groups $selects] \
         [dict create groups $ramp order [dict create n [dict create gate [list even VSS odd VDD {*}$between]]]]]
 
-    # as many devices placed as the schematic holds
+    line_rows $cell $pairs [vietile::schematic::delay_line $description]
+}
+
+# Draw PAIRS of a delay line into CELL with the ports of SCHEMATIC {ports
+# devices}, once the rows hold as many devices as the schematic
+proc vietile::tiler::line_rows {cell pairs schematic} {
+    lassign $schematic nets listed
     set used [concat {*}[lmap pair $pairs {
         concat [vietile::tiler::pair_devices $pair n] [vietile::tiler::pair_devices $pair p]
     }]]
-    set listed [lindex [vietile::schematic::delay_line $description] 1]
     if {[llength $used] != [llength $listed]} {
-        error "delay line: the rows hold [llength $used] devices and the schematic [llength $listed]"
+        error "$cell: the rows hold [llength $used] devices and the schematic [llength $listed]"
     }
 
-    # ports
     set ports {}
-    foreach net [vietile::schematic::delay_line_ports $description] {
+    foreach net $nets {
         switch -glob -- $net {
             OUT { lappend ports {OUT output signal} }
             VDD { lappend ports {VDD inout power} }

@@ -45,15 +45,20 @@ proc vietile::tiler::centroid_order {counts} {
     if {[llength $odd] > 1} {
         error "mirror: groups $odd have odd counts, and only one can take the middle"
     }
-    set pairs [dict map {group count} $counts {expr {$count / 2}}]
-    set total [tcl::mathop::+ {*}[dict values $pairs]]
-    set half {}
-    set dealt [dict map {group count} $pairs {expr 0}]
+    set half [deal [dict map {group count} $counts {expr {$count / 2}}]]
+    concat [lreverse $half] $odd $half
+}
 
-    # each pair of places goes to the group furthest behind its share
+# A sequence in which each group of COUNTS {group count} takes its count of
+# places, each place going to the group furthest behind its share, so that
+# every group spreads along the sequence
+proc vietile::tiler::deal {counts} {
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set dealt [dict map {group count} $counts {expr 0}]
+    set sequence {}
     for {set k 1} {$k <= $total} {incr k} {
         set best ""
-        dict for {group count} $pairs {
+        dict for {group count} $counts {
             if {[dict get $dealt $group] >= $count} {
                 continue
             }
@@ -63,8 +68,8 @@ proc vietile::tiler::centroid_order {counts} {
                 set best_lag $lag
             }
         }
-        lappend half $best
+        lappend sequence $best
         dict incr dealt $best
     }
-    concat [lreverse $half] $odd $half
+    return $sequence
 }

@@ -28,23 +28,5 @@ proc vietile::tiler::ramp_line {cell description} {
         [dict create groups [concat $drivers $ramp]] \
         [dict create groups $mirror]]
 
-    # as many devices placed as the schematic holds
-    set used [concat {*}[lmap pair $pairs {
-        concat [vietile::tiler::pair_devices $pair n] [vietile::tiler::pair_devices $pair p]
-    }]]
-    set listed [lindex [vietile::schematic::ramp_line $description] 1]
-    if {[llength $used] != [llength $listed]} {
-        error "ramp line: the rows hold [llength $used] devices and the schematic [llength $listed]"
-    }
-
-    set ports {}
-    foreach net [vietile::schematic::ramp_line_ports $description] {
-        switch -glob -- $net {
-            OUT { lappend ports {OUT output signal} }
-            VDD { lappend ports {VDD inout power} }
-            VSS { lappend ports {VSS inout ground} }
-            default { lappend ports [list $net input signal] }
-        }
-    }
-    vietile::tiler::rows $cell $pairs $ports
+    line_rows $cell $pairs [vietile::schematic::ramp_line $description]
 }
