@@ -626,7 +626,7 @@ Mismatch
      - −0.040, 25
      - 0.070
 
-Every sample is monotonic and within ±0.5 LSB, the worst at 0.087 LSB (seed 5) and −0.069 LSB (seed 9). The mismatch of the mirror moves the BIAS code that the search settles on from 14 to 22, against 20 without mismatch, and the largest DNL moves to the step from code 63 to code 64 in six samples.
+Every sample is monotonic and within ±0.5 LSB, the worst at 0.087 LSB (seed 5) and −0.069 LSB (seed 9). Mismatch moves the BIAS code that the search settles on between 14 and 22, against 20 without it, and the largest DNL moves to the step from code 63 to code 64 in six samples.
 
 The dead-time line's figures are from the same run.
 
