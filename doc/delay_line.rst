@@ -509,6 +509,38 @@ The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 cros
 
 The longest traversal costs at most 118 timepoints against the 300 that the line may cost. The run holds 136 transients, 8 for the search and one for each code, and the bench times are wall times of that run, in which other benches shared the eight cores. The delay at code 0 is 76 to 86 LSB, with the fixed units, the depletion charge of the empty units and the wiring of the ramp all in the fixed part.
 
+Reset and idle current
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ``reset_off`` bench holds IN high for 1 µs at code 127 and BIAS 20, the code that the tt search chose, and measures the time from IN falling to OUT falling and to the ramp coming back within 10 mV of VDD, and the supply current of the enabled line before IN rises. The sign-off run leaves it out, since no row uses it, and the figures are from ``signoff sim signoff/buck.toml reset_off`` on the extracted cell on revision 790f58f with the bench added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - delay at code 127 and BIAS 20 (ns)
+     - 414.3
+     - 665.6
+     - 249.0
+   * - IN falling to OUT falling (ns)
+     - 5.4
+     - 7.8
+     - 4.0
+   * - IN falling to the ramp within 10 mV of VDD (ns)
+     - 19.7
+     - 25.0
+     - 16.3
+   * - supply current, enabled and idle, BIAS 20 (µA)
+     - 9.6
+     - 5.3
+     - 18.2
+
+A hand estimate of the reset agrees in size: the 134 units of about 10 fF each, about 1.4 pF, charged back by 0.75 V through the 1.68/0.15 µm pfet at about 0.4 mA take about 3 ns, and the tail to 10 mV through its resistance of about 2 kΩ takes about 12 ns more. The line is ready for the next pulse well within the microsecond of a CLK cycle. The idle current is that of the mirror, which EN turns off between bursts.
+
 Crossings
 ~~~~~~~~~
 
@@ -672,7 +704,7 @@ Limits of the turn-off line
 
 - At ff the search settles at BIAS 10, where one code moves the current by about 10 %, so a lock on today's mirror could hold the LSB only within about ±5 % there. The finer bias DAC comes with the bias lock.
 - The delay at code 0 is 153 ns at ff and 172 ns at ss, slightly above the 170 ns that S3 asks for, and 194 ns at the slow and cold crossing, 4 ns below the shortest NMOS on-time of the inductor study. This is a miss of the range at that crossing. The fixed part was set to 7 units from runs of the extracted cell, since the wiring of the ramp adds to it.
-- Only the rising edge is characterised. The time that the reset pfet takes to bring the ramp back to VDD after IN falls, the current the line draws during a ramp and the wake-up of its mirror are not measured.
+- The charge that the line draws during a ramp and the wake-up of its mirror are not measured.
 - The trip point follows VDD, so a supply step during a ramp moves the delay. That is not characterised.
 - The bias mirror's description is repeated in the parameter file for each line.
 

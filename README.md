@@ -24,7 +24,7 @@ Every cell is drawn from leaves and tilers of the library. The leaves so far are
 | `make step-control` | compares both transfer benches with runs capped at 10 ps at the major transitions and the top code |
 | `make monte-carlo` | runs both transfer benches with mismatch at tt, 10 samples of `transfer_off` and 5 of `transfer_dead` |
 
-`make test` also runs the inductor study, which chooses the bench inductor and exits with an error if the part fails a condition at any corner. Four benches characterise cells without being held to a row, `sampling_vx` and `range_vx` for `comparator_vx`, and `wake_dead` and `unstarved_dead` for `delay_line_dead`. The sign-off run leaves them out, and each runs on the extracted cell at every corner with `signoff sim signoff/buck.toml BENCH`. The timing benches `timing_vout` and `timing_vx` hold the project's own decision rows, and signoff/buck.toml adds rows of its own at ss, 1.35 V and −40 °C, the slow and cold crossing, for the offsets, the decisions and the dead-time line. `make test` also checks the step control of both transfer benches at tt against runs capped at 10 ps, at one code pair of each line, and prints the time of each of its steps before the sign-off run. The last three commands of the table run outside `make test`.
+`make test` also runs the inductor study, which chooses the bench inductor and exits with an error if the part fails a condition at any corner. Five benches characterise cells without being held to a row, `sampling_vx` and `range_vx` for `comparator_vx`, `wake_dead` and `unstarved_dead` for `delay_line_dead`, and `reset_off` for `delay_line_off`. The sign-off run leaves them out, and each runs on the extracted cell at every corner with `signoff sim signoff/buck.toml BENCH`. The timing benches `timing_vout` and `timing_vx` hold the project's own decision rows, and signoff/buck.toml adds rows of its own at ss, 1.35 V and −40 °C, the slow and cold crossing, for the offsets, the decisions and the dead-time line. `make test` also checks the step control of both transfer benches at tt against runs capped at 10 ps, at one code pair of each line, and prints the time of each of its steps before the sign-off run. The last three commands of the table run outside `make test`.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
