@@ -177,7 +177,7 @@ while k < 6
 end
 
 * Every code, each run stopped after the output edge that the delays of
-* codes 0 and 63 predict, by 0.5 ns and a quarter of the range, which leaves
+* codes 0 and 63 predict, by 0.2 ns and a sixteenth of the range, which leaves
 * room for a line whose segments differ.
 let code = 63
 let k = 0
@@ -201,7 +201,7 @@ while step < 64
     alter ecode$&k gain = $&bit
     let k = k + 1
   end
-  let stop = 225p + shortest + step*(longest - shortest)/63 + 0.5n + (longest - shortest)/4
+  let stop = 225p + shortest + step*(longest - shortest)/63 + 0.2n + (longest - shortest)/16
   tran 10p $&stop 0 $&cap
   meas tran delay trig v(in) val=0.5*v(vdd)[0] rise=1 targ v(out) val=0.5*v(vdd)[0] rise=1
   let delay_ps = 1e12*delay
