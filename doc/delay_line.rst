@@ -100,7 +100,7 @@ The even path takes the left end of the select row and the odd path the right en
 Transfer
 ~~~~~~~~
 
-The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It takes the step as A/BIAS + B and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after four trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision 5acfaf0, and every figure of the line equals that of the first sign-off run on revision 4f21886, where a bisection over the BIAS code chose the same codes.
+The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It takes the step as A/BIAS + B and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after four trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision 0ddcce7. Every delay, and so every DNL figure, equals that of the first sign-off run on revision 4f21886, where a bisection over the BIAS code chose the same codes and each run went on longer after the edge.
 
 .. list-table::
    :header-rows: 1
@@ -155,21 +155,21 @@ The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 cro
      - 1
      - 1
    * - timepoints, whole run
-     - 20038
-     - 22002
-     - 19619
+     - 18122
+     - 20050
+     - 17682
    * - timepoints, longest code
-     - 295
-     - 327
-     - 289
+     - 265
+     - 296
+     - 259
    * - bench time (s)
-     - 97
-     - 97
-     - 108
+     - 98
+     - 99
+     - 106
 
-The bench times are wall times of that run, in which other benches shared the eight cores. The run holds 73 transients: 8 for the search, one for the run lengths and one for each code. On revision 4f21886 the bisection took 82 transients, 22936 to 24900 timepoints and 122 s to 139 s a corner.
+The bench times are wall times of that run, in which other benches shared the eight cores. The run holds 73 transients: 8 for the search, one for the run lengths and one for each code, and each code's run stops 0.2 ns and a sixteenth of the range after the edge that codes 0 and 63 predict. On revision 4f21886 the bisection took 82 transients, 22936 to 24900 timepoints and 122 s to 139 s a corner.
 
-Delay from IN to OUT in ps at some codes, from the run of revision 5acfaf0:
+Delay from IN to OUT in ps at some codes, from the run of revision 0ddcce7:
 
 .. list-table::
    :header-rows: 1
@@ -587,6 +587,11 @@ Crossings
      - 1
 
 At ss, 1.35 V and −40 °C the delay at code 0 rises to 193.9 ns, 98 LSB, against 80 LSB at tt. The cause was not traced. A higher threshold of the units in the cold, which leaves less of the ramp in inversion, would shrink each unit's step against the fixed charge in this way. At 1.35 V the turn-off code settles lowest (design review finding S3), and the shortest NMOS on-time of the inductor study, 198 ns with losses, lies only 4 ns above the bottom of the range there.
+
+Cost of the transfer benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vietile architecture, section Budgets, gives the transfers of both lines at three corners, their slow and cold rows and the rerun of ``skipped_delay_unit`` 16 core-minutes. CI prints each bench's time, summed from the times of its run folders, since the sign-off report times whole checks only. In the sign-off run on revision 0ddcce7 on eight shared cores ``transfer_dead`` took 6.6 core-minutes at three corners and its cold row, ``transfer_off`` 3.3 and the rerun of ``skipped_delay_unit`` 4.4, 14.3 in all. These are wall times of runs that shared the cores, so they count a run's waits as well. Before this revision the dead-time line alone took about 13.5. Most of the saving comes from fewer transients in its search, runs that end sooner after the edge, and codes switched by ``alter`` in place of ``alterparam``, which expanded the netlist again for every run.
 
 Step control
 ~~~~~~~~~~~~

@@ -134,12 +134,12 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - A turn-off line of 128 codes from 170 ns to 424 ns, as S3 asks, needs about 38,000 timepoints a corner at a 1 ns step cap, 240 s on 450 devices or 12 core-minutes at three corners, and as much again if ``skipped_delay_unit`` is planted in that line. CI then takes 62 to 75 minutes, and the lock bench was in no budget.
      - Blocks CI.
      - ``skipped_delay_unit`` is planted in the dead-time line, whose rerun is short. The transfer benches are budgeted from the sum of the code delays, the device count and the measured time per device and timepoint, and the lock bench has its own budget row.
-     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 118 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision 5acfaf0 on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 14.8 core-minutes, against 16. CI prints the time of every sign-off item and of every bench, the latter from its run folder. Open for the lock bench.
+     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 118 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision 0ddcce7 on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 14.3 core-minutes of wall time, against 16. CI prints the time of every sign-off item and of every bench, the latter from its run folder. Open for the lock bench.
    * - T5
      - Without a step cap, 100 starved pairs of 1.1 ns each came out 6 % short, 103.6 ns against 110.1 ns at a 10 ps cap, and a 100 ps cap cost 1,511 timepoints, about 14 a unit. With tapped chains for TON and the turn-off delay, about 560 ns of edges are in flight in every pulse, at some 5,600 timepoints a pulse, so the plan's 7,000 timepoints a corner hold barely one pulse. A 351 ns delay from a starved nfet discharging a 1.6 pF MOS capacitor into an inverter came within 0.02 % of its 10 ps capped run at the default step control.
      - Blocks CI through the transient.
      - The transient is budgeted by the pulse, about 1,200 timepoints a pulse and 150 an idle CLK cycle at 2,500 devices. TON and the turn-off delay are built as ramps, for example a current-starved unit charging a capacitor array that the code switches, in place of long chains of short units.
-     - Stage 3. ``transfer_dead`` prints its timepoints, 289 to 327 for the longest code. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 110 to 118 timepoints for its longest code at tt, ss and ff (sign-off run on revision 5acfaf0). Its step control agrees with a 10 ps cap within 0.0105 LSB at codes 0 and 1 in ``make test`` and within 0.0285 LSB at the major transitions and the top code in ``make step-control`` on revision b5f0c1b. Open for the transient of stage 6, which prints its timepoints per pulse.
+     - Stage 3. ``transfer_dead`` prints its timepoints, 259 to 296 for the longest code in the sign-off run on revision 0ddcce7. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 110 to 118 timepoints for its longest code at tt, ss and ff (sign-off run on revision 5acfaf0). Its step control agrees with a 10 ps cap within 0.0105 LSB at codes 0 and 1 in ``make test`` and within 0.0285 LSB at the major transitions and the top code in ``make step-control`` on revision b5f0c1b. Open for the transient of stage 6, which prints its timepoints per pulse.
 
 Review before the lock and the power stage
 ------------------------------------------
