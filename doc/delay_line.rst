@@ -591,7 +591,7 @@ At ss, 1.35 V and −40 °C the delay at code 0 rises to 193.9 ns, 98 LSB, again
 Cost of the transfer benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-vietile architecture, section Budgets, gives the transfers of both lines at three corners, their slow and cold rows and the rerun of ``skipped_delay_unit`` 16 core-minutes. CI prints each bench's time, summed from the times of its run folders, since the sign-off report times whole checks only. In the sign-off run on revision 0ddcce7 on eight shared cores ``transfer_dead`` took 6.6 core-minutes at three corners and its cold row, ``transfer_off`` 3.3 and the rerun of ``skipped_delay_unit`` 4.4, 14.3 in all. These are wall times of runs that shared the cores, so they count a run's waits as well. Before this revision the dead-time line alone took about 13.5. Most of the saving comes from fewer transients in its search, runs that end sooner after the edge, and codes switched by ``alter`` in place of ``alterparam``, which expanded the netlist again for every run.
+vietile architecture, section Budgets, gives the transfers of both lines at three corners, their slow and cold rows and the rerun of ``skipped_delay_unit`` 16 core-minutes. CI prints each bench's time, summed from the times of its run folders, since the sign-off report times whole checks only. In the sign-off run on revision 0ddcce7 on eight shared cores ``transfer_dead`` took 6.6 core-minutes at three corners and its cold row, ``transfer_off`` 3.3 and the rerun of ``skipped_delay_unit`` 4.4, 14.3 in all. These are wall times of runs that shared the cores, so they count a run's waits as well. Before this revision the dead-time line alone took about 13.5. The saving comes from fewer transients in its search, from runs that end sooner after the edge, and from codes switched by ``alter`` in place of ``alterparam``, which expanded the netlist again for every run. How much each gives was not separated.
 
 Step control
 ~~~~~~~~~~~~
