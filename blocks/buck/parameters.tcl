@@ -40,7 +40,18 @@ cell comparator_vx {
     nor_n {device nfet_01v8_lvt w 0.84 l 0.15 fingers 1}
 }
 
-cell delay_line_dead {
+# bias mirror of both delay lines
+set bias_mirror {
+    bits 6
+    unit {device pfet_01v8 w 0.42 l 1.0}
+    reference 4
+    source {device nfet_01v8 w 0.42 l 4.0 fingers 4}
+    diode {device nfet_01v8 w 0.84 l 0.3}
+    switch {device pfet_01v8 w 0.42 l 0.15}
+    decouple {device nfet_01v8 w 5.0 l 5.0 fingers 4}
+}
+
+cell delay_line_dead [concat {
     tiler delay_line
     code {coarse 2 fine 4}
     chain {IN tap_0 tap_1 tap_2 tap_3 tap_4}
@@ -60,18 +71,9 @@ cell delay_line_dead {
     slot {starve {device nfet_01v8 w 0.84 l 0.25} switch {device nfet_01v8 w 0.42 l 0.15}}
     ramp {load {device nfet_01v8 w 2.0 l 2.0 fingers 3}}
     output {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
-    mirror {
-        bits 6
-        unit {device pfet_01v8 w 0.42 l 1.0}
-        reference 4
-        source {device nfet_01v8 w 0.42 l 4.0 fingers 4}
-        diode {device nfet_01v8 w 0.84 l 0.3}
-        switch {device pfet_01v8 w 0.42 l 0.15}
-        decouple {device nfet_01v8 w 5.0 l 5.0 fingers 4}
-    }
-}
+} [list mirror $bias_mirror]]
 
-cell delay_line_off {
+cell delay_line_off [concat {
     tiler ramp_line
     code 7
     fixed 7
@@ -84,13 +86,4 @@ cell delay_line_off {
     trip {n {device nfet_01v8 w 0.42 l 0.5} p {device pfet_01v8 w 0.42 l 0.5}}
     output {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
     logic {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
-    mirror {
-        bits 6
-        unit {device pfet_01v8 w 0.42 l 1.0}
-        reference 4
-        source {device nfet_01v8 w 0.42 l 4.0 fingers 4}
-        diode {device nfet_01v8 w 0.84 l 0.3}
-        switch {device pfet_01v8 w 0.42 l 0.15}
-        decouple {device nfet_01v8 w 5.0 l 5.0 fingers 4}
-    }
-}
+} [list mirror $bias_mirror]]
