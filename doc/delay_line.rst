@@ -366,7 +366,7 @@ The delay is the charge that the sink removes from the ramp between VDD and the 
 
 No switch lies in the ramp node. The plates are driven between pulses, when the counter changes the code, and not while an edge is in flight, so no charge is injected into the ramp. The driver's own capacitance hangs on the plate, and the ramp's couplings to the plate tracks and to the rails see nodes held steady during the ramp, so they add to the fixed part whatever the code. The one effect of the drivers on the weights is the lift of a set bit's plates while the ramp draws inversion charge through its nfet, which shifts that bit's delay by the square of its weight. The driver nfet therefore widens with the weight, 0.125 µm a unit and at least 0.42 µm, up to four fingers of 2.0 µm for bit 6, so that every bit's plates lift alike.
 
-The bias mirror is the one of the dead-time line, from the same part of the schematic writer, with its reference, 63 units in six binary groups between two dummies, the VBN diode and its decoupling. The sink is an nfet_01v8 of 0.42/0.7 µm on VBN. The mirror's width and weights are parameters of the cell's description, so the finer bias DAC of the bias lock replaces the mirror without touching the ramp, the array or the ports other than the BIAS bus.
+The bias mirror is the one of the dead-time line, from the same part of the schematic writer, with its reference, 63 units in six binary groups between two dummies, the VBN diode and its decoupling. The sink is an nfet_01v8 of 0.42/0.7 µm on VBN. Both lines take the mirror's width and weights from one description in the parameter file, so the finer bias DAC of the bias lock replaces the mirror of both without touching the ramp, the array or the ports other than the BIAS bus.
 
 Pins
 ~~~~
@@ -711,5 +711,4 @@ Limits of the turn-off line
 - The delay at code 0 is 153 ns at ff and 172 ns at ss, slightly above the 170 ns that S3 asks for, and 194 ns at the slow and cold crossing, 4 ns below the shortest NMOS on-time of the inductor study. This is a miss of the range at that crossing. The fixed part was set to 7 units from runs of the extracted cell, since the wiring of the ramp adds to it.
 - The charge that the line draws during a ramp and the wake-up of its mirror are not measured.
 - The trip point follows VDD, so a supply step during a ramp moves the delay. That is not characterised.
-- The bias mirror's description is repeated in the parameter file for each line.
 
