@@ -601,7 +601,7 @@ Step control
 Mismatch
 --------
 
-``make monte-carlo`` runs ``transfer_off`` at tt with 10 mismatch samples and ``transfer_dead`` with 5, through ``signoff sim`` with its fixed seeds, each sample with its own BIAS search. These are characterisation figures outside CI. The turn-off line's figures are from that run on revision 5acfaf0.
+``make monte-carlo`` runs ``transfer_off`` at tt with 10 mismatch samples and ``transfer_dead`` with 5, through ``signoff sim`` with its fixed seeds, each sample with its own BIAS search. These are characterisation figures outside CI. The turn-off line's figures are from that run on revision 3241b73, which added the target and whose cells and benches give the same figures as revision 5acfaf0 without mismatch.
 
 .. list-table::
    :header-rows: 1
