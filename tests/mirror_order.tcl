@@ -1,17 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib parameters.tcl]
-source [file join $root lib leaf delay_unit.tcl]
-source [file join $root lib schematic delay_line.tcl]
-source [file join $root lib tiler mirror.tcl]
-
-set failures 0
-proc report {name passed detail} {
-    global failures
-    puts [format "%s %s: %s" [expr {$passed ? "ok  " : "FAIL"}] $name $detail]
-    if {!$passed} {
-        incr failures
-    }
-}
+lappend auto_path [file join $root lib]
+package require vietile
+source [file join $root tests report.tcl]
 
 # offset of each group's centroid from the middle of ORDER, in places
 proc offsets {order} {

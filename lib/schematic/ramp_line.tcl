@@ -12,9 +12,6 @@ proc vietile::schematic::ramp_line_parts {description} {
     set unit [size $description unit]
     set fixed [size $description fixed]
     set logic [size $description logic]
-    if {$fixed % 4 != 3} {
-        error "ramp line: $fixed fixed units, and the array takes 4k + 3"
-    }
     set parts [dict create]
 
     # capacitor units, weight 2^k for bit k

@@ -22,10 +22,7 @@ proc vietile::tiler::delay_line {cell description} {
     }
     lappend chain [dict get $parts unit_load]
 
-    # mirror units in common-centroid order
-    set mirror [dict values [dict filter $parts key mirror_*]]
-    set index [lsearch -exact [dict keys [dict filter $parts key mirror_*]] mirror_units]
-    lset mirror $index [mirror [lindex $mirror $index]]
+    set mirror [mirror_groups $parts]
 
     # The even and odd paths take opposite ends of the select row, with the
     # code logic between them, and in the slot row's gate band each edge

@@ -73,3 +73,11 @@ proc vietile::tiler::deal {counts} {
     }
     return $sequence
 }
+
+# The mirror parts mirror_* of a line's PARTS as groups of one pair of rows,
+# the units in common-centroid order
+proc vietile::tiler::mirror_groups {parts} {
+    set mirror [dict filter $parts key mirror_*]
+    dict set mirror mirror_units [mirror [dict get $mirror mirror_units]]
+    dict values $mirror
+}

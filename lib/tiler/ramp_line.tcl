@@ -18,9 +18,7 @@ proc vietile::tiler::ramp_line {cell description} {
     set ramp [list [dict get $parts discharge] [dict get $parts trip] \
         [dict get $parts output_first] [dict get $parts output_second]]
 
-    set mirror [dict values [dict filter $parts key mirror_*]]
-    set index [lsearch -exact [dict keys [dict filter $parts key mirror_*]] mirror_units]
-    lset mirror $index [mirror [lindex $mirror $index]]
+    set mirror [mirror_groups $parts]
 
     set pairs [list \
         [dict create n $first] \
