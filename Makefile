@@ -52,6 +52,7 @@ unit: all
 	@$(TIMED) comparator_vx python3 tests/comparator_vx.py
 	@$(TIMED) decision_energy python3 tests/decision_energy.py
 	@$(TIMED) transfer_test python3 tests/transfer_test.py
+	@$(TIMED) dac_test python3 tests/dac_test.py
 	@$(TIMED) mirror_order tclsh tests/mirror_order.tcl
 	@$(TIMED) capacitor_order tclsh tests/capacitor_order.tcl
 	@$(TIMED) transfer_step python3 tests/transfer_step.py
@@ -73,6 +74,16 @@ monte-carlo: all
 	signoff sim signoff/buck.toml transfer_dead --corner tt --samples 5 -j $(MONTE_CARLO_JOBS) --out build/monte_carlo/dead
 	@grep -H -E '^(dnl_max_lsb|dnl_min_lsb|monotonic|dnl_major_6_lsb|dnl_boundary_max_lsb) ' \
 		build/monte_carlo/*/spec/transfer_*/*/post.log
+
+# bias DAC current at every code, on the schematic, at three corners and
+# with mismatch at tt, outside make test
+DAC_SAMPLES ?= 20
+.PHONY: dac
+dac: all
+	signoff sim signoff/buck.toml dac_off --schematic --corner tt,ss,ff -j $(MONTE_CARLO_JOBS) --out build/dac/corners
+	signoff sim signoff/buck.toml dac_off --schematic --corner tt --samples $(DAC_SAMPLES) -j $(MONTE_CARLO_JOBS) --out build/dac/mismatch
+	@grep -H -E '^(lsb_na|pedestal_lsb|dnl_max_lsb|dnl_min_lsb|monotonic|step_3pct_from) ' \
+		build/dac/*/spec/dac_off/*/post.log
 
 # step control of both delay lines over more codes, outside make test
 .PHONY: step-control

@@ -5,13 +5,13 @@ delay_line_off reset after the longest code
 .param vdd=1.5
 .options trtol=1 reltol=1e-4
 
-xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 EN VDD VSS delay_line_off
+xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 EN VDD VSS delay_line_off
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ven EN 0 {vdd}
 cout OUT 0 5f
 
-* IN high from 1 ns to 1 us, code 127, BIAS 20
+* IN high from 1 ns to 1 us, code 127, BIAS 51
 vin IN 0 pulse(0 {vdd} 1n 50p 50p 1u 10u)
 ecode0 CODE0 0 VDD 0 1
 ecode1 CODE1 0 VDD 0 1
@@ -20,12 +20,14 @@ ecode3 CODE3 0 VDD 0 1
 ecode4 CODE4 0 VDD 0 1
 ecode5 CODE5 0 VDD 0 1
 ecode6 CODE6 0 VDD 0 1
-ebias0 BIAS0 0 VDD 0 0
-ebias1 BIAS1 0 VDD 0 0
-ebias2 BIAS2 0 VDD 0 1
+ebias0 BIAS0 0 VDD 0 1
+ebias1 BIAS1 0 VDD 0 1
+ebias2 BIAS2 0 VDD 0 0
 ebias3 BIAS3 0 VDD 0 0
 ebias4 BIAS4 0 VDD 0 1
-ebias5 BIAS5 0 VDD 0 0
+ebias5 BIAS5 0 VDD 0 1
+ebias6 BIAS6 0 VDD 0 0
+ebias7 BIAS7 0 VDD 0 0
 
 .control
 set num_threads=1

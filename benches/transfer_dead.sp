@@ -4,7 +4,7 @@ delay_line_dead transfer over every code
 
 .param vdd=1.5
 
-xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 EN VDD VSS delay_line_dead
+xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 EN VDD VSS delay_line_dead
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ven EN 0 {vdd}
@@ -27,6 +27,8 @@ ebias2 BIAS2 0 VDD 0 0
 ebias3 BIAS3 0 VDD 0 0
 ebias4 BIAS4 0 VDD 0 0
 ebias5 BIAS5 0 VDD 0 0
+ebias6 BIAS6 0 VDD 0 0
+ebias7 BIAS7 0 VDD 0 0
 
 .control
 set num_threads=1
@@ -35,13 +37,15 @@ set num_threads=1
 let target = 400p
 let cap = 20p
 let stop = 8n
+let pedestal = 32
+let top = 255
 let low = 0
-let high = 64
+let high = top + 1
 let low_step = 0
 let high_step = 0
 let low_first = 0
 let high_first = 0
-let next = 32
+let next = 80
 let last_bias = 0
 let last_coarse = 0
 let slope = 0
@@ -69,8 +73,9 @@ let search_steps = 0
 
 * The bias lock does not exist yet. In its place a search over the BIAS
 * code finds the code whose coarse step, a third of the delay from code 0
-* to code 48, lies nearest 400 ps. A larger BIAS code is faster. The step
-* is taken as A/BIAS + B, and from the second trial on each trial predicts
+* to code 48, lies nearest 400 ps. A larger BIAS code is faster. The DAC's
+* pedestal is always on, so the step is taken as A/(BIAS + pedestal) + B,
+* and from the second trial on each trial predicts
 * the next code from the last two, inside the codes still open; a trial
 * that did not switch is followed by the middle of the open codes. A trial
 * whose output does not switch within the run keeps the 1 s set in its own
@@ -78,7 +83,7 @@ let search_steps = 0
 while high - low > 1
   let bias = next
   let k = 0
-  while k < 6
+  while k < 8
     let bit = floor(bias/2^k) - 2*floor(bias/2^(k+1))
     alter ebias$&k gain = $&bit
     let k = k + 1
@@ -126,14 +131,14 @@ while high - low > 1
   let next = floor((low + high)/2)
   if coarse < 0.5
     if steps = 0
-      let next = floor(bias*coarse/target + 0.5)
+      let next = floor((bias + pedestal)*coarse/target - pedestal + 0.5)
     else
       if last_coarse < 0.5
-        let slope = (coarse - last_coarse)/(1/bias - 1/last_bias)
-        let floor_step = coarse - slope/bias
+        let slope = (coarse - last_coarse)/(1/(bias + pedestal) - 1/(last_bias + pedestal))
+        let floor_step = coarse - slope/(bias + pedestal)
         if slope > 0
           if target > floor_step
-            let next = floor(slope/(target - floor_step) + 0.5)
+            let next = floor(slope/(target - floor_step) - pedestal + 0.5)
           end
         end
       end
@@ -154,13 +159,13 @@ end
 let bias_code = high
 let coarse = high_step
 let shortest = high_first
-if high > 63
+if high > top
   let bias_code = low
   let coarse = low_step
   let shortest = low_first
 end
 if low > 0
-  if high < 64
+  if high <= top
     if abs(low_step - target) < abs(high_step - target)
       let bias_code = low
       let coarse = low_step
@@ -170,7 +175,7 @@ if low > 0
 end
 let coarse_step_ps = 1e12*coarse
 let k = 0
-while k < 6
+while k < 8
   let bit = floor(bias_code/2^k) - 2*floor(bias_code/2^(k+1))
   alter ebias$&k gain = $&bit
   let k = k + 1

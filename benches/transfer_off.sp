@@ -9,7 +9,7 @@ delay_line_off transfer over every code
 * step cap of 10 ns only bounds the steps along the ramp.
 .options trtol=1 reltol=1e-4
 
-xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 EN VDD VSS delay_line_off
+xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 EN VDD VSS delay_line_off
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ven EN 0 {vdd}
@@ -33,6 +33,8 @@ ebias2 BIAS2 0 VDD 0 0
 ebias3 BIAS3 0 VDD 0 0
 ebias4 BIAS4 0 VDD 0 0
 ebias5 BIAS5 0 VDD 0 0
+ebias6 BIAS6 0 VDD 0 0
+ebias7 BIAS7 0 VDD 0 0
 
 .control
 set num_threads=1
@@ -41,13 +43,15 @@ set num_threads=1
 let target = 2n
 let cap = 10n
 let stop = 1.5u
+let pedestal = 32
+let top = 255
 let low = 0
-let high = 64
+let high = top + 1
 let low_lsb = 0
 let high_lsb = 0
 let low_first = 0
 let high_first = 0
-let next = 32
+let next = 64
 let bias = 0
 let code = 0
 let k = 0
@@ -59,6 +63,9 @@ let runs = 0
 let first_delay = 0
 let last_delay = 0
 let bias_code = 0
+* A search that ends at either end of the range measures no step, and the
+* figure then stays at 100 %, which fails.
+let bias_step_pct = 100
 let lsb_ps = 0
 let shortest = 0
 let longest = 0
@@ -71,14 +78,15 @@ let search_steps = 0
 
 * The bias lock does not exist yet. In its place a search over the BIAS
 * code finds the code whose LSB, a 127th of the delay from code 0 to code
-* 127, lies nearest 2 ns. The LSB falls about as 1/BIAS, so each trial
-* predicts the next code from its own LSB, inside the codes still open. A
-* trial whose output does not switch within the run keeps the 1 s set in
-* its own plot before the measure, and counts as too slow.
+* 127, lies nearest 2 ns. The DAC's pedestal is always on, so the LSB falls
+* about as 1/(BIAS + pedestal), and each trial predicts the next code from
+* its own LSB, inside the codes still open. A trial whose output does not
+* switch within the run keeps the 1 s set in its own plot before the
+* measure, and counts as too slow.
 while high - low > 1
   let bias = next
   let k = 0
-  while k < 6
+  while k < 8
     let bit = floor(bias/2^k) - 2*floor(bias/2^(k+1))
     alter ebias$&k gain = $&bit
     let k = k + 1
@@ -121,7 +129,7 @@ while high - low > 1
     let high_lsb = lsb
     let high_first = first_delay
   end
-  let next = floor(bias*lsb/target + 0.5)
+  let next = floor((bias + pedestal)*lsb/target - pedestal + 0.5)
   if next < low + 1
     let next = low + 1
   end
@@ -131,17 +139,19 @@ while high - low > 1
   let steps = steps + 1
 end
 
-* the nearer of the two codes around the target
+* The nearer of the two codes around the target, and the step of the DAC
+* between them as the change of the LSB.
 let bias_code = high
 let lsb = high_lsb
 let shortest = high_first
-if high > 63
+if high > top
   let bias_code = low
   let lsb = low_lsb
   let shortest = low_first
 end
 if low > 0
-  if high < 64
+  if high <= top
+    let bias_step_pct = 100*(low_lsb/high_lsb - 1)
     if abs(low_lsb - target) < abs(high_lsb - target)
       let bias_code = low
       let lsb = low_lsb
@@ -151,7 +161,7 @@ if low > 0
 end
 let lsb_ps = 1e12*lsb
 let k = 0
-while k < 6
+while k < 8
   let bit = floor(bias_code/2^k) - 2*floor(bias_code/2^(k+1))
   alter ebias$&k gain = $&bit
   let k = k + 1
@@ -185,6 +195,6 @@ let timepoints = points
 let timepoints_traversal = traversal_max
 let search_steps = steps
 setplot const
-print bias_code lsb_ps search_steps timepoints timepoints_traversal runs
+print bias_code bias_step_pct lsb_ps search_steps timepoints timepoints_traversal runs
 .endc
 .end

@@ -4,7 +4,7 @@ delay_line_dead delay of one coarse unit with its starving devices fully on
 
 .param vdd=1.5
 
-xdut IN OUT CODE CODE CODE CODE CODE CODE VDD VDD VDD VDD VDD VDD VDD VDD VSS delay_line_dead
+xdut IN OUT CODE CODE CODE CODE CODE CODE VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS delay_line_dead
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vcode CODE 0 0

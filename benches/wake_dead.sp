@@ -3,10 +3,10 @@ delay_line_dead bias wake-up from EN and supply current while disabled
 .include ../build/schematic/delay_line_dead.spice
 
 .param vdd=1.5
-.param bias=32
+.param bias=96
 .param enabled=0
 
-xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 EN VDD VSS delay_line_dead
+xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 EN VDD VSS delay_line_dead
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vin IN 0 0
@@ -27,22 +27,24 @@ vbias2 BIAS2 0 {vdd*(floor(bias/4) - 2*floor(bias/8))}
 vbias3 BIAS3 0 {vdd*(floor(bias/8) - 2*floor(bias/16))}
 vbias4 BIAS4 0 {vdd*(floor(bias/16) - 2*floor(bias/32))}
 vbias5 BIAS5 0 {vdd*(floor(bias/32) - 2*floor(bias/64))}
+vbias6 BIAS6 0 {vdd*(floor(bias/64) - 2*floor(bias/128))}
+vbias7 BIAS7 0 {vdd*(floor(bias/128) - 2*floor(bias/256))}
 
 .control
 set num_threads=1
 
 * VBN counts as settled once it stays within 1 mV of its value at 3 us.
 let codes = vector(3)
-let codes[0] = 16
-let codes[1] = 32
-let codes[2] = 63
+let codes[0] = 32
+let codes[1] = 96
+let codes[2] = 255
 let wakes = vector(3)
 let index = 0
 let value = 0
 let wake_ns = 0
-let wake_16_ns = 0
 let wake_32_ns = 0
-let wake_63_ns = 0
+let wake_96_ns = 0
+let wake_255_ns = 0
 let enabled_current_ua = 0
 let disabled_current_na = 0
 while index < 3
@@ -57,12 +59,12 @@ while index < 3
   let index = index + 1
 end
 let wake_ns = vecmax(wakes)
-let wake_16_ns = wakes[0]
-let wake_32_ns = wakes[1]
-let wake_63_ns = wakes[2]
+let wake_32_ns = wakes[0]
+let wake_96_ns = wakes[1]
+let wake_255_ns = wakes[2]
 
-* supply current with the line idle, enabled at BIAS 32 and disabled
-alterparam bias = 32
+* supply current with the line idle, enabled at BIAS 96 and disabled
+alterparam bias = 96
 alterparam enabled = 1
 reset
 op
@@ -72,6 +74,6 @@ reset
 op
 let disabled_current_na = -1e9*i(vdd)
 setplot const
-print wake_ns wake_16_ns wake_32_ns wake_63_ns enabled_current_ua disabled_current_na
+print wake_ns wake_32_ns wake_96_ns wake_255_ns enabled_current_ua disabled_current_na
 .endc
 .end

@@ -43,28 +43,32 @@ if {[catch {vietile::tiler::centroid_order {a 1 b 3}} message]} {
     report "two odd groups" 0 "was ordered"
 }
 
-# the mirror of the parameter file
+# both gates of the DAC of the parameter file
 set parameters [vietile::parameters::load [file join $root blocks buck parameters.tcl]]
 set description [vietile::parameters::cell $parameters delay_line_dead]
 set parts [vietile::schematic::delay_line_parts $description]
-set rows [dict get $parts mirror_units]
-set ordered [vietile::tiler::mirror $rows]
-set names [lmap device [dict get $ordered p] {lindex $device 0}]
-set before [lsort [lmap device [dict get $rows p] {lindex $device 0}]]
-set units [lmap name $names {
-    if {[regexp {^(weight_[0-9]+)_[0-9]+$} $name - group] || [regexp {^(reference_diode)_[0-9]+$} $name - group]} {
+foreach part {mirror_units mirror_fine} {
+    set rows [dict get $parts $part]
+    set ordered [vietile::tiler::mirror $rows]
+    set names [lmap device [dict get $ordered p] {lindex $device 0}]
+    set before [lsort [lmap device [dict get $rows p] {lindex $device 0}]]
+    set units [lmap name $names {
+        if {![regexp {^(.*[a-z]|weight_[0-9]+)_[0-9]+$} $name - group] || [string match *_dummy_* $name]} {
+            continue
+        }
         set group
-    } else {
-        continue
+    }]
+    set worst 0.0
+    dict for {group offset} [offsets $units] {
+        set worst [expr {max($worst, abs($offset))}]
     }
-}]
-set worst 0.0
-dict for {group offset} [offsets $units] {
-    set worst [expr {max($worst, abs($offset))}]
+    set ends [lmap index [list 0 [expr {[llength $units] + 1}]] {lindex $names $index}]
+    report "delay_line_dead $part" [expr {[lsort $names] eq $before
+        && [string match *_dummy_left [lindex $ends 0]] && [string match *_dummy_right [lindex $ends 1]]
+        && $worst < 1e-9}] \
+        "[llength $units] units in [llength [lsort -unique $units]] groups between two dummies, largest centroid offset $worst places"
 }
-report "delay_line_dead mirror" [expr {[lsort $names] eq $before
-    && [lindex $names 0] eq "weight_dummy_left" && [lindex $names [llength $units]+1] eq "weight_dummy_right"
-    && $worst < 1e-9}] "[llength $units] units between two dummies, largest centroid offset $worst places"
+set rows [dict get $parts mirror_units]
 
 # a row with one dummy is refused
 dict set rows p [lrange [dict get $rows p] 0 end-1]

@@ -27,11 +27,11 @@ Line = namedtuple("Line", "bench bias lsb input_edge first_delay margin codes fu
 # is the code that the bench's own search chooses at tt. A run stops MARGIN
 # after the edge that code 0's nominal delay and the LSB predict.
 LINES = {
-    "delay_line_dead": Line(bench="transfer_dead", bias=23, lsb=25e-12, input_edge=225e-12,
+    "delay_line_dead": Line(bench="transfer_dead", bias=62, lsb=25e-12, input_edge=225e-12,
                             first_delay=2.9e-9, margin=1e-9,
                             codes=(15, 16), full_codes=tuple(range(64))),
     # half the bench's 20 ns margin: each ns of the capped run costs 100 timepoints
-    "delay_line_off": Line(bench="transfer_off", bias=20, lsb=2e-9, input_edge=1.025e-9,
+    "delay_line_off": Line(bench="transfer_off", bias=51, lsb=2e-9, input_edge=1.025e-9,
                            first_delay=160e-9, margin=10e-9,
                            codes=(0, 1), full_codes=(0, 1, 31, 32, 63, 64, 126, 127)),
 }

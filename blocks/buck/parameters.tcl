@@ -40,14 +40,18 @@ cell comparator_vx {
     nor_n {device nfet_01v8_lvt w 0.84 l 0.15 fingers 1}
 }
 
-# bias mirror of both delay lines
+# bias DAC of both delay lines
 set bias_mirror {
-    bits 6
-    unit {device pfet_01v8 w 0.42 l 1.0}
-    reference 4
+    coarse 5
+    fine 3
+    unit {device pfet_01v8 w 0.84 l 1.0}
+    reference 2
+    pedestal 4
+    feed 2
     source {device nfet_01v8 w 0.42 l 4.0 fingers 4}
+    sink {device nfet_01v8 w 0.84 l 2.0}
     diode {device nfet_01v8 w 0.84 l 0.3}
-    switch {device pfet_01v8 w 0.42 l 0.15}
+    switch {device pfet_01v8 w 0.42 l 0.15 units 2}
     decouple {device nfet_01v8 w 5.0 l 5.0 fingers 4}
 }
 

@@ -196,20 +196,26 @@ proc vietile::schematic::delay_line_parts {description} {
     return $parts
 }
 
-# The bias mirror: a long nfet to VSS sets the reference current out of
-# diode-connected pfet units, binary groups of the same units copy it into
-# the VBN diode as the BIAS code selects them. EN low turns the reference
-# off and pulls VBN to VSS, so that the units draw no current.
+# The bias DAC: a long nfet to VSS sets the reference current out of
+# diode-connected pfet units. The coarse bits switch binary groups of the
+# same units into the VBN diode, and a pedestal of units is always on. A
+# feed group copies the reference into an nfet mirror that draws one
+# unit's current out of a second diode of 2^fine units, so that the fine
+# bits, binary groups on that diode's gate, each add 2^-fine of a unit. EN
+# low turns the reference off and pulls VBN to VSS, so that no unit draws
+# current.
 proc vietile::schematic::mirror_parts {mirror logic} {
-    foreach key {bits unit reference source diode switch decouple} {
+    foreach key {coarse fine unit reference pedestal feed source sink diode switch decouple} {
         if {![dict exists $mirror $key]} {
             error "delay line: mirror has no $key"
         }
     }
     set unit [dict get $mirror unit]
+    set fine [dict get $mirror fine]
+    set bits [expr {$fine + [dict get $mirror coarse]}]
     set parts [dict create enable [inverter enable EN enable_b $logic]]
 
-    # reference, weights and the VBN diode
+    # reference, pedestal, feed and coarse weights on the reference gate
     set n {}
     set p {}
     set source [dict get $mirror source]
@@ -220,11 +226,14 @@ proc vietile::schematic::mirror_parts {mirror logic} {
         set from $to
     }
     lappend p [vietile::leaf::finger reference_off reference EN VDD [dict get $logic p]]
-    for {set k 0} {$k < [dict get $mirror reference]} {incr k} {
-        lappend p [vietile::leaf::finger reference_diode_$k reference reference VDD $unit]
+    foreach {group drain} {reference reference pedestal VBN feed feed} {
+        set name [expr {$group eq "reference" ? "reference_diode" : $group}]
+        for {set k 0} {$k < [dict get $mirror $group]} {incr k} {
+            lappend p [vietile::leaf::finger ${name}_$k $drain reference VDD $unit]
+        }
     }
-    for {set bit 0} {$bit < [dict get $mirror bits]} {incr bit} {
-        for {set k 0} {$k < (1 << $bit)} {incr k} {
+    for {set bit $fine} {$bit < $bits} {incr bit} {
+        for {set k 0} {$k < (1 << ($bit - $fine))} {incr k} {
             lappend p [vietile::leaf::finger weight_${bit}_$k weight_$bit reference VDD $unit]
         }
     }
@@ -243,14 +252,46 @@ proc vietile::schematic::mirror_parts {mirror logic} {
     }
     dict set parts units [dict create n $n p $p]
 
-    # a switch for each weight, on while its BIAS bit is set
-    for {set bit 0} {$bit < [dict get $mirror bits]} {incr bit} {
+    # fine diode and fine weights
+    set sink [dict get $mirror sink]
+    set n {}
+    for {set k 0} {$k < [dict get $mirror feed]} {incr k} {
+        lappend n [vietile::leaf::finger feed_diode_$k feed feed VSS $sink]
+    }
+    lappend n [vietile::leaf::finger feed_sink fine feed VSS $sink]
+    set p {}
+    for {set k 0} {$k < (1 << $fine)} {incr k} {
+        lappend p [vietile::leaf::finger fine_diode_$k fine fine VDD $unit]
+    }
+    for {set bit 0} {$bit < $fine} {incr bit} {
+        for {set k 0} {$k < (1 << $bit)} {incr k} {
+            lappend p [vietile::leaf::finger weight_${bit}_$k weight_$bit fine VDD $unit]
+        }
+    }
+    foreach end {left right} {
+        lappend p [vietile::leaf::finger fine_dummy_$end VDD fine VDD $unit]
+    }
+    dict set parts fine [dict create n $n p $p]
+
+    # A switch for each weight, on while its BIAS bit is set. A switch is
+    # widened with the units behind it, so that its drop leaves every
+    # group's units in saturation.
+    set switch [dict get $mirror switch]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set units [expr {$bit < $fine ? 1 : 1 << ($bit - $fine)}]
+        set scale [expr {max(1, $units / [dict get $switch units])}]
+        set size [dict replace $switch w [expr {[dict get $switch w] * $scale}]]
         set inverter [inverter bias_$bit BIAS$bit bias_b$bit $logic]
         dict lappend inverter p \
-            [vietile::leaf::finger weight_switch_$bit VBN bias_b$bit weight_$bit [dict get $mirror switch]]
+            [vietile::leaf::finger weight_switch_$bit VBN bias_b$bit weight_$bit $size]
         dict set parts switch_$bit $inverter
     }
     return $parts
+}
+
+# BIAS bits of a mirror
+proc vietile::schematic::mirror_bits {mirror} {
+    expr {[dict get $mirror coarse] + [dict get $mirror fine]}
 }
 
 proc vietile::schematic::delay_line_ports {description} {
@@ -261,7 +302,7 @@ proc vietile::schematic::delay_line_ports {description} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend ports CODE$bit
     }
-    for {set bit 0} {$bit < [dict get $mirror bits]} {incr bit} {
+    for {set bit 0} {$bit < [mirror_bits $mirror]} {incr bit} {
         lappend ports BIAS$bit
     }
     lappend ports EN VDD VSS

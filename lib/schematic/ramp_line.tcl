@@ -67,7 +67,7 @@ proc vietile::schematic::ramp_line_ports {description} {
     for {set bit 0} {$bit < [size $description code]} {incr bit} {
         lappend ports CODE$bit
     }
-    for {set bit 0} {$bit < [dict get [size $description mirror] bits]} {incr bit} {
+    for {set bit 0} {$bit < [mirror_bits [size $description mirror]]} {incr bit} {
         lappend ports BIAS$bit
     }
     lappend ports EN VDD VSS

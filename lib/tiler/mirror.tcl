@@ -1,22 +1,21 @@
 namespace eval vietile::tiler {}
 
-# Place the units of the bias mirror in one row whose pattern reads the same
-# from both ends, with a dummy at each end. Every group of units (the
-# reference diodes and each weight of the BIAS code) then has its centroid
-# on the middle of the row. The one group with an odd count takes the
-# middle place, and the pairs of places around it are dealt out so that
-# each group is spread along the row. Returns the mirror rows with the p
-# row reordered, the units first.
+# Place the units of one gate of the bias DAC in one row whose pattern reads
+# the same from both ends, with a dummy at each end. Every group of units
+# (the diodes, the pedestal, the feed and each weight of the BIAS code)
+# then has its centroid on the middle of the row. The one group with an odd
+# count takes the middle place, and the pairs of places around it are dealt
+# out so that each group is spread along the row. Returns the rows with the
+# p row reordered, the units first.
 proc vietile::tiler::mirror {rows} {
     set groups [dict create]
     set dummies {}
     set others {}
     foreach device [dict get $rows p] {
         set name [lindex $device 0]
-        if {[regexp {^weight_dummy_} $name]} {
+        if {[regexp {_dummy_(left|right)$} $name]} {
             lappend dummies $device
-        } elseif {[regexp {^(weight_[0-9]+)_[0-9]+$} $name - group]
-                || [regexp {^(reference_diode)_[0-9]+$} $name - group]} {
+        } elseif {[regexp {^([a-z_]+[a-z]|weight_[0-9]+)_[0-9]+$} $name - group]} {
             dict lappend groups $group $device
         } else {
             lappend others $device
@@ -75,9 +74,11 @@ proc vietile::tiler::deal {counts} {
 }
 
 # The mirror parts mirror_* of a line's PARTS as groups of one pair of rows,
-# the units in common-centroid order
+# the units of each gate in common-centroid order
 proc vietile::tiler::mirror_groups {parts} {
     set mirror [dict filter $parts key mirror_*]
-    dict set mirror mirror_units [mirror [dict get $mirror mirror_units]]
+    foreach gate {mirror_units mirror_fine} {
+        dict set mirror $gate [mirror [dict get $mirror $gate]]
+    }
     dict values $mirror
 }
