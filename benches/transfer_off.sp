@@ -78,9 +78,10 @@ let search_steps = 0
 
 * The bias lock does not exist yet. In its place a search over the BIAS
 * code finds the code whose LSB, a 127th of the delay from code 0 to code
-* 127, lies nearest 2 ns. The DAC's pedestal is always on, so the LSB falls
-* about as 1/(BIAS + pedestal), and each trial predicts the next code from
-* its own LSB, inside the codes still open. A trial whose output does not
+* 127, lies nearest 2 ns. The DAC's pedestal is always on, and the sink is
+* longer than the VBN diode, so the LSB falls about as (BIAS + pedestal) to
+* the power -0.77, and each trial predicts the next code from its own LSB,
+* inside the codes still open. A trial whose output does not
 * switch within the run keeps the 1 s set in its own plot before the
 * measure, and counts as too slow.
 while high - low > 1
@@ -129,7 +130,7 @@ while high - low > 1
     let high_lsb = lsb
     let high_first = first_delay
   end
-  let next = floor((bias + pedestal)*lsb/target - pedestal + 0.5)
+  let next = floor((bias + pedestal)*(lsb/target)^1.3 - pedestal + 0.5)
   if next < low + 1
     let next = low + 1
   end

@@ -598,6 +598,110 @@ Step control
 
 ``tests/transfer_step.py`` builds a short deck from ``transfer_off``, with the bench's circuit, options, step and cap, on the extracted cell at tt and BIAS 20, and runs each code once as the bench does and once capped at 10 ps. It compares the step between adjacent codes in the two runs, in LSB of a nominal 2 ns. ``make test`` runs the cheapest pair, codes 0 and 1, whose capped runs cost 34,442 timepoints and about one core-minute (54 to 62 core-seconds in three runs of the test), and the pair agreed within 0.0105 LSB. ``make step-control`` adds codes 31, 32, 63, 64, 126 and 127. In its run on revision b5f0c1b the steps agreed within 0.0285 LSB, the worst at the step from code 31 to code 32, and within 0.010, 0.017 and 0.009 LSB at the steps from code 0, 63 and 126. The capped runs of the eight codes cost 225,768 timepoints and 351 core-seconds. The span from code 0 to code 127 came out 0.195 LSB, 0.39 ns, longer in the bench than in the capped run, a gain error of 0.15 % that moves no step by more than the figures above.
 
+Bias DAC
+--------
+
+Both lines take their starving current from a bias DAC of 8 bits inside each cell, drawn from one description in the parameter file. A long nfet, on while EN is high, draws the reference current out of two diode-connected pfet units of 0.84/1.0 µm. On that gate, four units form a pedestal that is always on, two units feed the fine diode, and the five coarse bits BIAS3 to BIAS7 switch binary groups of 1 to 16 units into the VBN diode. The feed current enters an nfet mirror of 2:1, which draws one unit's current out of a second diode of eight units, and the three fine bits BIAS0 to BIAS2 switch groups of 1, 2 and 4 units on that diode's gate. A fine unit therefore carries an eighth of a coarse unit, and the DAC's current is the LSB times the code plus 32. A pedestal of 32 LSB puts the step at every code from 1 upwards at most 3 % of the current, since the step is one LSB in at least 33. Each weight reaches VBN through a pfet switch, widened by one 0.42 µm width for every two units behind it, so that the drop across the switch of the 16 units leaves them in saturation. EN low turns the reference off and pulls VBN to VSS, so that no unit or slot draws current, and four nfet capacitors of 25 µm² hold VBN while the units and slots switch.
+
+The units of each gate lie in one row between two dummies, in a pattern that reads the same from both ends, so that every group, the reference, the pedestal, the feed and each weight, has its centroid on the middle of its row. ``tests/mirror_order.tcl``, run by ``make test``, checks both rows of the parameter file's DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Part
+     - Devices
+     - Contents
+   * - reference row
+     - 52
+     - reference source of four nfets 0.42/4.0 µm in series, its off pfet, 39 pfet units between two dummies, VBN diode 0.84/0.3 µm, its off nfet and four decoupling nfets of 5.0/5.0 µm
+   * - fine row
+     - 20
+     - fine diode of eight units, seven fine units, two dummies, the feed mirror of nfets 0.84/2.0 µm
+   * - switches
+     - 26
+     - a pfet switch and an inverter for each bit, and the EN inverter
+
+The current was measured with ``dac_off``, a bench of operating points at every BIAS code on ``delay_line_off``, which reads the current of the VBN diode by its name in the schematic and so runs on the schematic. The extracted netlist adds only capacitance, which does not move an operating point. ``tests/dac_test.py`` checks the bench's post step, benches/dac.py, on made-up currents, and at codes 0 and 255 compares the rise of the diode's current with the rise of the supply current, which agree within 0.01 %. ``make dac`` runs the bench at tt, ss and ff and with 20 mismatch samples at tt. The figures below are from that run on revision d337852, with the slow and cold crossing from ``signoff sim signoff/crossings.toml dac_off --schematic`` on the same revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - slow and cold
+   * - LSB (nA)
+     - 95.8
+     - 53.4
+     - 179.9
+     - 48.6
+   * - pedestal (LSB)
+     - 32.4
+     - 32.4
+     - 32.5
+     - 32.7
+   * - largest DNL (LSB), at step
+     - 0.089, 71
+     - 0.067, 55
+     - 0.125, 71
+     - 0.446, 215
+   * - smallest DNL (LSB), at step
+     - −0.046, 127
+     - −0.024, 127
+     - −0.059, 127
+     - −0.063, 179
+   * - lowest code from which every step is at most 3 %
+     - 1
+     - 1
+     - 1
+     - 8
+
+The LSB follows the reference current, which spreads 3.7:1 from slow and cold to ff, while both lines settle near 8 µA of DAC current at every corner. The table below gives the code that each transfer bench's search settles on, the step of the DAC's current at that code from ``dac_off``, and for the turn-off line the change of its LSB between the two codes around its 2 ns target, which the bench prints as ``bias_step_pct`` and the row ``bias_step_off`` holds to at most 3 % at tt, ss and ff. The LSB of the turn-off line moves by less than the DAC current, because the sink's length differs from the VBN diode's. The settled codes are from ``signoff sim signoff/crossings.toml transfer_off transfer_dead`` on revision d337852.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - turn-off code
+     - current step
+     - LSB change
+     - dead-time code
+     - current step
+   * - tt
+     - 51
+     - 1.19 %
+     - 0.91 %
+     - 62
+     - 1.05 %
+   * - ss
+     - 112
+     - 0.69 %
+     - 0.54 %
+     - 146
+     - 0.56 %
+   * - ff
+     - 10
+     - 2.33 %
+     - 1.73 %
+     - 16
+     - 2.04 %
+   * - slow and cold
+     - 125
+     - 0.60 %
+     - 0.45 %
+     - 220
+     - 0.37 %
+
+The codes span 10 to 220 of 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current, and at the top the dead-time line at slow and cold settles where the full code gives 14 % more current than it uses. A pedestal of 32 LSB balances the two ends for these two lines. The bias lock will set one code from the TON line, which is built like the turn-off line and spans 10 to 125, so its margin at the top is far larger.
+
+With mismatch the DAC is not monotonic. Of the 20 samples of ``make dac`` only 3 are monotonic. The largest DNL ranges from 0.31 to 3.71 LSB and the smallest from −4.91 to −0.24 LSB, nearly all at the steps from code 63, 127 and 191, where 16 or 8 coarse units hand over to the rest. The LSB spreads from 86.9 to 106.0 nA and the pedestal from 29.4 to 36.6 LSB. The pfet unit of 0.84/1.0 µm has a current spread of 9.9 % between a diode and its copy at tt, from an ngspice run of 80 such pairs with the kit's mismatch models, and the step where 16 units hand over to 15 and the fine part sums the spread of 32 units. A unit of 0.84/2.0 µm halves that spread but doubles the gate area on the reference node and with it the wake-up time, which is 394 ns at ss now. The lock therefore has to take a step of up to about 5 LSB around a major transition, 3 % of the current at the codes where it can fall, and its dead band has to be wider than half of that step.
+
+The wake-up from EN, which ``wake_dead`` measures on the extracted dead-time line at BIAS 32, 96 and 255, is 239 ns at tt, 394 ns at ss and 139 ns at ff, and 374 ns at the slow and cold crossing, from ``signoff sim signoff/crossings.toml wake_dead`` on revision d337852. The longest is at BIAS 32. The enabled line draws 16.2 µA at BIAS 96 at tt.
+
 Mismatch
 --------
 

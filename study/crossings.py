@@ -32,7 +32,7 @@ SHOWN = {
     "transfer_dead": ("bias_code", "lsb_ps", "dnl_max_lsb", "dnl_min_lsb", "monotonic"),
     "wake_dead": ("wake_ns", "enabled_current_ua", "disabled_current_na"),
     "unstarved_dead": ("unstarved_unit_ps",),
-    "transfer_off": ("bias_code", "lsb_ps", "range_ps", "dnl_max_lsb", "dnl_min_lsb", "monotonic"),
+    "transfer_off": ("bias_code", "bias_step_pct", "lsb_ps", "range_ps", "dnl_max_lsb", "dnl_min_lsb", "monotonic"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
