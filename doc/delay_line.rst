@@ -696,7 +696,7 @@ The LSB follows the reference current, which spreads 3.7:1 from slow and cold to
      - 220
      - 0.37 %
 
-The codes span 10 to 220 of 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current, and at the top the dead-time line at slow and cold settles where the full code gives 14 % more current than it uses. A pedestal of 32 LSB balances the two ends for these two lines. The bias lock will set one code from the TON line, which is built like the turn-off line and spans 10 to 125, so its margin at the top is far larger.
+The codes span 10 to 220 of 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current, and at the top the dead-time line at slow and cold settles where the full code gives 14 % more current than it uses. A pedestal of 32 LSB balances the two ends for these two lines. The bias lock will set one code from the TON line, which is built like the turn-off line and spans 10 to 125, so its margin at the top is far larger. The mismatch of the DAC alone moves the settled code by about ±10 % of the current, inside both margins. The mismatch of the whole turn-off line moves it by about ±30 % at tt (section Mismatch), mostly from the sink against the VBN diode, which at ff would take the code below 0. The TON line of the lock therefore needs a sink and a diode that match better than the turn-off line's.
 
 With mismatch the DAC is not monotonic. Of the 20 samples of ``make dac`` only 3 are monotonic. The largest DNL ranges from 0.31 to 3.71 LSB and the smallest from −4.91 to −0.24 LSB, nearly all at the steps from code 63, 127 and 191, where 16 or 8 coarse units hand over to the rest. The LSB spreads from 86.9 to 106.0 nA and the pedestal from 29.4 to 36.6 LSB. The pfet unit of 0.84/1.0 µm has a current spread of 9.9 % between a diode and its copy at tt, from an ngspice run of 80 such pairs with the kit's mismatch models, and the step where 16 units hand over to 15 and the fine part sums the spread of 32 units. A unit of 0.84/2.0 µm halves that spread but doubles the gate area on the reference node and with it the wake-up time, which is 394 ns at ss now. The lock therefore has to take a step of up to about 5 LSB around a major transition, 3 % of the current at the codes where it can fall, and its dead band has to be wider than half of that step.
 
@@ -705,69 +705,80 @@ The wake-up from EN, which ``wake_dead`` measures on the extracted dead-time lin
 Mismatch
 --------
 
-``make monte-carlo`` runs ``transfer_off`` at tt with 10 mismatch samples and ``transfer_dead`` with 5, through ``signoff sim`` with its fixed seeds, each sample with its own BIAS search. These are characterisation figures outside CI. The turn-off line's figures are from that run on revision 3241b73, which added the target and whose cells and benches give the same figures as revision 5acfaf0 without mismatch.
+``make monte-carlo`` runs ``transfer_off`` at tt with 10 mismatch samples and ``transfer_dead`` with 5, through ``signoff sim`` with its fixed seeds, each sample with its own BIAS search. These are characterisation figures outside CI. The turn-off line's figures are from that run on revision 342414a, with the 8-bit bias DAC.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 22 22 26
+   :widths: 14 12 14 20 20 20
 
    * - Sample (seed)
      - BIAS code
+     - LSB change at the code (%)
      - largest DNL (LSB), at step
      - smallest DNL (LSB), at step
      - DNL at step 63 to 64 (LSB)
    * - 1
-     - 19
-     - 0.069, 63
-     - −0.050, 62
-     - 0.069
+     - 59
+     - 0.90
+     - 0.093, 63
+     - −0.047, 65
+     - 0.093
    * - 2
-     - 21
-     - 0.072, 63
-     - −0.042, 11
-     - 0.072
-   * - 3
-     - 14
-     - 0.052, 11
-     - −0.037, 23
-     - 0.032
-   * - 4
-     - 14
-     - 0.075, 11
-     - −0.054, 1
-     - 0.001
-   * - 5
-     - 22
+     - 56
+     - 1.24
      - 0.087, 63
-     - −0.058, 31
+     - −0.057, 56
      - 0.087
+   * - 3
+     - 56
+     - 1.70
+     - 0.053, 45
+     - −0.056, 60
+     - −0.008
+   * - 4
+     - 51
+     - 0.81
+     - 0.071, 11
+     - −0.062, 10
+     - 0.022
+   * - 5
+     - 29
+     - 0.81
+     - 0.052, 63
+     - −0.045, 55
+     - 0.052
    * - 6
-     - 20
-     - 0.053, 63
-     - −0.051, 45
-     - 0.053
+     - 42
+     - 0.96
+     - 0.066, 4
+     - −0.059, 3
+     - −0.016
    * - 7
-     - 21
-     - 0.056, 31
-     - −0.044, 24
-     - 0.055
+     - 63
+     - 0.96
+     - 0.069, 63
+     - −0.049, 84
+     - 0.069
    * - 8
-     - 19
-     - 0.062, 2
-     - −0.048, 1
-     - 0.058
+     - 76
+     - 0.55
+     - 0.087, 63
+     - −0.062, 15
+     - 0.087
    * - 9
-     - 22
-     - 0.074, 31
-     - −0.069, 43
-     - 0.044
+     - 56
+     - 0.93
+     - 0.079, 3
+     - −0.051, 2
+     - 0.001
    * - 10
-     - 22
-     - 0.070, 63
-     - −0.040, 25
-     - 0.070
+     - 65
+     - 0.64
+     - 0.062, 13
+     - −0.057, 12
+     - 0.019
 
-Every sample is monotonic and within ±0.5 LSB, the worst at 0.087 LSB (seed 5) and −0.069 LSB (seed 9). Mismatch moves the BIAS code that the search settles on between 14 and 22, against 20 without it, and the largest DNL moves to the step from code 63 to code 64 in six samples.
+Every sample is monotonic and within ±0.5 LSB, the worst at 0.093 LSB (seed 1) and −0.062 LSB (seeds 4 and 8). Mismatch moves the BIAS code that the search settles on between 29 and 76, against 51 without it, which is the DAC current from 61 to 108 LSB against 83, about ±30 %. The DAC alone spreads its LSB by about ±10 % (section Bias DAC), so most of the spread comes from the sink against the VBN diode and from the trip point. The change of the LSB at the settled code stays between 0.55 % and 1.70 %.
 
 The dead-time line's figures are from the same run.
 
