@@ -11,6 +11,9 @@ source [file join $vietile::home schematic delay_line.tcl]
 source [file join $vietile::home schematic ramp_line.tcl]
 source [file join $vietile::home tiler mirror.tcl]
 source [file join $vietile::home tiler capacitor.tcl]
+source [file join $vietile::home kit.tcl]
+source [file join $vietile::home leaf counter_slice.tcl]
+source [file join $vietile::home schematic counter.tcl]
 
 # parts that need magic
 proc vietile::in_magic {} {
@@ -19,6 +22,9 @@ proc vietile::in_magic {} {
 
 if {[vietile::in_magic]} {
     foreach part {draw/paint draw/strip draw/route leaf/ring_segment tiler/pair tiler/guard_ring tiler/rows tiler/delay_line tiler/ramp_line leaf/comparator} {
+        source [file join $vietile::home $part.tcl]
+    }
+    foreach part {draw/cells draw/grid tiler/counter} {
         source [file join $vietile::home $part.tcl]
     }
 }

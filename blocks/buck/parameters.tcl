@@ -87,3 +87,11 @@ cell delay_line_off [concat {
     output {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
     logic {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
 } [list mirror $bias_mirror]]
+
+# bias code of the lock, acquired by successive approximation
+cell counter_bias {
+    tiler counter
+    bits 8
+    steps 1
+    code BIAS
+}
