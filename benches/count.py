@@ -1,0 +1,94 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+KEYWORD = re.compile(r"count_cycles?$")
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+LARGEST = 255
+
+
+class Refused(Exception):
+    pass
+
+
+def whole(text):
+    if not NUMBER.fullmatch(text):
+        return None
+    number = float(text)
+    if abs(number) > 1e9 or number != int(number):
+        return None
+    return int(number)
+
+
+def read(log):
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise Refused(f"cannot read {log}: {error.strerror or error}") from None
+
+    cycles = None
+    samples = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or not KEYWORD.match(words[0]):
+            continue
+        where = f"{log} line {number}"
+        values = [whole(word) for word in words[1:]]
+        if None in values:
+            raise Refused(f"{where} does not parse: {line.strip()!r}")
+
+        if words[0] == "count_cycles" and len(values) == 1:
+            if cycles is not None:
+                raise Refused(f"{where} repeats count_cycles")
+            if values[0] < 1:
+                raise Refused(f"{where} gives {values[0]} cycles")
+            cycles = values[0]
+        elif words[0] == "count_cycle" and len(values) == 3:
+            cycle, expected, sampled = values
+            if cycle in samples:
+                raise Refused(f"{where} repeats cycle {cycle}")
+            if not 0 <= expected <= LARGEST:
+                raise Refused(f"{where} expects code {expected}, outside 0 to {LARGEST}")
+            if not -1 <= sampled <= LARGEST:
+                raise Refused(f"{where} samples code {sampled}, outside -1 to {LARGEST}")
+            samples[cycle] = (expected, sampled)
+        else:
+            raise Refused(f"{where} does not parse: {line.strip()!r}")
+
+    if cycles is None:
+        raise Refused(f"{log} lacks the count_cycles line")
+    outside = sorted(cycle for cycle in samples if not 0 <= cycle < cycles)
+    if outside:
+        raise Refused(f"{log} samples cycle {outside[0]}, outside 0 to {cycles - 1}")
+    return cycles, samples
+
+
+# a cycle without a sample is an error, as is one whose code is wrong or
+# has a bit between the levels
+def errors(cycles, samples):
+    return sum(1 for cycle in range(cycles)
+               if cycle not in samples or samples[cycle][1] != samples[cycle][0])
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        raise Refused("takes at most one argument, the log to read")
+    if arguments:
+        log = Path(arguments[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        raise Refused("no log given, and SIGNOFF_DIR is not set")
+
+    cycles, samples = read(log)
+    return [f"count_errors = {errors(cycles, samples)}", f"count_samples = {len(samples)}"]
+
+
+if __name__ == "__main__":
+    try:
+        report = main(sys.argv[1:])
+    except Refused as error:
+        print(f"count: {error}", file=sys.stderr)
+        sys.exit(1)
+    print("\n".join(report))
