@@ -185,23 +185,31 @@ while input < 19
   let input = input + 1
 end
 
+* vectors that outlive the run
+let timepoints = 0
+let sampled = 0
+let high = 0
+let expected_code = 0
+let index = 0
+
 * The time step is capped at 10 ns between the edges, which the sources
 * mark as breakpoints.
 let stop = cycles*period + 50n
 tran 10n $&stop
-
-* The code after edge n is sampled 5 ns before edge n + 1. A bit between
-* 20 % and 80 % of VDD makes the whole sample -1.
 let timepoints = length(time)
+
+* The code after edge n is sampled 10 ns before edge n + 1, on a copy of
+* the outputs at every 10 ns. A bit between 20 % and 80 % of VDD makes the
+* whole sample -1.
+linearize v(bias0) v(bias1) v(bias2) v(bias3) v(bias4) v(bias5) v(bias6) v(bias7) v(vdd)
 echo count_cycles $&cycles
 let n = 0
 while n < cycles
-  let at = n*period + 145n
+  let index = (n*period + 140n)/10n
   let sampled = 0
   let bit = 0
   while bit < 8
-    meas tran level find v(BIAS$&bit) at=$&at
-    let high = level/v(vdd)[0]
+    let high = v(bias$&bit)[index]/v(vdd)[index]
     if high > 0.5
       let sampled = sampled + 2^bit
     end
@@ -219,6 +227,7 @@ while n < cycles
   echo count_cycle $&n $&expected_code $&sampled
   let n = n + 1
 end
+setplot const
 print timepoints
 .endc
 .end

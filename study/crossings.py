@@ -17,7 +17,7 @@ GUARD_SECONDS = 1800
 STOP_SECONDS = 30
 
 BENCHES = ("offset_vout", "offset_vx", "timing_vout", "timing_vx", "sampling_vx", "transfer_dead", "wake_dead",
-           "unstarved_dead", "transfer_off")
+           "unstarved_dead", "transfer_off", "count_bias")
 
 # the longest runs start first, so that the short ones fill the cores at the end
 LONGEST = ("transfer_dead", "offset_vx", "offset_vout", "transfer_off")
@@ -33,6 +33,7 @@ SHOWN = {
     "wake_dead": ("wake_ns", "enabled_current_ua", "disabled_current_na"),
     "unstarved_dead": ("unstarved_unit_ps",),
     "transfer_off": ("bias_code", "lsb_ps", "range_ps", "dnl_max_lsb", "dnl_min_lsb", "monotonic"),
+    "count_bias": ("count_errors", "timepoints"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
