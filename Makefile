@@ -61,6 +61,7 @@ unit: all
 	@$(TIMED) inductor_test python3 tests/inductor_test.py
 	@$(TIMED) crossings_test python3 tests/crossings_test.py
 	@$(TIMED) count_test python3 tests/count_test.py
+	@$(TIMED) counter_logic tclsh tests/counter_logic.tcl
 
 # shortest benches of every built cell at the crossings, outside make test
 .PHONY: crossings

@@ -27,6 +27,8 @@ namespace eval vietile::grid {
     variable patches
     variable shapes
     variable terminals
+
+    # nodes that lie over a pin or patch of their net and carry no wire yet
     variable opened
 }
 
@@ -57,9 +59,14 @@ proc vietile::grid::create {x_list y_list m2_only} {
     }
 }
 
-proc vietile::grid::pad {i j {half 32}} {
+# the pad at node I J, or a square of HALF each way
+proc vietile::grid::pad {i j {half ""}} {
     variable xs
     variable ys
+    variable size
+    if {$half eq ""} {
+        set half [expr {$size(pad) / 2}]
+    }
     set x [lindex $xs $i]
     set y [lindex $ys $j]
     list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -86,7 +93,8 @@ proc vietile::grid::union {a b} {
 proc vietile::grid::near {box gap} {
     variable xs
     variable ys
-    lassign [bloat $box [expr {$gap + 32}]] x0 y0 x1 y1
+    variable size
+    lassign [bloat $box [expr {$gap + $size(pad) / 2}]] x0 y0 x1 y1
     set found {}
     set i 0
     foreach x $xs {
@@ -344,8 +352,8 @@ proc vietile::grid::strap {net i on} {
     variable size
     set half [expr {$size(wire) / 2}]
     lassign [pad $i 0 0] x
-    lappend shapes [list m2 [expr {$x - $half}] [expr {[lindex $ys 0] - 32}] \
-        [expr {$x + $half}] [expr {[lindex $ys end] + 32}]]
+    lappend shapes [list m2 [expr {$x - $half}] [lindex [pad $i 0] 1] \
+        [expr {$x + $half}] [lindex [pad $i end] 3]]
     for {set j 0} {$j < [llength $ys]} {incr j} {
         set owner($i,$j,2) $net
     }
@@ -360,20 +368,6 @@ proc vietile::grid::reserve {net i j} {
     if {$owner($i,$j,2) in [list "" $net]} {
         set owner($i,$j,2) $net
     }
-}
-
-# a via to m2 at node I J of NET, for a label on m2
-proc vietile::grid::lift {net i j} {
-    variable owner
-    variable shapes
-    variable size
-    if {$owner($i,$j,2) ni [list "" $net]} {
-        return 0
-    }
-    set owner($i,$j,2) $net
-    lappend shapes [list m1 {*}[pad $i $j]] [list m2 {*}[pad $i $j]] \
-        [list via1 {*}[pad $i $j [expr {$size(via1) / 2}]]]
-    return 1
 }
 
 proc vietile::grid::shapes {} {

@@ -24,10 +24,9 @@ proc vietile::tiler::counter {cell description} {
     dict for {part rows} $parts {
         set index 0
         foreach cells $rows {
-            lassign [vietile::draw::row_plan ${part}_$index $cells $counter_tap_span] plan width
+            lassign [vietile::draw::row_plan ${part}_[incr index] $cells $counter_tap_span] plan width
             dict lappend plans $part [list $plan $width]
             set widest [expr {max($widest, $width)}]
-            incr index
         }
     }
     set site [lindex [dict get [vietile::kit::macro sky130_fd_sc_hd__fill_1] size] 0]
@@ -72,9 +71,10 @@ proc vietile::tiler::counter {cell description} {
     set row 0
     set local [dict create]
     dict for {part rows} $parts {
+        set index 0
         set filled [lmap entry [dict get $plans $part] {
             lassign $entry plan end
-            vietile::draw::fill_row ${part}_[llength $rows] $plan $end $width
+            vietile::draw::fill_row ${part}_[incr index] $plan $end $width
         }]
         set first $row
         if {[regexp {^slice_(\d+)$} $part -> k]} {
