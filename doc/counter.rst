@@ -42,6 +42,8 @@ The lock acquires its code as a non-restoring binary search, by counting at one 
 
 Before the step at bit k the code is 128 ± 64 ± … ± 2^(k+1), an odd multiple of 2^(k+1). Bits 0 to k are therefore all 0, and the code lies between 2^(k+1) and 256 − 2^(k+1). A step up sets bit k, and no carry comes from below because the lower bits are 0. A step down borrows from the lowest 1 above bit k, which exists because the code is not 0, so that bit clears and the bits from k up to it set. Either way the result lies between 2^k and 256 − 2^k, so no step of the acquisition reaches the carry out of bit 7, and the code never leaves 1 to 255. After STEP0 the code is odd, and seven compares reach every odd code. From there the counts by one saturate at 0 and 255.
 
+``tests/counter_logic.tcl``, run by ``make test``, evaluates the schematic of ``counter_bias`` and those of a 6-bit and a 7-bit counter without step inputs gate by gate. It runs random loads and counts against a saturating model, acquires every odd code from 128 in seven compares, and checks the transistor counts below.
+
 Pins
 ----
 
