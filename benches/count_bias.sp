@@ -205,7 +205,7 @@ linearize v(bias0) v(bias1) v(bias2) v(bias3) v(bias4) v(bias5) v(bias6) v(bias7
 echo count_cycles $&cycles
 let n = 0
 while n < cycles
-  let index = (n*period + 140n)/10n
+  let index = floor((n*period + 140n)/10n + 0.5)
   let sampled = 0
   let bit = 0
   while bit < 8
