@@ -175,7 +175,7 @@ The ``count_bias`` bench runs the extracted cell with CK at 10 MHz. Every input 
      - two counts by one from the compare, one hold
      - 182, 181, 181
 
-The figures are from ``signoff sim signoff/buck.toml count_bias --corner tt,ss,ff -j 3`` on revision 88a04de. The bench times are wall times of the three runs side by side, from the times of their run folders.
+The figures are from ``signoff sim signoff/buck.toml count_bias --corner tt,ss,ff -j 3`` on revision 84e1405. The bench times are wall times of the three runs side by side, from the times of their run folders.
 
 .. list-table::
    :header-rows: 1
@@ -198,13 +198,13 @@ The figures are from ``signoff sim signoff/buck.toml count_bias --corner tt,ss,f
      - 1772
      - 1908
    * - bench time (s)
-     - 21.4
-     - 17.9
-     - 28.0
+     - 18.3
+     - 18.7
+     - 25.2
 
-The three corners cost about 1.1 core-minutes. ``tests/count_test.py``, run by ``make test``, checks the post step on made-up logs and runs the deck without the cell to compare its expected codes with a model of the counter written apart from it.
+The three corners cost about 1.0 core-minute, against the 4 core-minutes that vietile architecture, section Budgets, gives the lock and counter benches at three corners. ``tests/count_test.py``, run by ``make test``, checks the post step on made-up logs and runs the deck without the cell to compare its expected codes with a model of the counter written apart from it.
 
-The bench also ran at the crossings of signoff/crossings.toml with ``signoff sim signoff/crossings.toml count_bias`` on revision 88a04de, four runs side by side on three cores.
+The bench also ran at the crossings of signoff/crossings.toml with ``signoff sim signoff/crossings.toml count_bias`` on revision 84e1405, four runs on three cores.
 
 .. list-table::
    :header-rows: 1
@@ -226,10 +226,10 @@ The bench also ran at the crossings of signoff/crossings.toml with ``signoff sim
      - 1772
      - 1908
    * - bench time (s)
-     - 18.9
-     - 16.6
-     - 17.5
-     - 27.1
+     - 18.2
+     - 17.0
+     - 17.3
+     - 25.2
 
 Limits
 ------

@@ -159,7 +159,7 @@ Before the bias lock, the power stage and the power path were built, one more re
      - The settled bias current spans 4:1 from ff to ss, so a DAC whose step stays within 3 % needs about 8 bits, and a lock that walks one code a compare cannot acquire within the 64-cycle start-up window. A lock bench that waits for such a walk, one compare every 16 cycles, needs about 1,150 cycles, 13 core-minutes a corner.
      - Blocks the start-up and the lock bench's CI budget.
      - The lock acquires by successive approximation, one compare a bit, and then tracks by one code with a dead band wider than half a step. The lock bench in CI runs the acquisition from reset and a few tracking compares, and ``make settle`` runs a far start.
-     - Stage 3 for the counter. ``counter_bias`` counts at one bit with STEP0 to STEP7 from the start code 128 and cannot wrap during the acquisition (Counters, section Acquisition of the bias lock). ``count_bias`` runs one acquisition against a fixed target without a wrong cycle at tt, ss and ff on revision 88a04de. Open for the lock bench.
+     - Stage 3 for the counter. ``counter_bias`` counts at one bit with STEP0 to STEP7 from the start code 128 and cannot wrap during the acquisition (Counters, section Acquisition of the bias lock). ``count_bias`` runs one acquisition against a fixed target without a wrong cycle at tt, ss and ff on revision 84e1405. Open for the lock bench.
    * - U4
      - With the kit's cell sizes (dfxtp_1 24 devices, dfrtp_1 28, dfbbp_1 40, mux2_1 12) the 11-bit start-up limit alone takes 330 devices, the three counters about 1,300, the dead-time line with its replica about 434 and the switch fingers about 265, some 3,650 in all against 3,000. The transient then takes about 470 s a corner.
      - Blocks the CI budget.
