@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGIC ?= magic
 TCLSH ?= tclsh
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -60,6 +61,8 @@ unit: all
 	@$(TIMED) inductor python3 study/inductor.py
 	@$(TIMED) inductor_test python3 tests/inductor_test.py
 	@$(TIMED) crossings_test python3 tests/crossings_test.py
+	@$(TIMED) count_test python3 tests/count_test.py
+	@$(TIMED) counter_logic tclsh tests/counter_logic.tcl
 
 # shortest benches of every built cell at the crossings, outside make test
 .PHONY: crossings
