@@ -126,11 +126,19 @@ proc vietile::schematic::delay_line_parts {description} {
     # A slot takes the later edge of its segment while its fine bit is set.
     # The later edge is the odd one in even segments and the even one in odd
     # segments, so each fine bit is compared with the parity of the segment.
+    # Inverters drive the enables, since a switching slot kicks its enable
+    # gate through the channel, and an enable held only through a select
+    # recovers so slowly that its slots lose current by code.
+    set enable [size $description enable]
     for {set bit 0} {$bit < $fine_bits} {incr bit} {
         dict set parts parity_$bit [join_rows \
-            [select parity_odd_$bit CODE$bit code_b$bit take_odd_$bit $low $low_b $gate] \
-            [select parity_even_$bit code_b$bit CODE$bit take_even_$bit $low $low_b $gate]]
+            [select parity_$bit CODE$bit code_b$bit parity_$bit $low $low_b $gate] \
+            [inverter take_even_$bit parity_$bit take_even_$bit $enable] \
+            [inverter take_odd_$bit take_even_$bit take_odd_$bit $enable]]
     }
+    dict set parts parity_base [join_rows \
+        [inverter take_even_base $low take_even_base $enable] \
+        [inverter take_odd_base take_even_base take_odd_base $enable]]
 
     # Ramp slots: each pulls the ramp node down through a starving nfet
     # once its edge arrives. The slots of fine bit k number 2^k, and the base
@@ -141,7 +149,7 @@ proc vietile::schematic::delay_line_parts {description} {
     set starve [dict get $slot starve]
     set switch [dict get $slot switch]
     set slots {}
-    set enables [list base $low_b $low]
+    set enables [list base take_even_base take_odd_base]
     for {set bit 0} {$bit < $fine_bits} {incr bit} {
         for {set k 0} {$k < (1 << $bit)} {incr k} {
             lappend enables slot_${bit}_$k take_even_$bit take_odd_$bit

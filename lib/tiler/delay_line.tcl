@@ -40,6 +40,7 @@ proc vietile::tiler::delay_line {cell description} {
     for {set bit [expr {$fine - 1}]} {$bit >= 0} {incr bit -1} {
         lappend between take_even_$bit take_odd_$bit
     }
+    lappend between take_even_base take_odd_base
     set pairs [list \
         [dict create groups $mirror] \
         [dict create groups $chain] \
