@@ -101,25 +101,35 @@ proc vietile::schematic::delay_line_parts {description} {
     set high CODE[expr {$fine_bits + 1}]
     set low_b code_b$fine_bits
     set high_b code_b[expr {$fine_bits + 1}]
-    dict set parts decode_0 [join_rows [nor2 decode_0 $low $high even_0 $logic] \
-        [inverter decode_0 even_0 even_b0 $logic]]
-    dict set parts decode_4 [join_rows [nor2 decode_4 $low_b $high_b even_4 $logic] \
-        [inverter decode_4 even_4 even_b4 $logic]]
-    dict set parts decode_2 [join_rows [nor2 decode_2 even_0 even_4 even_2 $logic] \
-        [inverter decode_2 even_2 even_b2 $logic]]
+    # Inverters drive the gates of the selects, since an edge that couples
+    # into a weakly held gate moves the edge passing that select by
+    # whether it comes before or after the other one.
+    set driver [size $description select_driver]
+    dict set parts decode_0 [join_rows [nor2 decode_0 $low $high decoded_0 $logic] \
+        [inverter decode_0_first decoded_0 even_b0 $driver] \
+        [inverter decode_0_second even_b0 even_0 $driver]]
+    dict set parts decode_4 [join_rows [nor2 decode_4 $low_b $high_b decoded_4 $logic] \
+        [inverter decode_4_first decoded_4 even_b4 $driver] \
+        [inverter decode_4_second even_b4 even_4 $driver]]
+    dict set parts decode_2 [join_rows [nor2 decode_2 decoded_0 decoded_4 decoded_2 $logic] \
+        [inverter decode_2_first decoded_2 even_b2 $driver] \
+        [inverter decode_2_second even_b2 even_2 $driver]]
+    dict set parts decode_odd [join_rows \
+        [inverter decode_odd_first $high_b odd_3 $driver] \
+        [inverter decode_odd_second odd_3 odd_1 $driver]]
     foreach index {4 2 0} {
         dict set parts select_even_$index \
             [transmission_gate select_even_$index select_$index even_selected even_$index even_b$index $gate]
     }
-    dict set parts select_odd_1 [transmission_gate select_odd_1 odd_selected select_1 $high_b $high $gate]
-    dict set parts select_odd_3 [transmission_gate select_odd_3 odd_selected select_3 $high $high_b $gate]
+    dict set parts select_odd_1 [transmission_gate select_odd_1 odd_selected select_1 odd_1 odd_3 $gate]
+    dict set parts select_odd_3 [transmission_gate select_odd_3 odd_selected select_3 odd_3 odd_1 $gate]
     dict set parts select_odd_dummy [transmission_gate select_odd_dummy odd_selected VSS VSS VDD $gate]
 
     # Two inverters drive the slot switches, so that the selects see a
     # light load.
     foreach edge {even odd} {
         dict set parts edge_$edge [join_rows \
-            [inverter ${edge}_first ${edge}_selected ${edge}_b [size $description tap_buffer]] \
+            [inverter ${edge}_first ${edge}_selected ${edge}_b [size $description edge_first]] \
             [inverter ${edge}_second ${edge}_b $edge [size $description edge_buffer]]]
     }
 
