@@ -64,7 +64,7 @@ cell delay_line_dead [concat {
         restore_p {device pfet_01v8 w 1.68 l 0.15}
     }
     tap_buffer {n {device nfet_01v8 w 0.84 l 0.15} p {device pfet_01v8 w 1.68 l 0.15}}
-    tap_driver {n {device nfet_01v8 w 1.68 l 0.15} p {device pfet_01v8 w 3.36 l 0.15}}
+    tap_driver {n {device nfet_01v8 w 2.52 l 0.15} p {device pfet_01v8 w 5.04 l 0.15}}
     select {n {device nfet_01v8 w 1.68 l 0.15} p {device pfet_01v8 w 1.68 l 0.15}}
     logic {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
     select_driver {n {device nfet_01v8 w 1.26 l 0.15} p {device pfet_01v8 w 2.52 l 0.15}}
