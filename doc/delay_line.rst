@@ -17,9 +17,11 @@ Operation
 
 A chain of five delay units runs from IN through the taps ``tap_0`` to ``tap_4``. Each unit is a current-starved inverter, whose output falls through a starving nfet on VBN, followed by a plain inverter that restores the edge. A rising edge at IN is therefore slowed in every unit, and a falling edge, which resets the line, passes unstarved. The first unit only shapes the edge, so that every tap carries an edge of the same slope, and a lone starved inverter loads the last tap as each unit loads the tap before it. Two inverters read each tap, so that the selects do not load the chain.
 
-Segment k, the value of CODE5 and CODE4, lies between taps k and k + 1. One select passes the even tap of the segment and the other the odd tap, each through one transmission gate, and two inverters drive each edge, ``even`` and ``odd``, to the ramp slots. The tap that two neighbouring segments share thus reaches the slots by the same path on both sides of their boundary. The odd select carries an off transmission gate, so that both select nodes see three gates.
+Segment k, the value of CODE5 and CODE4, lies between taps k and k + 1. One select passes the even tap of the segment and the other the odd tap, each through one transmission gate, and two inverters drive each edge, ``even`` and ``odd``, to the ramp slots. The tap that two neighbouring segments share thus reaches the slots by the same path on both sides of their boundary. The odd select carries an off transmission gate, so that both select nodes see three gates. Two inverters drive the gates of every select.
 
-The ramp node is held at VDD while IN is low and floats once IN rises. Sixteen slots pull it down, each through its own starving nfet on VBN once the edge it has been given arrives. The earlier edge of the segment goes to 16 − f slots and the later edge to f slots, where f is the value of CODE3 to CODE0. The slots of bit k number 2^k and a base slot always takes the earlier edge. In even segments the earlier edge is the even one, in odd segments the odd one, so each fine bit is compared with CODE4 before it enables its slots. Three inverters take the ramp to OUT.
+The ramp node is held at VDD while IN is low and floats once IN rises. Sixteen slots pull it down, each through its own starving nfet on VBN once the edge it has been given arrives. The earlier edge of the segment goes to 16 − f slots and the later edge to f slots, where f is the value of CODE3 to CODE0. The slots of bit k number 2^k and a base slot always takes the earlier edge. In even segments the earlier edge is the even one, in odd segments the odd one, so each fine bit is compared with CODE4 before it enables its slots. Each comparison drives the enables of its slots through two inverters, and the base slot has a pair of its own. Three inverters take the ramp to OUT.
+
+Every gate that an edge passes on its way to the ramp is held by an inverter. A slot that turns on kicks the gate of its enable through the channel, and an edge kicks every gate it couples to. A gate held only through a transmission gate or a stack recovers slowly, so the current of a slot or the edge through a select then depends on whether the other edge has already come, and that changes at every coarse boundary. With the enables and select gates held through transmission gates and the code inverters, the step from code 15 to code 16 came out 0.63 LSB and the step from code 47 to code 48 0.67 LSB at ss, 1.35 V and −40 °C, and the schematic alone showed the same excess at every boundary.
 
 While the ramp crosses the threshold of the first output inverter after the later edge has arrived, the crossing comes f · Δ / 16 later than at f = 0, where Δ is the time between the two edges, since every slot draws the same current. The fine range therefore equals the coarse step at every corner and bias, as vietile architecture, section Error budgets, asks. At code 1, with 15 slots on the earlier edge, the ramp still stands at 1.36 V at tt, 1.27 V at ss and 1.46 V at ff when the later edge arrives, against output thresholds of 0.52 V, 0.41 V and 0.63 V, in ngspice runs of the extracted cell at the BIAS codes that the transfer search chose. The plan's thermometer-weighted drivers are built here as binary groups of equal slots: every code puts the same number of slots on each edge as a thermometer code would, and no decoder is needed, since the counter changes the code between pulses and never while an edge is in flight.
 
@@ -79,8 +81,8 @@ Devices
      - 20
      - five transmission gates, the off gate and two inverters for each edge
    * - code logic
-     - 62
-     - code inverters, the even-tap decoder and the parity compare of the fine bits
+     - 76
+     - code inverters, the even-tap decoder with two inverters for the gates of each select, the parity compare of the fine bits with two inverters for each bit's enables, and the base slot's enable pair
    * - ramp, slots and output
      - 94
      - 16 slots of five nfets, starving nfet 0.84/0.25 µm, four shield gates, three 4 µm² ramp capacitors, the reset and three output inverters
@@ -88,7 +90,7 @@ Devices
      - 100
      - reference, 67 pfet units 0.42/1.0 µm between two dummies, six switches with their inverters, VBN diode 0.84/0.3 µm and its decoupling
 
-The cell has 324 devices, within the 350 of vietile architecture, section Budgets. It measures 120.5 µm by 51.5 µm, set by the row of mirror units, and its extracted wiring is 899 fF, from ``signoff run signoff/buck.toml`` on revision 4f21886.
+The cell has 338 devices, within the 450 of vietile architecture, section Budgets. It measures 120.5 µm by 57.2 µm, set by the row of mirror units, from ``make`` on revision 1c245c0.
 
 Layout
 ~~~~~~
@@ -100,133 +102,156 @@ The even path takes the left end of the select row and the odd path the right en
 Transfer
 ~~~~~~~~
 
-The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It takes the step as A/BIAS + B and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after four trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision 0ddcce7. Every delay, and so every DNL figure, equals that of the first sign-off run on revision 4f21886, where a bisection over the BIAS code chose the same codes and each run went on longer after the edge.
+The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It takes the step as A/BIAS + B and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after four trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff sim signoff/crossings.toml transfer_dead --corner tt,ss,ff,slow_cold`` on the extracted cell on revision 1c245c0. The slow and cold column is ss at 1.35 V and −40 °C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
    * - Figure
      - tt
      - ss
      - ff
+     - slow and cold
    * - BIAS code
-     - 23
-     - 44
-     - 11
+     - 25
+     - 50
+     - 12
+     - 63
    * - coarse step (ps)
-     - 397.7
-     - 402.2
-     - 412.9
+     - 397.8
+     - 400.0
+     - 407.5
+     - 428.5
    * - LSB (ps)
-     - 25.31
-     - 26.23
-     - 25.85
+     - 24.50
+     - 24.82
+     - 24.99
+     - 26.77
    * - delay at code 0 (ps)
-     - 2886.8
-     - 3456.8
-     - 2730.0
+     - 2650.9
+     - 3109.5
+     - 2506.6
+     - 3486.0
    * - range, code 0 to 63 (ps)
-     - 1594.5
-     - 1652.5
-     - 1628.5
+     - 1543.2
+     - 1563.9
+     - 1574.1
+     - 1686.3
    * - largest DNL (LSB), at step
-     - 0.363, 47
-     - 0.454, 15
-     - 0.359, 15
+     - 0.411, 15
+     - 0.334, 15
+     - 0.480, 15
+     - 0.273, 15
    * - smallest DNL (LSB), at step
-     - −0.162, 32
-     - −0.237, 39
-     - −0.133, 32
+     - −0.109, 23
+     - −0.152, 23
+     - −0.097, 48
+     - −0.209, 23
    * - DNL at step 15 to 16 (LSB)
-     - 0.359
-     - 0.454
-     - 0.359
+     - 0.411
+     - 0.334
+     - 0.480
+     - 0.273
    * - DNL at step 31 to 32 (LSB)
-     - 0.066
-     - −0.070
-     - 0.170
+     - 0.082
+     - −0.036
+     - 0.156
+     - −0.127
    * - DNL at step 47 to 48 (LSB)
-     - 0.363
-     - 0.376
-     - 0.255
+     - 0.224
+     - 0.152
+     - 0.324
+     - 0.132
    * - monotonic
      - 1
      - 1
      - 1
+     - 1
    * - timepoints, whole run
-     - 18122
-     - 20050
-     - 17682
+     - 17274
+     - 18779
+     - 16862
+     - 19376
    * - timepoints, longest code
-     - 265
-     - 296
-     - 259
-   * - bench time (s)
-     - 98
-     - 99
-     - 106
+     - 250
+     - 274
+     - 245
+     - 300
 
-The bench times are wall times of that run, in which other benches shared the eight cores. The run holds 73 transients: 8 for the search, one for the run lengths and one for each code, and each code's run stops 0.2 ns and a sixteenth of the range after the edge that codes 0 and 63 predict. On revision 4f21886 the bisection took 82 transients, 22936 to 24900 timepoints and 122 s to 139 s a corner.
+The run holds 73 transients at tt, ss and ff: 8 for the search, one for the run lengths and one for each code, and 71 in the slow and cold row, whose search ends at the top code, and each code's run stops 0.2 ns and a sixteenth of the range after the edge that codes 0 and 63 predict. On revision 4f21886 the bisection took 82 transients, 22936 to 24900 timepoints and 122 s to 139 s a corner.
 
-Delay from IN to OUT in ps at some codes, from the run of revision 0ddcce7:
+Delay from IN to OUT in ps at some codes, from the same run:
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 20 20 20 20
 
    * - Code
      - tt
      - ss
      - ff
+     - slow and cold
    * - 0
-     - 2886.8
-     - 3456.8
-     - 2730.0
+     - 2650.9
+     - 3109.5
+     - 2506.6
+     - 3485.9
    * - 8
-     - 3086.4
-     - 3652.7
-     - 2937.7
+     - 2863.6
+     - 3328.9
+     - 2718.9
+     - 3729.9
    * - 15
-     - 3269.0
-     - 3832.8
-     - 3128.2
+     - 3054.8
+     - 3523.5
+     - 2911.7
+     - 3947.8
    * - 16
-     - 3303.4
-     - 3870.9
-     - 3163.3
+     - 3089.4
+     - 3556.6
+     - 2948.7
+     - 3981.8
    * - 24
-     - 3504.0
-     - 4084.5
-     - 3367.8
+     - 3266.9
+     - 3732.3
+     - 3133.2
+     - 4162.2
    * - 31
-     - 3686.8
-     - 4280.1
-     - 3554.8
+     - 3428.0
+     - 3891.4
+     - 3301.4
+     - 4325.4
    * - 32
-     - 3713.8
-     - 4304.5
-     - 3585.0
+     - 3454.5
+     - 3915.4
+     - 3330.3
+     - 4348.8
    * - 40
-     - 3887.0
-     - 4472.6
-     - 3768.4
+     - 3644.1
+     - 4108.2
+     - 3522.3
+     - 4555.7
    * - 47
-     - 4045.4
-     - 4627.4
-     - 3936.2
+     - 3814.3
+     - 4280.8
+     - 3695.9
+     - 4741.3
    * - 48
-     - 4079.9
-     - 4663.5
-     - 3968.6
+     - 3844.3
+     - 4309.4
+     - 3729.0
+     - 4771.6
    * - 56
-     - 4289.7
-     - 4896.2
-     - 4172.3
+     - 4027.9
+     - 4500.7
+     - 3913.1
+     - 4982.2
    * - 63
-     - 4481.3
-     - 5109.3
-     - 4358.6
+     - 4194.1
+     - 4673.4
+     - 4080.7
+     - 5172.3
 
 Each transient is capped at 20 ps. ``tests/transfer_step.py`` builds a short deck from the bench, with the bench's circuit, step and cap, on the extracted cell at tt and BIAS 23, and runs it once as it is and once with a 10 ps cap. It compares the step between two adjacent codes in the two runs, in LSB of a nominal 25 ps, and requires them to agree within 0.05 LSB. ``make test`` runs it at the coarse boundary from code 15 to code 16, where the step control of this line matters, for 15 core-seconds, and ``make step-control`` runs every code. In that run on revision b5f0c1b the steps agreed within 0.0088 LSB, the worst at the step from code 26 to code 27, and within 0.002, 0.006 and 0.000 LSB at the three coarse boundaries. In CI the boundary gave 0.0020 LSB. On revision 4f21886 the whole bench at both caps differed by at most 0.013 LSB in the delay from code 0.
 
@@ -338,7 +363,7 @@ Crossings
      - 13.2 nA
      - 0.88 nA
 
-The crossings with R and C against the transistors give the figures of ss and ff, since the cell has no bench passives and its extracted capacitances carry no corner scale. At ss, 1.35 V and −40 °C the BIAS search ends at code 60 of 63, and the largest DNL, 0.665 LSB between codes 47 and 48, misses its limit of 0.5 LSB. The rows ``dnl_min_dead_cold`` and ``monotonic_dead_cold`` hold the line there in every sign-off run. The largest DNL there is not yet a row of the sign-off run. ``make crossings`` reports it as missed, and its row ``dnl_max_dead_cold`` comes with the redesigned bias DAC. The disabled current rises to 540 nA at ff and 85 °C, and where it flows was not traced.
+The crossings with R and C against the transistors give the figures of ss and ff, since the cell has no bench passives and its extracted capacitances carry no corner scale. The table holds the line of revision 4f21886. On revision 1c245c0 the largest DNL at ss, 1.35 V and −40 °C is 0.273 LSB (section Transfer), but the BIAS search there ends at the top code, 63, with a coarse step of 428.5 ps. The rows ``dnl_min_dead_cold`` and ``monotonic_dead_cold`` hold the line there in every sign-off run. The largest DNL there is not yet a row of the sign-off run. ``make crossings`` reports it as missed, and its row ``dnl_max_dead_cold`` comes with the redesigned bias DAC. The disabled current rises to 540 nA at ff and 85 °C, and where it flows was not traced.
 
 Limits
 ~~~~~~
