@@ -6,7 +6,7 @@ delay_line_off transfer over every code
 
 * The ramp is slow and the output edge fast, and the default tolerances let
 * the step run over the edge, so trtol and reltol are tightened, and the
-* step cap of 10 ns only bounds the steps along the ramp.
+* step cap of 5 ns only bounds the steps along the ramp.
 .options trtol=1 reltol=1e-4
 
 xdut IN OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 EN VDD VSS delay_line_off
@@ -41,7 +41,7 @@ set num_threads=1
 
 * Vectors that outlive a run are made before the first one.
 let target = 2n
-let cap = 10n
+let cap = 5n
 let stop = 1.5u
 let pedestal = 32
 let top = 255

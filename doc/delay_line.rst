@@ -1,12 +1,12 @@
 Delay lines
 ===========
 
-``buck`` has two signed-off delay lines that take a code from a counter and delay a rising edge. ``delay_line_dead`` sets the dead time before the NMOS turns on, in steps of about 25 ps, and ``delay_line_off`` sets how long the NMOS stays on, in steps of about 2 ns. Both take the same BIAS code bus and EN, so that one bias lock serves both, and each has its own copy of the bias mirror.
+``buck`` has two signed-off delay lines that take a code from a counter and delay a rising edge. ``delay_line_dead`` sets the dead time before the NMOS turns on, in steps of about 25 ps, and ``delay_line_off`` sets how long the NMOS stays on, in steps of about 2 ns. Both take the same BIAS code bus and EN, so that one bias lock serves both, and each has its own copy of the bias DAC.
 
 Dead-time line
 --------------
 
-``delay_line_dead`` delays the NMOS turn-on of ``buck`` by the code of the dead-time counter. A rising edge at IN leaves OUT as a rising edge after a delay that grows by one step of about 25 ps for each code, over 64 codes. The two high code bits choose one of four coarse segments, each the delay of one current-starved unit, and the four low bits divide the segment into 16 fine steps by interpolating between the two taps that bound it. The BIAS code sets the current of every starving device through the bias mirror inside the cell, and EN turns the mirror off between bursts.
+``delay_line_dead`` delays the NMOS turn-on of ``buck`` by the code of the dead-time counter. A rising edge at IN leaves OUT as a rising edge after a delay that grows by one step of about 25 ps for each code, over 64 codes. The two high code bits choose one of four coarse segments, each the delay of one current-starved unit, and the four low bits divide the segment into 16 fine steps by interpolating between the two taps that bound it. The BIAS code sets the current of every starving device through the bias DAC inside the cell, and EN turns the DAC off between bursts.
 
 The 63 steps span about 1.6 ns. The inductor study puts the VX fall time between 0.62 ns and 1.19 ns over VIN and L within ±20 % (The bench inductor, section Figures over VIN and L), so the range covers that spread with room for the driver and comparator delays around it, and the 25 ps step keeps the step term of the VX-at-turn-on budget at the plan's value.
 
@@ -25,7 +25,7 @@ Every gate that an edge passes on its way to the ramp is held by an inverter. A 
 
 While the ramp crosses the threshold of the first output inverter after the later edge has arrived, the crossing comes f · Δ / 16 later than at f = 0, where Δ is the time between the two edges, since every slot draws the same current. The fine range therefore equals the coarse step at every corner and bias, as vietile architecture, section Error budgets, asks. At code 1, with 15 slots on the earlier edge, the ramp still stands at 1.36 V at tt, 1.27 V at ss and 1.46 V at ff when the later edge arrives, against output thresholds of 0.52 V, 0.41 V and 0.63 V, in ngspice runs of the extracted cell at the BIAS codes that the transfer search chose. The plan's thermometer-weighted drivers are built here as binary groups of equal slots: every code puts the same number of slots on each edge as a thermometer code would, and no decoder is needed, since the counter changes the code between pulses and never while an edge is in flight.
 
-The bias mirror takes its reference current from a long nfet, on while EN is high, through four diode-connected pfet units. Binary groups of the same units, 63 in all, copy it into the VBN diode as the BIAS bits switch them in. EN low turns the reference off and pulls VBN to VSS, so that no unit or slot draws current. Four nfet capacitors of 25 µm² hold VBN while the units and slots switch. Each delay line of the block has its own mirror, and the bias lock sets one BIAS code for all of them, so that no analog bias crosses the block.
+Every starving nfet takes its gate from VBN, the diode of the bias DAC (section Bias DAC), and EN low pulls VBN to VSS, so that no unit or slot draws current. Each delay line of the block has its own DAC, and the bias lock sets one BIAS code for all of them, so that no analog bias crosses the block.
 
 Pins
 ~~~~
@@ -46,12 +46,12 @@ Pins
    * - CODE0 to CODE5
      - input
      - dead-time code, CODE5 and CODE4 the segment, CODE3 to CODE0 the fine step
-   * - BIAS0 to BIAS5
+   * - BIAS0 to BIAS7
      - input
      - bias code, a higher code gives more current and a shorter delay
    * - EN
      - input
-     - high turns the bias mirror on
+     - high turns the bias DAC on
    * - VDD
      - supply
      - controller supply
@@ -86,23 +86,23 @@ Devices
    * - ramp, slots and output
      - 94
      - 16 slots of five nfets, starving nfet 0.84/0.25 µm, four shield gates, three 4 µm² ramp capacitors, the reset and three output inverters
-   * - bias mirror
-     - 100
-     - reference, 67 pfet units 0.42/1.0 µm between two dummies, six switches with their inverters, VBN diode 0.84/0.3 µm and its decoupling
+   * - bias DAC
+     - 98
+     - section Bias DAC
 
-The cell has 338 devices, within the 450 of vietile architecture, section Budgets. It measures 120.5 µm by 57.2 µm, set by the row of mirror units, from ``make`` on revision 1c245c0.
+The cell has 336 devices, within the 450 of vietile architecture, section Budgets, which also hold the PMOS replica of stage 4. It measures 107.6 µm by 57.6 µm, set by the reference row of the DAC, from ``make`` on revision cd8cb8c.
 
 Layout
 ~~~~~~
 
-The row tiler stacks four pairs of rows: the mirror, the chain with each tap buffer beside the unit that drives its tap, the selects with the code logic, and the ramp with its slots and the output. Every gate is one group, whose n and p halves start at one x. The mirror units lie in one row in a pattern that reads the same from both ends, so that the reference units and each BIAS weight have their centroid on the middle of the row.
+The row tiler stacks four pairs of rows: the bias DAC, the chain with each tap buffer beside the unit that drives its tap, the selects with the code logic, and the ramp with its slots and the output. Every gate is one group, whose n and p halves start at one x.
 
 The even path takes the left end of the select row and the odd path the right end, with the code logic between them. In the slot row's gate band ``even`` has the VSS track beside it and ``odd`` the VSS and VDD tracks, from gates tied to the supplies at both ends of the slots. A coupling from one path into the other moves an edge by whether the other edge has already come, which changes at every coarse boundary. In an earlier placement, with the two edge drivers next to each other, the step from code 15 to code 16 came out 49.6 ps against an LSB near 25 ps, in an ngspice run of that extracted netlist at tt and BIAS 23. With the couplings between the two paths deleted from the netlist the same run gave 26.5 ps.
 
 Transfer
 ~~~~~~~~
 
-The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It takes the step as A/BIAS + B and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after four trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff sim signoff/crossings.toml transfer_dead --corner tt,ss,ff,slow_cold`` on the extracted cell on revision 1c245c0. The slow and cold column is ss at 1.35 V and −40 °C.
+The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It takes the step as A/(BIAS + 32) + B, with the DAC's pedestal of 32 LSB, and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after three to five trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision cd8cb8c, whose slow and cold column is the run of the cold rows, ss at 1.35 V and −40 °C.
 
 .. list-table::
    :header-rows: 1
@@ -114,72 +114,72 @@ The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 cro
      - ff
      - slow and cold
    * - BIAS code
-     - 25
-     - 50
-     - 12
-     - 63
+     - 71
+     - 169
+     - 19
+     - 255
    * - coarse step (ps)
-     - 397.8
-     - 400.0
-     - 407.5
-     - 428.5
+     - 399.4
+     - 399.6
+     - 402.0
+     - 416.5
    * - LSB (ps)
-     - 24.50
-     - 24.82
-     - 24.99
-     - 26.77
+     - 24.60
+     - 24.80
+     - 24.64
+     - 26.03
    * - delay at code 0 (ps)
-     - 2650.9
-     - 3109.5
-     - 2506.6
-     - 3486.0
+     - 2656.0
+     - 3106.2
+     - 2478.3
+     - 3393.5
    * - range, code 0 to 63 (ps)
-     - 1543.2
-     - 1563.9
-     - 1574.1
-     - 1686.3
+     - 1549.5
+     - 1562.3
+     - 1552.2
+     - 1640.0
    * - largest DNL (LSB), at step
-     - 0.411, 15
-     - 0.334, 15
-     - 0.480, 15
-     - 0.273, 15
+     - 0.399, 15
+     - 0.333, 15
+     - 0.468, 15
+     - 0.255, 15
    * - smallest DNL (LSB), at step
-     - −0.109, 23
+     - −0.111, 23
      - −0.152, 23
      - −0.097, 48
-     - −0.209, 23
+     - −0.217, 23
    * - DNL at step 15 to 16 (LSB)
-     - 0.411
-     - 0.334
-     - 0.480
-     - 0.273
+     - 0.399
+     - 0.333
+     - 0.468
+     - 0.255
    * - DNL at step 31 to 32 (LSB)
-     - 0.082
-     - −0.036
-     - 0.156
-     - −0.127
+     - 0.092
+     - −0.038
+     - 0.150
+     - −0.135
    * - DNL at step 47 to 48 (LSB)
-     - 0.224
-     - 0.152
-     - 0.324
-     - 0.132
+     - 0.208
+     - 0.154
+     - 0.321
+     - 0.126
    * - monotonic
      - 1
      - 1
      - 1
      - 1
    * - timepoints, whole run
-     - 17274
-     - 18779
-     - 16862
-     - 19376
+     - 17303
+     - 18766
+     - 16739
+     - 18997
    * - timepoints, longest code
-     - 250
+     - 251
      - 274
-     - 245
-     - 300
+     - 242
+     - 293
 
-The run holds 73 transients at tt, ss and ff: 8 for the search, one for the run lengths and one for each code, and 71 in the slow and cold row, whose search ends at the top code, and each code's run stops 0.2 ns and a sixteenth of the range after the edge that codes 0 and 63 predict. On revision 4f21886 the bisection took 82 transients, 22936 to 24900 timepoints and 122 s to 139 s a corner.
+The run holds 73 transients at tt, ss and ff: 8 for the search, one for the run lengths and one for each code, and 71 in the slow and cold row, whose search ends at the top code. Each code's run stops 0.2 ns and a sixteenth of the range after the edge that codes 0 and 63 predict. At slow and cold the search ends at BIAS 255, the top of the DAC, where the coarse step is 416.5 ps, 4 % above the target, since the units there run close to their unstarved delay. The LSB there is 26.0 ps. On revision 4f21886 the bisection took 82 transients, 22936 to 24900 timepoints and 122 s to 139 s a corner.
 
 Delay from IN to OUT in ps at some codes, from the same run:
 
@@ -193,72 +193,72 @@ Delay from IN to OUT in ps at some codes, from the same run:
      - ff
      - slow and cold
    * - 0
-     - 2650.9
-     - 3109.5
-     - 2506.6
-     - 3485.9
+     - 2656.0
+     - 3106.2
+     - 2478.3
+     - 3393.5
    * - 8
-     - 2863.6
-     - 3328.9
-     - 2718.9
-     - 3729.9
+     - 2869.8
+     - 3325.5
+     - 2688.6
+     - 3631.8
    * - 15
-     - 3054.8
-     - 3523.5
-     - 2911.7
-     - 3947.8
-   * - 16
-     - 3089.4
-     - 3556.6
-     - 2948.7
-     - 3981.8
-   * - 24
-     - 3266.9
-     - 3732.3
-     - 3133.2
-     - 4162.2
-   * - 31
-     - 3428.0
-     - 3891.4
-     - 3301.4
-     - 4325.4
-   * - 32
-     - 3454.5
-     - 3915.4
-     - 3330.3
-     - 4348.8
-   * - 40
-     - 3644.1
-     - 4108.2
-     - 3522.3
-     - 4555.7
-   * - 47
-     - 3814.3
-     - 4280.8
-     - 3695.9
-     - 4741.3
-   * - 48
+     - 3062.0
+     - 3519.9
+     - 2879.3
      - 3844.3
-     - 4309.4
-     - 3729.0
-     - 4771.6
+   * - 16
+     - 3096.4
+     - 3552.9
+     - 2915.5
+     - 3877.0
+   * - 24
+     - 3274.7
+     - 3728.6
+     - 3097.2
+     - 4052.1
+   * - 31
+     - 3436.4
+     - 3887.4
+     - 3262.5
+     - 4210.2
+   * - 32
+     - 3463.3
+     - 3911.3
+     - 3290.8
+     - 4232.8
+   * - 40
+     - 3653.3
+     - 4104.0
+     - 3480.4
+     - 4433.8
+   * - 47
+     - 3824.4
+     - 4276.2
+     - 3651.8
+     - 4613.7
+   * - 48
+     - 3854.1
+     - 4304.8
+     - 3684.3
+     - 4643.1
    * - 56
-     - 4027.9
-     - 4500.7
-     - 3913.1
-     - 4982.2
+     - 4038.5
+     - 4495.9
+     - 3865.7
+     - 4848.4
    * - 63
-     - 4194.1
-     - 4673.4
-     - 4080.7
-     - 5172.3
+     - 4205.6
+     - 4668.5
+     - 4030.6
+     - 5033.4
 
-Each transient is capped at 20 ps. ``tests/transfer_step.py`` builds a short deck from the bench, with the bench's circuit, step and cap, on the extracted cell at tt and BIAS 23, and runs it once as it is and once with a 10 ps cap. It compares the step between two adjacent codes in the two runs, in LSB of a nominal 25 ps, and requires them to agree within 0.05 LSB. ``make test`` runs it at the coarse boundary from code 15 to code 16, where the step control of this line matters, for 15 core-seconds, and ``make step-control`` runs every code. In that run on revision b5f0c1b the steps agreed within 0.0088 LSB, the worst at the step from code 26 to code 27, and within 0.002, 0.006 and 0.000 LSB at the three coarse boundaries. In CI the boundary gave 0.0020 LSB. On revision 4f21886 the whole bench at both caps differed by at most 0.013 LSB in the delay from code 0.
+Each transient is capped at 20 ps. ``tests/transfer_step.py`` builds a short deck from the bench, with the bench's circuit, step and cap, on the extracted cell at tt and BIAS 71, the code of the tt search, and runs it once as it is and once with a 10 ps cap. It compares the step between two adjacent codes in the two runs, in LSB of a nominal 25 ps, and requires them to agree within 0.05 LSB. ``make test`` runs it at the coarse boundary from code 15 to code 16, where the step control of this line matters, for about 15 core-seconds, and ``make step-control`` runs every code. In that run on revision cd8cb8c the steps agreed within 0.0084 LSB, the worst at the step from code 3 to code 4, and within 0.003, 0.006 and 0.006 LSB at the three coarse boundaries. The delay from code 0 to code 63 differed by 0.008 LSB.
 
 Unstarved delay
 ~~~~~~~~~~~~~~~
 
-The bias lock can only slow the units down, so the coarse step it holds must lie well above the delay of a unit with its starving devices fully on (design review finding T1). The ``unstarved_dead`` bench holds VBN at VDD from outside the cell and takes a third of the delay from ``tap_1`` to ``tap_4``. The sign-off run leaves it out as well, and the figures are from ``signoff sim signoff/buck.toml unstarved_dead`` on the extracted cell.
+The bias lock can only slow the units down, so the coarse step it holds must lie well above the delay of a unit with its starving devices fully on (design review finding T1). The ``unstarved_dead`` bench holds VBN at VDD from outside the cell and takes a third of the delay from ``tap_1`` to ``tap_4``. The sign-off run leaves it out as well, and the figures are from ``signoff sim signoff/buck.toml unstarved_dead`` on the extracted cell on revision cd8cb8c.
 
 .. list-table::
    :header-rows: 1
@@ -269,16 +269,16 @@ The bias lock can only slow the units down, so the coarse step it holds must lie
      - ss
      - ff
    * - unstarved unit (ps)
-     - 155.3
-     - 231.9
-     - 110.3
+     - 159.2
+     - 237.7
+     - 113.0
 
 At ss the 400 ps coarse step is 1.7 times the unstarved unit.
 
 Wake-up and disabled current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the last moment at which VBN lies more than 1 mV from its value at 3 µs, at BIAS codes 16, 32 and 63. It also gives the supply current of the idle line, enabled at BIAS 32 and disabled. The sign-off run leaves it out, since no row uses it, and the figures are from ``signoff sim signoff/buck.toml wake_dead`` on the extracted cell.
+The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the last moment at which VBN lies more than 1 mV from its value at 3 µs, at BIAS codes 32, 96 and 255. It also gives the supply current of the idle line, enabled at BIAS 96 and disabled. The sign-off run leaves it out, since no row uses it, and the figures are from ``signoff sim signoff/buck.toml wake_dead`` on the extracted cell on revision cd8cb8c.
 
 .. list-table::
    :header-rows: 1
@@ -289,29 +289,29 @@ The ``wake_dead`` bench raises EN at 100 ns and takes the wake-up time as the la
      - ss
      - ff
    * - wake-up, longest of the three codes (ns)
-     - 237.5
-     - 394.5
-     - 137.5
-   * - current enabled, BIAS 32 (µA)
-     - 14.2
-     - 7.8
-     - 26.7
+     - 238.5
+     - 393.5
+     - 138.5
+   * - current enabled, BIAS 96 (µA)
+     - 16.2
+     - 9.1
+     - 30.5
    * - current disabled (nA)
-     - 4.36
-     - 13.2
-     - 0.88
+     - 5.98
+     - 16.9
+     - 1.24
 
-The longest wake-up is at BIAS 16 at every corner. It is well inside the 1 µs that the first pulse of a burst waits.
+The longest wake-up is at BIAS 32 at every corner. It is well inside the 1 µs that the first pulse of a burst waits.
 
 Fault
 ~~~~~
 
-The planted fault ``skipped_delay_unit`` leaves out the unit that drives ``tap_2`` in the description, joins ``tap_1`` to the unit after it and reads ``tap_1`` for the select of tap 2. The faulty copy still matches its schematic, and every code is measured. The sign-off run catches it through the smallest DNL, −1.0035 LSB at ff and −0.9404 LSB or lower at every corner.
+The planted fault ``skipped_delay_unit`` leaves out the unit that drives ``tap_2`` in the description, joins ``tap_1`` to the unit after it and reads ``tap_1`` for the select of tap 2. The faulty copy still matches its schematic, and every code is measured. The sign-off run on revision cd8cb8c catches it through the smallest DNL, −1.132 LSB at ss and −1.062 LSB or lower at every corner.
 
 Crossings
 ~~~~~~~~~
 
-``make crossings`` ran the transfer, wake and unstarved benches on the extracted cell at the crossings of signoff/crossings.toml on revision 48dab15, whose line is that of revision 4f21886. The report Crossings holds every figure.
+``make crossings`` ran the transfer, wake and unstarved benches on the extracted cell at the crossings of signoff/crossings.toml on revision cd8cb8c, and the report Crossings holds every figure.
 
 .. list-table::
    :header-rows: 1
@@ -323,52 +323,52 @@ Crossings
      - ss, 1.35 V, 85 °C, low R and C
      - ff, 1.65 V, −40 °C, high R and C
    * - BIAS code
-     - 60
-     - 30
-     - 44
-     - 11
+     - 255
+     - 104
+     - 169
+     - 19
    * - LSB
-     - 27.00 ps
-     - 25.35 ps
-     - 26.23 ps
-     - 25.85 ps
+     - 26.03 ps
+     - 24.60 ps
+     - 24.80 ps
+     - 24.64 ps
    * - largest DNL
-     - 0.665 LSB
-     - 0.375 LSB
-     - 0.454 LSB
-     - 0.359 LSB
+     - 0.255 LSB
+     - 0.413 LSB
+     - 0.333 LSB
+     - 0.468 LSB
    * - smallest DNL
-     - −0.334 LSB
-     - −0.163 LSB
-     - −0.238 LSB
-     - −0.133 LSB
+     - −0.217 LSB
+     - −0.105 LSB
+     - −0.152 LSB
+     - −0.097 LSB
    * - monotonic
      - 1
      - 1
      - 1
      - 1
    * - unstarved unit
-     - 300 ps
-     - 162 ps
-     - 232 ps
-     - 110 ps
+     - 308 ps
+     - 166 ps
+     - 238 ps
+     - 113 ps
    * - wake-up
-     - 362 ns
-     - 286 ns
-     - 395 ns
-     - 138 ns
+     - 374 ns
+     - 288 ns
+     - 394 ns
+     - 139 ns
    * - disabled current
      - 0.18 nA
-     - 540 nA
-     - 13.2 nA
-     - 0.88 nA
+     - 887 nA
+     - 16.9 nA
+     - 1.24 nA
 
-The crossings with R and C against the transistors give the figures of ss and ff, since the cell has no bench passives and its extracted capacitances carry no corner scale. The table holds the line of revision 4f21886. On revision 1c245c0 the largest DNL at ss, 1.35 V and −40 °C is 0.273 LSB (section Transfer), but the BIAS search there ends at the top code, 63, with a coarse step of 428.5 ps. The rows ``dnl_min_dead_cold`` and ``monotonic_dead_cold`` hold the line there in every sign-off run. The largest DNL there is not yet a row of the sign-off run. ``make crossings`` reports it as missed, and its row ``dnl_max_dead_cold`` comes with the redesigned bias DAC. The disabled current rises to 540 nA at ff and 85 °C, and where it flows was not traced.
+The crossings with R and C against the transistors give the figures of ss and ff, since the cell has no bench passives and its extracted capacitances carry no corner scale. At ss, 1.35 V and −40 °C the line meets all three of its rows, which the cold rows ``dnl_max_dead_cold``, ``dnl_min_dead_cold`` and ``monotonic_dead_cold`` hold in every sign-off run, but its search ends at the top of the bias DAC (section Transfer). The disabled current rises to 887 nA at ff and 85 °C, and where it flows was not traced.
 
 Limits
 ~~~~~~
 
-- At ff the search settles at BIAS 11, where one code moves the current by about 9 %. The lock's step at ff is that coarse, against the 2 % step of design review finding T3. The DNL does not depend on the BIAS code, since the fine range follows the coarse step.
+- At slow and cold the search ends at the top of the bias DAC, BIAS 255, with a coarse step of 416.5 ps, so the line has no margin in current there. The bias lock will set the code from the TON line, which needs far less current at that crossing, so with the lock the coarse step there will be longer still (design review finding T1).
 - The delay at code 0 is 2.7 ns to 3.5 ns, most of it the ramp, which must stay above the output threshold until the later edge. The dead-time loop needs 0.5 ns to 1.4 ns, so stage 4 has to start the line that much earlier in the PMOS turn-off path or delay the PMOS gate by a copy of it.
 - The sign-off bench runs without mismatch, and with mismatch no sample of ``make monte-carlo`` holds ±0.5 LSB (section Mismatch).
 - The boundary DNL depends on the coupling between the even and odd paths in the layout, which the row tiler does not control beyond placement and band order.
@@ -391,7 +391,7 @@ The delay is the charge that the sink removes from the ramp between VDD and the 
 
 No switch lies in the ramp node. The plates are driven between pulses, when the counter changes the code, and not while an edge is in flight, so no charge is injected into the ramp. The driver's own capacitance hangs on the plate, and the ramp's couplings to the plate tracks and to the rails see nodes held steady during the ramp, so they add to the fixed part whatever the code. The one effect of the drivers on the weights is the lift of a set bit's plates while the ramp draws inversion charge through its nfet, which shifts that bit's delay by the square of its weight. The driver nfet therefore widens with the weight, 0.125 µm a unit and at least 0.42 µm, up to four fingers of 2.0 µm for bit 6, so that every bit's plates lift alike.
 
-The bias mirror is the one of the dead-time line, from the same part of the schematic writer, with its reference, 63 units in six binary groups between two dummies, the VBN diode and its decoupling. The sink is an nfet_01v8 of 0.42/0.7 µm on VBN. Both lines take the mirror's width and weights from one description in the parameter file, so the finer bias DAC of the bias lock replaces the mirror of both without touching the ramp, the array or the ports other than the BIAS bus.
+The sink is an nfet_01v8 of 0.42/0.7 µm on VBN, the diode of the bias DAC (section Bias DAC), which is the dead-time line's, from the same part of the schematic writer and the same description in the parameter file.
 
 Pins
 ~~~~
@@ -412,12 +412,12 @@ Pins
    * - CODE0 to CODE6
      - input
      - turn-off code, bit k switches 2^k capacitor units
-   * - BIAS0 to BIAS5
+   * - BIAS0 to BIAS7
      - input
      - bias code, a higher code gives more current and a shorter delay
    * - EN
      - input
-     - high turns the bias mirror on
+     - high turns the bias DAC on
    * - VDD
      - supply
      - controller supply
@@ -446,18 +446,18 @@ Devices and layout
    * - ramp and output
      - 9
      - reset pfet 1.68/0.15 µm, sink 0.42/0.7 µm and its start switch, trip inverter of 0.42/0.5 µm devices and two output inverters
-   * - bias mirror
-     - 100
-     - as in the dead-time line
+   * - bias DAC
+     - 98
+     - section Bias DAC
 
-The cell has 261 devices, within the 300 of vietile architecture, section Budgets. It measures 120.2 µm by 31.4 µm, set by the row of mirror units.
+The cell has 259 devices, within the 300 of vietile architecture, section Budgets. It measures 107.3 µm by 31.9 µm, set by the reference row of the DAC, from ``make`` on revision cd8cb8c.
 
-The row tiler stacks four pairs of rows: the two rows of the capacitor array on either side of one VDD rail, the plate drivers with the ramp and its output, and the mirror. The second row of the array is the first turned end for end, so every bit whose units split evenly between the rows has its centroid on the middle of the array in both directions. Bit 0, a single unit, takes the middle of the first row and a fixed unit the middle of the second, so its centroid lies half a row off the middle. A fixed unit stands at each end of both rows as a dummy, and the remaining places are dealt so that each bit spreads along the row. ``tests/capacitor_order.tcl``, run by ``make test``, checks the centroids of the array by place, row and group for the parameter file's array and for made-up ones, and that the array refuses a set of units it can't place.
+The row tiler stacks four pairs of rows: the two rows of the capacitor array on either side of one VDD rail, the plate drivers with the ramp and its output, and the bias DAC. The second row of the array is the first turned end for end, so every bit whose units split evenly between the rows has its centroid on the middle of the array in both directions. Bit 0, a single unit, takes the middle of the first row and a fixed unit the middle of the second, so its centroid lies half a row off the middle. A fixed unit stands at each end of both rows as a dummy, and the remaining places are dealt so that each bit spreads along the row. ``tests/capacitor_order.tcl``, run by ``make test``, checks the centroids of the array by place, row and group for the parameter file's array and for made-up ones, and that the array refuses a set of units it can't place.
 
 Transfer
 ~~~~~~~~
 
-The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet, and in its place the bench searches the BIAS code whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns. The LSB falls about as 1/BIAS, so each trial predicts the next code from its own LSB inside the codes still open, and the search ends after four trials at every corner. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 and caps the step at only 10 ns. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision 5acfaf0.
+The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet, and in its place the bench searches the BIAS code whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns. The DAC's pedestal of 32 LSB is always on and the sink is longer than the VBN diode, so the LSB falls about as (BIAS + 32) to the power −0.77. Each trial predicts the next code from its own LSB in that way inside the codes still open, and the search ends after three or four trials at tt, ss and ff. The two codes around the target are both measured, and the bench prints the change of the LSB between them as ``bias_step_pct``. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 and caps the step at only 5 ns. With a 10 ns cap and the 8-bit DAC the step from code 31 to code 32 differed from a 10 ps capped run by 0.056 LSB, past the 0.05 LSB of section Step control, and the 5 ns cap brought it to 0.005 LSB for 29 % more timepoints at tt. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision cd8cb8c.
 
 .. list-table::
    :header-rows: 1
@@ -468,76 +468,80 @@ The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 cros
      - ss
      - ff
    * - BIAS code
-     - 20
-     - 36
+     - 51
+     - 112
      - 10
+   * - change of the LSB to the next BIAS code (%)
+     - 0.91
+     - 0.54
+     - 1.73
    * - LSB (ns)
-     - 2.002
-     - 2.003
-     - 2.006
+     - 1.994
+     - 2.004
+     - 1.994
    * - delay at code 0 (ns)
-     - 160.0
-     - 171.9
-     - 153.0
+     - 159.4
+     - 172.0
+     - 152.1
    * - delay at code 127 (ns)
-     - 414.3
-     - 426.3
-     - 407.8
+     - 412.7
+     - 426.6
+     - 405.4
    * - largest DNL (LSB), at step
-     - 0.050, 14
-     - 0.049, 63
-     - 0.061, 28
+     - 0.053, 9
+     - 0.064, 63
+     - 0.067, 38
    * - smallest DNL (LSB), at step
-     - −0.042, 62
-     - −0.029, 47
-     - −0.062, 27
+     - −0.048, 31
+     - −0.028, 68
+     - −0.071, 37
    * - DNL at step 1 to 2
-     - 0.006
-     - 0.028
-     - 0.009
+     - 0.003
+     - 0.025
+     - 0.012
    * - DNL at step 3 to 4
-     - −0.008
-     - 0.013
-     - −0.052
-   * - DNL at step 7 to 8
-     - −0.018
-     - 0.022
-     - −0.006
-   * - DNL at step 15 to 16
-     - −0.006
-     - 0.031
-     - 0.002
-   * - DNL at step 31 to 32
-     - −0.019
      - 0.001
-     - −0.037
+     - 0.003
+     - −0.004
+   * - DNL at step 7 to 8
+     - −0.012
+     - 0.018
+     - 0.005
+   * - DNL at step 15 to 16
+     - 0.017
+     - 0.030
+     - 0.022
+   * - DNL at step 31 to 32
+     - −0.048
+     - −0.006
+     - −0.004
    * - DNL at step 63 to 64
-     - 0.036
-     - 0.049
-     - 0.043
+     - 0.037
+     - 0.064
+     - 0.058
    * - monotonic
      - 1
      - 1
      - 1
    * - timepoints, whole run
-     - 14675
-     - 14320
-     - 15321
+     - 14217
+     - 14324
+     - 15299
    * - timepoints, longest code
      - 114
-     - 110
+     - 111
      - 118
    * - bench time (s)
+     - 47
+     - 48
      - 64
-     - 65
-     - 75
 
-The longest traversal costs at most 118 timepoints against the 300 that the line may cost. The run holds 136 transients, 8 for the search and one for each code, and the bench times are wall times of that run, in which other benches shared the eight cores. The delay at code 0 is 76 to 86 LSB, with the fixed units, the depletion charge of the empty units and the wiring of the ramp all in the fixed part.
+The longest traversal costs at most 118 timepoints against the 300 that the line may cost. The run holds 134 to 136 transients, 6 or 8 for the search and one for each code, and the bench times are wall times of that run, in which other benches shared the eight cores. The delay at code 0 is 76 to 86 LSB, with the fixed units, the depletion charge of the empty units and the wiring of the ramp all in the fixed part.
 
 Reset and idle current
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The ``reset_off`` bench holds IN high for 1 µs at code 127 and BIAS 20, the code that the tt search chose, and measures the time from IN falling to OUT falling and to the ramp coming back within 10 mV of VDD, and the supply current of the enabled line before IN rises. The sign-off run leaves it out, since no row uses it, and the figures are from ``signoff sim signoff/buck.toml reset_off`` on the extracted cell on revision 790f58f with the bench added.
+The ``reset_off`` bench holds IN high for 1 µs at code 127 and BIAS 51, the code that the tt search chose, and measures the time from IN falling to OUT falling and to the ramp coming back within 10 mV of VDD, and the supply current of the enabled line before IN rises. The sign-off run leaves it out, since no row uses it, and the figures are from ``signoff sim signoff/buck.toml reset_off`` on the extracted cell on revision cd8cb8c.
 
 .. list-table::
    :header-rows: 1
@@ -547,10 +551,10 @@ The ``reset_off`` bench holds IN high for 1 µs at code 127 and BIAS 20, the cod
      - tt
      - ss
      - ff
-   * - delay at code 127 and BIAS 20 (ns)
-     - 414.3
-     - 665.6
-     - 249.0
+   * - delay at code 127 and BIAS 51 (ns)
+     - 412.7
+     - 653.3
+     - 249.3
    * - IN falling to OUT falling (ns)
      - 5.4
      - 7.8
@@ -558,18 +562,18 @@ The ``reset_off`` bench holds IN high for 1 µs at code 127 and BIAS 20, the cod
    * - IN falling to the ramp within 10 mV of VDD (ns)
      - 19.7
      - 25.0
-     - 16.3
-   * - supply current, enabled and idle, BIAS 20 (µA)
-     - 9.6
-     - 5.3
-     - 18.2
+     - 16.2
+   * - supply current, enabled and idle, BIAS 51 (µA)
+     - 11.9
+     - 6.6
+     - 22.3
 
-A hand estimate of the reset agrees in size: the 134 units of about 10 fF each, about 1.4 pF, charged back by 0.75 V through the 1.68/0.15 µm pfet at about 0.4 mA take about 3 ns, and the tail to 10 mV through its resistance of about 2 kΩ takes about 12 ns more. The line is ready for the next pulse well within the microsecond of a CLK cycle. The idle current is that of the mirror, which EN turns off between bursts.
+A hand estimate of the reset agrees in size: the 134 units of about 10 fF each, about 1.4 pF, charged back by 0.75 V through the 1.68/0.15 µm pfet at about 0.4 mA take about 3 ns, and the tail to 10 mV through its resistance of about 2 kΩ takes about 12 ns more. The line is ready for the next pulse well within the microsecond of a CLK cycle. The idle current is that of the bias DAC, which EN turns off between bursts.
 
 Crossings
 ~~~~~~~~~
 
-``make crossings`` ran ``transfer_off`` on the extracted cell at the crossings of signoff/crossings.toml on revision 1ebb55f, and the report Crossings holds every figure. The line holds its rows at every crossing.
+``make crossings`` ran ``transfer_off`` on the extracted cell at the crossings of signoff/crossings.toml on revision cd8cb8c, and the report Crossings holds every figure. The line holds its rows at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -581,37 +585,42 @@ Crossings
      - ss, 1.35 V, 85 °C, low R and C
      - ff, 1.65 V, −40 °C, high R and C
    * - BIAS code
-     - 38
-     - 21
-     - 36
+     - 125
+     - 56
+     - 112
      - 10
+   * - change of the LSB to the next BIAS code
+     - 0.45 %
+     - 0.92 %
+     - 0.54 %
+     - 1.73 %
    * - LSB
-     - 1.988 ns
-     - 2.001 ns
-     - 2.003 ns
-     - 2.006 ns
+     - 1.997 ns
+     - 1.993 ns
+     - 2.004 ns
+     - 1.994 ns
    * - delay at code 0
-     - 193.9 ns
-     - 165.7 ns
-     - 171.9 ns
-     - 153.0 ns
+     - 194.7 ns
+     - 165.3 ns
+     - 172.0 ns
+     - 152.1 ns
    * - largest DNL
-     - 0.079 LSB
-     - 0.063 LSB
-     - 0.049 LSB
      - 0.061 LSB
+     - 0.076 LSB
+     - 0.064 LSB
+     - 0.067 LSB
    * - smallest DNL
-     - −0.025 LSB
-     - −0.050 LSB
-     - −0.029 LSB
-     - −0.062 LSB
+     - −0.026 LSB
+     - −0.060 LSB
+     - −0.028 LSB
+     - −0.071 LSB
    * - monotonic
      - 1
      - 1
      - 1
      - 1
 
-At ss, 1.35 V and −40 °C the delay at code 0 rises to 193.9 ns, 98 LSB, against 80 LSB at tt. The cause was not traced. A higher threshold of the units in the cold, which leaves less of the ramp in inversion, would shrink each unit's step against the fixed charge in this way. At 1.35 V the turn-off code settles lowest (design review finding S3), and the shortest NMOS on-time of the inductor study, 198 ns with losses, lies only 4 ns above the bottom of the range there.
+At ss, 1.35 V and −40 °C the delay at code 0 rises to 194.7 ns, 97 LSB, against 80 LSB at tt. The cause was not traced. A higher threshold of the units in the cold, which leaves less of the ramp in inversion, would shrink each unit's step against the fixed charge in this way. At 1.35 V the turn-off code settles lowest (design review finding S3), and the shortest NMOS on-time of the inductor study, 198 ns with losses, lies only 3 ns above the bottom of the range there.
 
 Cost of the transfer benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -684,7 +693,7 @@ The current was measured with ``dac_off``, a bench of operating points at every 
      - 1
      - 8
 
-The LSB follows the reference current, which spreads 3.7:1 from slow and cold to ff, while both lines settle near 8 µA of DAC current at every corner. The table below gives the code that each transfer bench's search settles on, the step of the DAC's current at that code from ``dac_off``, and for the turn-off line the change of its LSB between the two codes around its 2 ns target, which the bench prints as ``bias_step_pct`` and the row ``bias_step_off`` holds to at most 3 % at tt, ss and ff. The LSB of the turn-off line moves by less than the DAC current, because the sink's length differs from the VBN diode's. The settled codes are from ``signoff sim signoff/crossings.toml transfer_off transfer_dead`` on revision d337852.
+The LSB follows the reference current, which spreads 3.7:1 from slow and cold to ff, while both lines settle near 8 µA of DAC current at every corner. The table below gives the code that each transfer bench's search settles on, the step of the DAC's current at that code from ``dac_off``, and for the turn-off line the change of its LSB between the two codes around its 2 ns target, which the bench prints as ``bias_step_pct`` and the row ``bias_step_off`` holds to at most 3 % at tt, ss and ff. The LSB of the turn-off line moves by less than the DAC current, because the sink's length differs from the VBN diode's. The settled codes are from the sign-off run and ``make crossings`` on revision cd8cb8c, and the dead-time line's step at code 255 is the step into it.
 
 .. list-table::
    :header-rows: 1
@@ -700,32 +709,32 @@ The LSB follows the reference current, which spreads 3.7:1 from slow and cold to
      - 51
      - 1.19 %
      - 0.91 %
-     - 62
+     - 71
      - 1.05 %
    * - ss
      - 112
      - 0.69 %
      - 0.54 %
-     - 146
-     - 0.56 %
+     - 169
+     - 0.49 %
    * - ff
      - 10
      - 2.33 %
      - 1.73 %
-     - 16
-     - 2.04 %
+     - 19
+     - 1.91 %
    * - slow and cold
      - 125
      - 0.60 %
      - 0.45 %
-     - 220
-     - 0.37 %
+     - 255
+     - 0.33 %
 
-The codes span 10 to 220 of 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current, and at the top the dead-time line at slow and cold settles where the full code gives 14 % more current than it uses. A pedestal of 32 LSB balances the two ends for these two lines. The bias lock will set one code from the TON line, which is built like the turn-off line and spans 10 to 125, so its margin at the top is far larger. The mismatch of the DAC alone moves the settled code by about ±10 % of the current, inside both margins. The mismatch of the whole turn-off line moves it by about ±30 % at tt (section Mismatch), mostly from the sink against the VBN diode, which at ff would take the code below 0. The TON line of the lock therefore needs a sink and a diode that match better than the turn-off line's.
+The codes span 10 to 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current. At the top the dead-time line's search at slow and cold reaches code 255 with a coarse step of 416.5 ps, 4 % above its target, so that line has no margin there. Its units run close to their unstarved delay at that crossing (design review finding T1). With its pedestal an 8-bit DAC whose step stays within 3 % at ff spans about 9:1 in current, and the two lines' searches already need about 7:1 from the turn-off line at ff to the dead-time line at slow and cold. The bias lock will set one code from the TON line, which is built like the turn-off line and spans 10 to 125, so its margin at the top is far larger. The mismatch of the DAC alone moves the settled code by about ±10 % of the current, inside the margin at the bottom. The mismatch of the whole turn-off line moves it by about ±30 % at tt (section Mismatch), mostly from the sink against the VBN diode, which at ff would take the code below 0. The TON line of the lock therefore needs a sink and a diode that match better than the turn-off line's.
 
-With mismatch the DAC is not monotonic. Of the 20 samples of ``make dac`` only 3 are monotonic. The largest DNL ranges from 0.31 to 3.71 LSB and the smallest from −4.91 to −0.24 LSB, nearly all at the steps from code 63, 127 and 191, where 16 or 8 coarse units hand over to the rest. The LSB spreads from 86.9 to 106.0 nA and the pedestal from 29.4 to 36.6 LSB. The pfet unit of 0.84/1.0 µm has a current spread of 9.9 % between a diode and its copy at tt, from an ngspice run of 80 such pairs with the kit's mismatch models, and the step where 16 units hand over to 15 and the fine part sums the spread of 32 units. A unit of 0.84/2.0 µm halves that spread but doubles the gate area on the reference node and with it the wake-up time, which is 394 ns at ss now. The lock therefore has to take a step of up to about 5 LSB around a major transition, 3 % of the current at the codes where it can fall, and its dead band has to be wider than half of that step.
+With mismatch the DAC is not monotonic. Of the 20 samples of ``make dac`` only 3 are monotonic. The largest DNL ranges from 0.31 to 3.71 LSB and the smallest from −4.91 to −0.24 LSB, nearly all at the steps from code 63, 127 and 191, where 16 or 8 coarse units hand over to the rest. The LSB spreads from 86.9 to 106.0 nA and the pedestal from 29.4 to 36.6 LSB. The pfet unit of 0.84/1.0 µm has a current spread of 9.9 % between a diode and its copy at tt, from an ngspice run of 80 such pairs with the kit's mismatch models. The step from code 127 to 128, where 16 units take over from 15 units and the fine part, carries the spread of 32 units. A unit of 0.84/2.0 µm halves that spread but doubles the gate area on the reference node and with it the wake-up time, which is 394 ns at ss now. The lock therefore has to take a step of up to about 5 LSB around a major transition, 3 % of the current at the codes where it can fall, and its dead band has to be wider than half of that step.
 
-The wake-up from EN, which ``wake_dead`` measures on the extracted dead-time line at BIAS 32, 96 and 255, is 239 ns at tt, 394 ns at ss and 139 ns at ff, and 374 ns at the slow and cold crossing, from ``signoff sim signoff/crossings.toml wake_dead`` on revision d337852. The longest is at BIAS 32. The enabled line draws 16.2 µA at BIAS 96 at tt.
+The wake-up of the DAC from EN is given in section Wake-up and disabled current of the dead-time line. It is longest at BIAS 32, 394 ns at ss, and came out the same to 1 ns on revision d337852, before the dead-time line's held gates.
 
 Mismatch
 --------
@@ -805,7 +814,7 @@ Mismatch
 
 Every sample is monotonic and within ±0.5 LSB, the worst at 0.093 LSB (seed 1) and −0.062 LSB (seeds 4 and 8). Mismatch moves the BIAS code that the search settles on between 29 and 76, against 51 without it, which is the DAC current from 61 to 108 LSB against 83, about ±30 %. The DAC alone spreads its LSB by about ±10 % (section Bias DAC), so most of the spread comes from the sink against the VBN diode and from the trip point. The change of the LSB at the settled code stays between 0.55 % and 1.70 %.
 
-The dead-time line's figures are from the same run.
+The dead-time line's figures are from ``signoff sim signoff/buck.toml transfer_dead --corner tt --samples 5`` on revision cd8cb8c, the command that ``make monte-carlo`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -817,37 +826,37 @@ The dead-time line's figures are from the same run.
      - smallest DNL (LSB), at step
      - monotonic
    * - 1
-     - 19
-     - 0.956, 23
-     - −1.367, 39
-     - 0
+     - 78
+     - 1.037, 23
+     - −0.402, 51
+     - 1
    * - 2
-     - 24
-     - 0.912, 55
-     - −0.709, 39
+     - 71
+     - 0.690, 59
+     - −0.689, 43
      - 1
    * - 3
-     - 21
-     - 0.766, 61
-     - −1.014, 23
-     - 0
+     - 65
+     - 0.593, 15
+     - −0.316, 19
+     - 1
    * - 4
-     - 21
-     - 1.039, 55
-     - −0.483, 17
+     - 61
+     - 1.346, 11
+     - −0.496, 33
      - 1
    * - 5
-     - 23
-     - 0.612, 15
-     - −0.278, 32
+     - 46
+     - 0.946, 27
+     - −0.553, 39
      - 1
 
-No sample of the dead-time line holds ±0.5 LSB, and samples 1 and 3 are not monotonic. These are misses. The worst steps lie inside the segments, most of them where the fine code goes from 7 to 8 and the eight slots of the top fine bit change edge (the steps from code 23, 39 and 55), and not at the coarse boundaries, whose DNL stays within 0.61 LSB. The fine step is the current of the slots that move, so the mismatch of the slots' starving nfets of 0.84/0.25 µm sets it, and a line that holds its DNL with mismatch needs larger slot devices or slots placed in common centroid. The sign-off rows run without mismatch and do not see this.
+Every sample of the dead-time line is monotonic now, against three of five before the held gates and the 8-bit DAC, but none holds ±0.5 LSB. These are misses. The worst steps lie inside the segments, where a fine bit's slots change edge, and not at the coarse boundaries. The fine step is the current of the slots that move, so the mismatch of the slots' starving nfets of 0.84/0.25 µm sets it, and a line that holds its DNL with mismatch needs larger slot devices or slots placed in common centroid. The sign-off rows run without mismatch and do not see this.
 
 Limits of the turn-off line
 ---------------------------
 
-- At ff the search settles at BIAS 10, where one code moves the current by about 10 %, so a lock on today's mirror could hold the LSB only within about ±5 % there. The finer bias DAC comes with the bias lock.
+- At ff the search settles at BIAS 10, 10 codes above the bottom of the bias DAC, where one code moves the LSB by 1.73 %. The mismatch of the line moves the settled current by about ±30 % (section Mismatch), so a chip at ff can need less current than the DAC's pedestal gives.
 - The delay at code 0 is 153 ns at ff and 172 ns at ss, slightly above the 170 ns that S3 asks for, and 194 ns at the slow and cold crossing, 4 ns below the shortest NMOS on-time of the inductor study. This is a miss of the range at that crossing. The fixed part was set to 7 units from runs of the extracted cell, since the wiring of the ramp adds to it.
 - The charge that the line draws during a ramp and the wake-up of its mirror are not measured.
 - The trip point follows VDD, so a supply step during a ramp moves the delay. That is not characterised.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. Stage 2 is complete, with the ring segment, the guard ring tiler, the ring check, ``comparator_vx`` and the inductor study built. Stage 3 has the dead-time line ``delay_line_dead`` and the turn-off line ``delay_line_off``, each with its bias mirror, and the bias lock comes next. A finding that no current test covers is open until the stage named in its row.
+This is the review table of the ``buck`` converter. Each row is a finding from a review of the plan in vietile architecture, with the case that fails, how much it matters, the fix that the design carries and the test or run that covers it. Stages are those of vietile architecture, section Order of work. Stage 2 is complete, with the ring segment, the guard ring tiler, the ring check, ``comparator_vx`` and the inductor study built. Stage 3 has the dead-time line ``delay_line_dead`` and the turn-off line ``delay_line_off``, each with its 8-bit bias DAC, and the counter of the bias code ``counter_bias``, and the TON line and the bias lock come next. A finding that no current test covers is open until the stage named in its row.
 
 Review of the plan
 ------------------
@@ -119,7 +119,7 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - A bias lock can only slow a delay unit down, and one unit with its starving devices fully on already takes 238 ps at ss. A line of 16 coarse units of about 100 ps with 4 fine steps of 25 ps therefore has coarse steps of at least 238 ps at ss. The step across each coarse boundary is then 163 ps, a DNL of +1.82 LSB, and each fine step −0.57 LSB. A settled loop that sits on a boundary moves VX at turn-on by 224 mV.
      - Blocks the DNL rows of the dead-time line, and vx_on at ss.
      - The coarse step is locked well above the unstarved delay at ss, about 400 ps from 4 units, and the fine stage divides the actual coarse step into 16 steps of about 25 ps, for example by interpolating between adjacent taps with thermometer-weighted drivers. The fine range then equals the coarse step at every corner.
-     - Stage 3. ``delay_line_dead`` interpolates between adjacent taps, 400 ps apart, with 16 equal ramp slots, so the fine range is the coarse step. ``transfer_dead`` prints the DNL at the coarse boundaries, at most 0.363 LSB at tt, 0.454 LSB at ss and 0.359 LSB at ff (Dead-time delay line, section Transfer). With VBN at VDD a unit takes 232 ps at ss, so the 400 ps coarse step lies 1.7 times above it.
+     - Stage 3. ``delay_line_dead`` interpolates between adjacent taps, 400 ps apart, with 16 equal ramp slots, so the fine range is the coarse step. ``transfer_dead`` prints the DNL at the coarse boundaries, at most 0.399 LSB at tt, 0.333 LSB at ss, 0.468 LSB at ff and 0.255 LSB at ss, 1.35 V and −40 °C, in the sign-off run on revision cd8cb8c (Delay lines, section Transfer). With VBN at VDD a unit takes 238 ps at ss, so the 400 ps coarse step lies 1.7 times above it. At ss, 1.35 V and −40 °C the search reaches the top of the bias DAC with a coarse step of 416.5 ps. A TON lock will give the dead-time line less current there than its own search does, so its coarse step at that crossing is still open for the lock.
    * - T2
      - If the dead-time comparator samples VX when the NMOS gate passes VIN/2, it samples late. By then the switch is about 0.3 V above its threshold and has already pulled VX down, so the loop reads near 0 V while VX was +81 mV to +226 mV when the channel opened. A StrongARM that integrates for some 100 ps after its clock sees mostly −IL·RON, so the loop drifts earlier whatever its code, and tt reaches 168 mV to 175 mV.
      - Blocks the vx_on rows, or lets them pass while the switch turns on hard.
@@ -129,17 +129,17 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - A bang-bang bias lock that changes its code every 16 cycles moves the dead time at each change by the code step times the VX fall time plus the line's delay. At ff a 2 % step gives 25 ps, which adds 53 mV to the 104 mV budget. A 6-bit DAC gives 210 mV to 261 mV at ff.
      - Blocks vx_on at ff.
      - The lock has a dead band of about ±1 %, so that its settled code holds still, and the VX budget carries the code step times the fall time and line delay for the DAC width that is chosen.
-     - Open, stage 3. The ``lock`` bench at tt, ss and ff prints the code changes after settling. The 6-bit mirror DAC of ``delay_line_dead`` settles at BIAS 11 at ff, where one code moves the current by about 9 %, so the dead band and the DAC width are still to be chosen.
+     - Stage 3 for the DAC, open for the lock. Both delay lines have an 8-bit bias DAC. At ff the turn-off line's search settles at BIAS 10, where one code moves the DAC's current by 2.33 % and the line's LSB by 1.73 %, and the dead-time line's at BIAS 19 (Delay lines, section Bias DAC). With mismatch the DAC's major transitions move by up to about 5 LSB, so the dead band has to cover a step of up to 3 % of the current. The ``lock`` bench at tt, ss and ff prints the code changes after settling.
    * - T4
      - A turn-off line of 128 codes from 170 ns to 424 ns, as S3 asks, needs about 38,000 timepoints a corner at a 1 ns step cap, 240 s on 450 devices or 12 core-minutes at three corners, and as much again if ``skipped_delay_unit`` is planted in that line. CI then takes 62 to 75 minutes, and the lock bench was in no budget.
      - Blocks CI.
      - ``skipped_delay_unit`` is planted in the dead-time line, whose rerun is short. The transfer benches are budgeted from the sum of the code delays, the device count and the measured time per device and timepoint, and the lock bench has its own budget row.
-     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 118 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision 0ddcce7 on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 14.3 core-minutes of wall time, against 16. CI prints the time of every sign-off item and of every bench, the latter from its run folder. Open for the lock bench.
+     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 118 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision cd8cb8c on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 12.9 core-minutes of wall time, against 16, and the count bench of ``counter_bias`` at three corners 1.3 core-minutes, against the 4 of the lock and counter benches. CI prints the time of every sign-off item and of every bench, the latter from its run folder. Open for the lock bench.
    * - T5
      - Without a step cap, 100 starved pairs of 1.1 ns each came out 6 % short, 103.6 ns against 110.1 ns at a 10 ps cap, and a 100 ps cap cost 1,511 timepoints, about 14 a unit. With tapped chains for TON and the turn-off delay, about 560 ns of edges are in flight in every pulse, at some 5,600 timepoints a pulse, so the plan's 7,000 timepoints a corner hold barely one pulse. A 351 ns delay from a starved nfet discharging a 1.6 pF MOS capacitor into an inverter came within 0.02 % of its 10 ps capped run at the default step control.
      - Blocks CI through the transient.
      - The transient is budgeted by the pulse, about 1,200 timepoints a pulse and 150 an idle CLK cycle at 2,500 devices. TON and the turn-off delay are built as ramps, for example a current-starved unit charging a capacitor array that the code switches, in place of long chains of short units.
-     - Stage 3. ``transfer_dead`` prints its timepoints, 259 to 296 for the longest code in the sign-off run on revision 0ddcce7. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 110 to 118 timepoints for its longest code at tt, ss and ff (sign-off run on revision 5acfaf0). Its step control agrees with a 10 ps cap within 0.0105 LSB at codes 0 and 1 in ``make test`` and within 0.0285 LSB at the major transitions and the top code in ``make step-control`` on revision b5f0c1b. Open for the transient of stage 6, which prints its timepoints per pulse.
+     - Stage 3. ``transfer_dead`` prints its timepoints, 242 to 293 for the longest code in the sign-off run on revision cd8cb8c. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 111 to 118 timepoints for its longest code at tt, ss and ff (sign-off run on revision cd8cb8c). Its step control agrees with a 10 ps cap within 0.0105 LSB at codes 0 and 1 in ``make test`` and within 0.0285 LSB at the major transitions and the top code in ``make step-control`` on revision b5f0c1b. Open for the transient of stage 6, which prints its timepoints per pulse.
 
 Review before the lock and the power stage
 ------------------------------------------
@@ -159,12 +159,12 @@ Before the bias lock, the power stage and the power path were built, one more re
      - The settled bias current spans 4:1 from ff to ss, so a DAC whose step stays within 3 % needs about 8 bits, and a lock that walks one code a compare cannot acquire within the 64-cycle start-up window. A lock bench that waits for such a walk, one compare every 16 cycles, needs about 1,150 cycles, 13 core-minutes a corner.
      - Blocks the start-up and the lock bench's CI budget.
      - The lock acquires by successive approximation, one compare a bit, and then tracks by one code with a dead band wider than half a step. The lock bench in CI runs the acquisition from reset and a few tracking compares, and ``make settle`` runs a far start.
-     - Stage 3 for the counter. ``counter_bias`` counts at one bit with STEP0 to STEP7 from the start code 128 and cannot wrap during the acquisition (Counters, section Acquisition of the bias lock). ``count_bias`` runs one acquisition against a fixed target without a wrong cycle at tt, ss and ff on revision 84e1405. Open for the lock bench.
+     - Stage 3 for the DAC and the counter. Both delay lines have an 8-bit bias DAC with a pedestal of 32 LSB, whose step is at most 3 % of its current at every code from 1 at tt, ss and ff and from 8 at ss, 1.35 V and −40 °C (``make dac`` on revision d337852). The searches of the transfer benches settle at BIAS 10 to 255, where the step is 0.37 % to 2.33 %, and the row ``bias_step_off`` holds the change of the turn-off line's LSB at its settled code to 3 % in every sign-off run, 0.54 % to 1.73 % on revision cd8cb8c (Delay lines, section Bias DAC). ``counter_bias`` counts at one bit with STEP0 to STEP7 from the start code 128 and cannot wrap during the acquisition (Counters, section Acquisition of the bias lock). ``count_bias`` runs one acquisition against a fixed target without a wrong cycle at tt, ss and ff on revision 84e1405 and in the sign-off run on revision cd8cb8c. Open for the lock bench.
    * - U4
      - With the kit's cell sizes (dfxtp_1 24 devices, dfrtp_1 28, dfbbp_1 40, mux2_1 12) the 11-bit start-up limit alone takes 330 devices, the three counters about 1,300, the dead-time line with its replica about 434 and the switch fingers about 265, some 3,650 in all against 3,000. The transient then takes about 470 s a corner.
      - Blocks the CI budget.
      - A device budget of 3,600 split by these counts, a transient budget of 7 minutes a corner with device bypass where it leaves the figures unchanged, and the rerun of ``swapped_dead_counter`` on the shortest closed-loop bench.
-     - The build prints each cell's transistor count, with the kit's subcircuits expanded in cells of kit cells. ``counter_bias`` has 538 devices, and with the 6-bit and 7-bit counters of the same tiler the three counters come to 1,360 against their 1,300, a miss of 60 devices (Counters, section Devices). Open for the other parts and the transient.
+     - The build prints each cell's transistor count, with the kit's subcircuits expanded in cells of kit cells. ``counter_bias`` has 538 devices, and with the 6-bit and 7-bit counters of the same tiler the three counters come to 1,360 against their 1,300, a miss of 60 devices (Counters, section Devices). ``delay_line_dead`` has 336 devices against 450 with its replica to come, and ``delay_line_off`` 259 against 300, each with its 8-bit bias DAC of 98 devices. Open for the other parts and the transient.
    * - U5
      - The own tests took 400 s to 790 s against 6 minutes, the turn_on and turn_off benches of ``power_path`` had no CI line (about 20 core-minutes at every code), and a comparison of the turn-off line with a 10 ps step cap at codes 0, 63, 64 and 127 costs about 119,000 timepoints, 4 to 6 core-minutes. The sum came to 85 to 97 minutes.
      - Blocks CI.

@@ -27,7 +27,7 @@ Line = namedtuple("Line", "bench bias lsb input_edge first_delay margin codes fu
 # is the code that the bench's own search chooses at tt. A run stops MARGIN
 # after the edge that code 0's nominal delay and the LSB predict.
 LINES = {
-    "delay_line_dead": Line(bench="transfer_dead", bias=62, lsb=25e-12, input_edge=225e-12,
+    "delay_line_dead": Line(bench="transfer_dead", bias=71, lsb=25e-12, input_edge=225e-12,
                             first_delay=2.9e-9, margin=1e-9,
                             codes=(15, 16), full_codes=tuple(range(64))),
     # half the bench's 20 ns margin: each ns of the capped run costs 100 timepoints
