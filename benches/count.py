@@ -1,15 +1,10 @@
-import os
 import re
-import sys
-from pathlib import Path
+
+from post import Refused, log_text, serve
 
 KEYWORD = re.compile(r"count_cycles?$")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 LARGEST = 255
-
-
-class Refused(Exception):
-    pass
 
 
 def whole(text):
@@ -22,10 +17,7 @@ def whole(text):
 
 
 def read(log):
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise Refused(f"cannot read {log}: {error.strerror or error}") from None
+    text = log_text(log)
 
     cycles = None
     samples = {}
@@ -71,24 +63,10 @@ def errors(cycles, samples):
                if cycle not in samples or samples[cycle][1] != samples[cycle][0])
 
 
-def main(arguments):
-    if len(arguments) > 1:
-        raise Refused("takes at most one argument, the log to read")
-    if arguments:
-        log = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise Refused("no log given, and SIGNOFF_DIR is not set")
-
+def main(log):
     cycles, samples = read(log)
     return [f"count_errors = {errors(cycles, samples)}", f"count_samples = {len(samples)}"]
 
 
 if __name__ == "__main__":
-    try:
-        report = main(sys.argv[1:])
-    except Refused as error:
-        print(f"count: {error}", file=sys.stderr)
-        sys.exit(1)
-    print("\n".join(report))
+    serve("count", main)

@@ -1,15 +1,10 @@
 import math
-import os
 import re
-import sys
-from pathlib import Path
+
+from post import Refused, log_text, serve
 
 NUMBER = re.compile(r"[+-]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|nan|inf(?:inity)?)", re.IGNORECASE)
 STEP_LIMIT_PCT = 3.0
-
-
-class Refused(Exception):
-    pass
 
 
 def number(text, where):
@@ -22,10 +17,7 @@ def number(text, where):
 
 
 def read(log):
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise Refused(f"cannot read {log}: {error.strerror or error}") from None
+    text = log_text(log)
     count = None
     currents = []
     for index, line in enumerate(text.splitlines(), 1):
@@ -80,22 +72,9 @@ def figures(currents):
     ]
 
 
-def main(arguments):
-    if len(arguments) > 1:
-        raise Refused("takes at most one argument, the log to read")
-    if arguments:
-        log = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise Refused("no log given, and SIGNOFF_DIR is not set")
+def main(log):
     return figures(read(log))
 
 
 if __name__ == "__main__":
-    try:
-        report = main(sys.argv[1:])
-    except Refused as error:
-        print(f"dac: {error}", file=sys.stderr)
-        sys.exit(1)
-    print("\n".join(report))
+    serve("dac", main)

@@ -1,15 +1,10 @@
 import math
-import os
 import re
-import sys
-from pathlib import Path
+
+from post import Refused, log_text, serve
 
 KEYWORD = re.compile(r"transfer(?:_|\b)")
 NUMBER = re.compile(r"[+-]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|nan|inf(?:inity)?)", re.IGNORECASE)
-
-
-class Refused(Exception):
-    pass
 
 
 def value(text, where):
@@ -29,10 +24,7 @@ def whole(text, where):
 
 
 def read(log):
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise Refused(f"cannot read {log}: {error.strerror or error}") from None
+    text = log_text(log)
 
     settings = {}
     delays = []
@@ -154,24 +146,10 @@ def shown(number, places):
     return f"{0:.{places}f}" if float(text) == 0 else text
 
 
-def main(arguments):
-    if len(arguments) > 1:
-        raise Refused("takes at most one argument, the log to read")
-    if arguments:
-        log = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise Refused("no log given, and SIGNOFF_DIR is not set")
-
+def main(log):
     codes, fine, bits, delays = read(log)
     return figures(order(codes, fine, bits, delays, log), fine, bits)
 
 
 if __name__ == "__main__":
-    try:
-        report = main(sys.argv[1:])
-    except Refused as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        sys.exit(1)
-    print("\n".join(report))
+    serve("transfer", main)

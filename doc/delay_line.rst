@@ -457,7 +457,7 @@ The row tiler stacks four pairs of rows: the two rows of the capacitor array on 
 Transfer
 ~~~~~~~~
 
-The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet, and in its place the bench searches the BIAS code whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns. The DAC's pedestal of 32 LSB is always on and the sink is longer than the VBN diode, so the LSB falls about as (BIAS + 32) to the power −0.77. Each trial predicts the next code from its own LSB in that way inside the codes still open, and the search ends after three or four trials at tt, ss and ff. The two codes around the target are both measured, and the bench prints the change of the LSB between them as ``bias_step_pct``. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 and caps the step at only 5 ns. With a 10 ns cap and the 8-bit DAC the step from code 31 to code 32 differed from a 10 ps capped run by 0.056 LSB, past the 0.05 LSB of section Step control, and the 5 ns cap brought it to 0.005 LSB for 29 % more timepoints at tt. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision cd8cb8c.
+The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet, and in its place the bench searches the BIAS code whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns. The DAC's pedestal of 32 LSB is always on and the sink is longer than the VBN diode, so the LSB falls about as (BIAS + 32) to the power −0.77. Each trial predicts the next code from its own LSB in that way inside the codes still open, and the search ends after three or four trials at tt, ss and ff. The two codes around the target are both measured, and the bench prints the change of the LSB between them as ``bias_step_pct``. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 and caps the step at only 5 ns. With a 10 ns cap and the 8-bit DAC the step from code 31 to code 32 differed from a 10 ps capped run by 0.056 LSB, past the 0.05 LSB of section Step control, and the 5 ns cap brought it to 0.005 LSB for 29 % more timepoints at tt. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision bbc2aa5.
 
 .. list-table::
    :header-rows: 1
@@ -472,71 +472,71 @@ The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 cros
      - 112
      - 10
    * - change of the LSB to the next BIAS code (%)
-     - 0.91
-     - 0.54
-     - 1.73
+     - 0.92
+     - 0.53
+     - 1.71
    * - LSB (ns)
-     - 1.994
-     - 2.004
+     - 1.993
+     - 2.003
      - 1.994
    * - delay at code 0 (ns)
-     - 159.4
-     - 172.0
+     - 159.5
+     - 172.2
      - 152.1
    * - delay at code 127 (ns)
-     - 412.7
-     - 426.6
-     - 405.4
+     - 412.6
+     - 426.5
+     - 405.3
    * - largest DNL (LSB), at step
-     - 0.053, 9
-     - 0.064, 63
-     - 0.067, 38
+     - 0.040, 63
+     - 0.049, 63
+     - 0.030, 63
    * - smallest DNL (LSB), at step
-     - −0.048, 31
-     - −0.028, 68
-     - −0.071, 37
+     - −0.012, 101
+     - −0.023, 126
+     - −0.010, 2
    * - DNL at step 1 to 2
-     - 0.003
-     - 0.025
-     - 0.012
-   * - DNL at step 3 to 4
-     - 0.001
-     - 0.003
-     - −0.004
-   * - DNL at step 7 to 8
-     - −0.012
-     - 0.018
-     - 0.005
-   * - DNL at step 15 to 16
+     - 0.007
      - 0.017
-     - 0.030
-     - 0.022
+     - 0.018
+   * - DNL at step 3 to 4
+     - 0.011
+     - 0.009
+     - 0.020
+   * - DNL at step 7 to 8
+     - 0.010
+     - 0.003
+     - −0.009
+   * - DNL at step 15 to 16
+     - 0.007
+     - 0.002
+     - 0.009
    * - DNL at step 31 to 32
-     - −0.048
-     - −0.006
-     - −0.004
+     - 0.015
+     - 0.012
+     - 0.008
    * - DNL at step 63 to 64
-     - 0.037
-     - 0.064
-     - 0.058
+     - 0.040
+     - 0.049
+     - 0.030
    * - monotonic
      - 1
      - 1
      - 1
    * - timepoints, whole run
-     - 14217
-     - 14324
-     - 15299
+     - 18400
+     - 18883
+     - 19631
    * - timepoints, longest code
-     - 114
-     - 111
-     - 118
+     - 152
+     - 150
+     - 155
    * - bench time (s)
-     - 47
-     - 48
-     - 64
+     - 53
+     - 58
+     - 73
 
-The longest traversal costs at most 118 timepoints against the 300 that the line may cost. The run holds 134 to 136 transients, 6 or 8 for the search and one for each code, and the bench times are wall times of that run, in which other benches shared the eight cores. The delay at code 0 is 76 to 86 LSB, with the fixed units, the depletion charge of the empty units and the wiring of the ramp all in the fixed part.
+The longest traversal costs at most 155 timepoints against the 300 that the line may cost. The run holds 134 to 136 transients, 6 or 8 for the search and one for each code, and the bench times are wall times of that run, in which other benches shared the eight cores. The delay at code 0 is 76 to 86 LSB, with the fixed units, the depletion charge of the empty units and the wiring of the ramp all in the fixed part.
 
 Reset and idle current
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -625,12 +625,12 @@ At ss, 1.35 V and −40 °C the delay at code 0 rises to 194.7 ns, 97 LSB, again
 Cost of the transfer benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-vietile architecture, section Budgets, gives the transfers of both lines at three corners, their slow and cold rows and the rerun of ``skipped_delay_unit`` 16 core-minutes. CI prints each bench's time, summed from the times of its run folders, since the sign-off report times whole checks only. In the sign-off run on revision 0ddcce7 on eight shared cores ``transfer_dead`` took 6.6 core-minutes at three corners and its cold row, ``transfer_off`` 3.3 and the rerun of ``skipped_delay_unit`` 4.4, 14.3 in all. These are wall times of runs that shared the cores, so they count a run's waits as well. Before this revision the dead-time line alone took about 13.5. The saving comes from fewer transients in its search, from runs that end sooner after the edge, and from codes switched by ``alter`` in place of ``alterparam``, which expanded the netlist again for every run. How much each gives was not separated.
+vietile architecture, section Budgets, gives the transfers of both lines at three corners, their slow and cold rows and the rerun of ``skipped_delay_unit`` 16 core-minutes. CI prints each bench's time, summed from the times of its run folders, since the sign-off report times whole checks only. In the sign-off run on revision bbc2aa5 on eight shared cores ``transfer_dead`` took 6.0 core-minutes at three corners and its cold row, ``transfer_off`` 3.1 and the rerun of ``skipped_delay_unit`` 4.8, 13.9 in all. These are wall times of runs that shared the cores, so they count a run's waits as well. On revision 0ddcce7, with the 6-bit mirror and a 10 ns cap in ``transfer_off``, the same came to 14.3, and before that revision the dead-time line alone took about 13.5. The saving on revision 0ddcce7 came from fewer transients in the dead-time line's search, from runs that end sooner after the edge, and from codes switched by ``alter`` in place of ``alterparam``, which expanded the netlist again for every run. How much each gives was not separated.
 
 Step control
 ~~~~~~~~~~~~
 
-``tests/transfer_step.py`` builds a short deck from ``transfer_off``, with the bench's circuit, options, step and cap, on the extracted cell at tt and BIAS 20, and runs each code once as the bench does and once capped at 10 ps. It compares the step between adjacent codes in the two runs, in LSB of a nominal 2 ns. ``make test`` runs the cheapest pair, codes 0 and 1, whose capped runs cost 34,442 timepoints and about one core-minute (54 to 62 core-seconds in three runs of the test), and the pair agreed within 0.0105 LSB. ``make step-control`` adds codes 31, 32, 63, 64, 126 and 127. In its run on revision b5f0c1b the steps agreed within 0.0285 LSB, the worst at the step from code 31 to code 32, and within 0.010, 0.017 and 0.009 LSB at the steps from code 0, 63 and 126. The capped runs of the eight codes cost 225,768 timepoints and 351 core-seconds. The span from code 0 to code 127 came out 0.195 LSB, 0.39 ns, longer in the bench than in the capped run, a gain error of 0.15 % that moves no step by more than the figures above.
+``tests/transfer_step.py`` builds a short deck from ``transfer_off``, with the bench's circuit, options, step and cap, on the extracted cell at tt and BIAS 51, the code of the tt search, and runs each code once as the bench does and once capped at 10 ps. It compares the step between adjacent codes in the two runs, in LSB of a nominal 2 ns. ``make test`` runs the cheapest pair, codes 0 and 1, whose capped runs cost about one core-minute. ``make step-control`` adds codes 31, 32, 63, 64, 126 and 127. In its run on revision bbc2aa5 the steps agreed within 0.0205 LSB, the worst at the step from code 63 to code 64, and within 0.002, 0.005 and 0.006 LSB at the steps from code 0, 31 and 126. The capped runs of the eight codes cost 225,768 timepoints and 315 core-seconds. The span from code 0 to code 127 came out 0.142 LSB, 0.28 ns, longer in the bench than in the capped run, a gain error of 0.11 % that moves no step by more than the figures above. On revision cd8cb8c, with the bench's cap at 10 ns, the step from code 31 to code 32 disagreed by 0.056 LSB, a failure of the comparison that the 5 ns cap mended.
 
 Bias DAC
 --------
@@ -693,7 +693,7 @@ The current was measured with ``dac_off``, a bench of operating points at every 
      - 1
      - 8
 
-The LSB follows the reference current, which spreads 3.7:1 from slow and cold to ff, while both lines settle near 8 µA of DAC current at every corner. The table below gives the code that each transfer bench's search settles on, the step of the DAC's current at that code from ``dac_off``, and for the turn-off line the change of its LSB between the two codes around its 2 ns target, which the bench prints as ``bias_step_pct`` and the row ``bias_step_off`` holds to at most 3 % at tt, ss and ff. The LSB of the turn-off line moves by less than the DAC current, because the sink's length differs from the VBN diode's. The settled codes are from the sign-off run and ``make crossings`` on revision cd8cb8c, and the dead-time line's step at code 255 is the step into it.
+The LSB follows the reference current, which spreads 3.7:1 from slow and cold to ff, while both lines settle near 8 µA of DAC current at every corner. The table below gives the code that each transfer bench's search settles on, the step of the DAC's current at that code from ``dac_off``, and for the turn-off line the change of its LSB between the two codes around its 2 ns target, which the bench prints as ``bias_step_pct`` and the row ``bias_step_off`` holds to at most 3 % at tt, ss and ff. The LSB of the turn-off line moves by less than the DAC current, because the sink's length differs from the VBN diode's. The settled codes and the turn-off line's LSB change are from the sign-off run on revision bbc2aa5 and ``make crossings``, and the dead-time line's step at code 255 is the step into it.
 
 .. list-table::
    :header-rows: 1
@@ -708,19 +708,19 @@ The LSB follows the reference current, which spreads 3.7:1 from slow and cold to
    * - tt
      - 51
      - 1.19 %
-     - 0.91 %
+     - 0.92 %
      - 71
      - 1.05 %
    * - ss
      - 112
      - 0.69 %
-     - 0.54 %
+     - 0.53 %
      - 169
      - 0.49 %
    * - ff
      - 10
      - 2.33 %
-     - 1.73 %
+     - 1.71 %
      - 19
      - 1.91 %
    * - slow and cold
@@ -856,7 +856,7 @@ Every sample of the dead-time line is monotonic now, against three of five befor
 Limits of the turn-off line
 ---------------------------
 
-- At ff the search settles at BIAS 10, 10 codes above the bottom of the bias DAC, where one code moves the LSB by 1.73 %. The mismatch of the line moves the settled current by about ±30 % (section Mismatch), so a chip at ff can need less current than the DAC's pedestal gives.
+- At ff the search settles at BIAS 10, 10 codes above the bottom of the bias DAC, where one code moves the LSB by 1.71 %. The mismatch of the line moves the settled current by about ±30 % (section Mismatch), so a chip at ff can need less current than the DAC's pedestal gives.
 - The delay at code 0 is 153 ns at ff and 172 ns at ss, slightly above the 170 ns that S3 asks for, and 194 ns at the slow and cold crossing, 4 ns below the shortest NMOS on-time of the inductor study. This is a miss of the range at that crossing. The fixed part was set to 7 units from runs of the extracted cell, since the wiring of the ramp adds to it.
 - The charge that the line draws during a ramp and the wake-up of its mirror are not measured.
 - The trip point follows VDD, so a supply step during a ramp moves the delay. That is not characterised.

@@ -129,17 +129,17 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - A bang-bang bias lock that changes its code every 16 cycles moves the dead time at each change by the code step times the VX fall time plus the line's delay. At ff a 2 % step gives 25 ps, which adds 53 mV to the 104 mV budget. A 6-bit DAC gives 210 mV to 261 mV at ff.
      - Blocks vx_on at ff.
      - The lock has a dead band of about ±1 %, so that its settled code holds still, and the VX budget carries the code step times the fall time and line delay for the DAC width that is chosen.
-     - Stage 3 for the DAC, open for the lock. Both delay lines have an 8-bit bias DAC. At ff the turn-off line's search settles at BIAS 10, where one code moves the DAC's current by 2.33 % and the line's LSB by 1.73 %, and the dead-time line's at BIAS 19 (Delay lines, section Bias DAC). With mismatch the DAC's major transitions move by up to about 5 LSB, so the dead band has to cover a step of up to 3 % of the current. The ``lock`` bench at tt, ss and ff prints the code changes after settling.
+     - Stage 3 for the DAC, open for the lock. Both delay lines have an 8-bit bias DAC. At ff the turn-off line's search settles at BIAS 10, where one code moves the DAC's current by 2.33 % and the line's LSB by 1.71 %, and the dead-time line's at BIAS 19 (Delay lines, section Bias DAC). With mismatch the DAC's major transitions move by up to about 5 LSB, so the dead band has to cover a step of up to 3 % of the current. The ``lock`` bench at tt, ss and ff prints the code changes after settling.
    * - T4
      - A turn-off line of 128 codes from 170 ns to 424 ns, as S3 asks, needs about 38,000 timepoints a corner at a 1 ns step cap, 240 s on 450 devices or 12 core-minutes at three corners, and as much again if ``skipped_delay_unit`` is planted in that line. CI then takes 62 to 75 minutes, and the lock bench was in no budget.
      - Blocks CI.
      - ``skipped_delay_unit`` is planted in the dead-time line, whose rerun is short. The transfer benches are budgeted from the sum of the code delays, the device count and the measured time per device and timepoint, and the lock bench has its own budget row.
-     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 118 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision cd8cb8c on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 12.9 core-minutes of wall time, against 16, and the count bench of ``counter_bias`` at three corners 1.3 core-minutes, against the 4 of the lock and counter benches. CI prints the time of every sign-off item and of every bench, the latter from its run folder. Open for the lock bench.
+     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 155 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision bbc2aa5 on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 13.9 core-minutes of wall time, against 16, and the count bench of ``counter_bias`` at three corners 1.4 core-minutes, against the 4 of the lock and counter benches. CI prints the time of every sign-off item and of every bench, the latter from its run folder. Open for the lock bench.
    * - T5
      - Without a step cap, 100 starved pairs of 1.1 ns each came out 6 % short, 103.6 ns against 110.1 ns at a 10 ps cap, and a 100 ps cap cost 1,511 timepoints, about 14 a unit. With tapped chains for TON and the turn-off delay, about 560 ns of edges are in flight in every pulse, at some 5,600 timepoints a pulse, so the plan's 7,000 timepoints a corner hold barely one pulse. A 351 ns delay from a starved nfet discharging a 1.6 pF MOS capacitor into an inverter came within 0.02 % of its 10 ps capped run at the default step control.
      - Blocks CI through the transient.
      - The transient is budgeted by the pulse, about 1,200 timepoints a pulse and 150 an idle CLK cycle at 2,500 devices. TON and the turn-off delay are built as ramps, for example a current-starved unit charging a capacitor array that the code switches, in place of long chains of short units.
-     - Stage 3. ``transfer_dead`` prints its timepoints, 242 to 293 for the longest code in the sign-off run on revision cd8cb8c. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 111 to 118 timepoints for its longest code at tt, ss and ff (sign-off run on revision cd8cb8c). Its step control agrees with a 10 ps cap within 0.0105 LSB at codes 0 and 1 in ``make test`` and within 0.0285 LSB at the major transitions and the top code in ``make step-control`` on revision b5f0c1b. Open for the transient of stage 6, which prints its timepoints per pulse.
+     - Stage 3. ``transfer_dead`` prints its timepoints, 242 to 293 for the longest code in the sign-off run on revision cd8cb8c. ``delay_line_off`` is a starved nfet discharging a capacitor array, and ``transfer_off`` prints 150 to 155 timepoints for its longest code at tt, ss and ff (sign-off run on revision bbc2aa5). Its step control agrees with a 10 ps cap within 0.0105 LSB at codes 0 and 1 in ``make test`` and within 0.0285 LSB at the major transitions and the top code in ``make step-control`` on revision b5f0c1b. Open for the transient of stage 6, which prints its timepoints per pulse.
 
 Review before the lock and the power stage
 ------------------------------------------
@@ -159,7 +159,7 @@ Before the bias lock, the power stage and the power path were built, one more re
      - The settled bias current spans 4:1 from ff to ss, so a DAC whose step stays within 3 % needs about 8 bits, and a lock that walks one code a compare cannot acquire within the 64-cycle start-up window. A lock bench that waits for such a walk, one compare every 16 cycles, needs about 1,150 cycles, 13 core-minutes a corner.
      - Blocks the start-up and the lock bench's CI budget.
      - The lock acquires by successive approximation, one compare a bit, and then tracks by one code with a dead band wider than half a step. The lock bench in CI runs the acquisition from reset and a few tracking compares, and ``make settle`` runs a far start.
-     - Stage 3 for the DAC and the counter. Both delay lines have an 8-bit bias DAC with a pedestal of 32 LSB, whose step is at most 3 % of its current at every code from 1 at tt, ss and ff and from 8 at ss, 1.35 V and −40 °C (``make dac`` on revision d337852). The searches of the transfer benches settle at BIAS 10 to 255, where the step is 0.37 % to 2.33 %, and the row ``bias_step_off`` holds the change of the turn-off line's LSB at its settled code to 3 % in every sign-off run, 0.54 % to 1.73 % on revision cd8cb8c (Delay lines, section Bias DAC). ``counter_bias`` counts at one bit with STEP0 to STEP7 from the start code 128 and cannot wrap during the acquisition (Counters, section Acquisition of the bias lock). ``count_bias`` runs one acquisition against a fixed target without a wrong cycle at tt, ss and ff on revision 84e1405 and in the sign-off run on revision cd8cb8c. Open for the lock bench.
+     - Stage 3 for the DAC and the counter. Both delay lines have an 8-bit bias DAC with a pedestal of 32 LSB, whose step is at most 3 % of its current at every code from 1 at tt, ss and ff and from 8 at ss, 1.35 V and −40 °C (``make dac`` on revision d337852). The searches of the transfer benches settle at BIAS 10 to 255, where the step is 0.37 % to 2.33 %, and the row ``bias_step_off`` holds the change of the turn-off line's LSB at its settled code to 3 % in every sign-off run, 0.53 % to 1.71 % on revision bbc2aa5 (Delay lines, section Bias DAC). ``counter_bias`` counts at one bit with STEP0 to STEP7 from the start code 128 and cannot wrap during the acquisition (Counters, section Acquisition of the bias lock). ``count_bias`` runs one acquisition against a fixed target without a wrong cycle at tt, ss and ff on revision 84e1405 and in the sign-off run on revision cd8cb8c. Open for the lock bench.
    * - U4
      - With the kit's cell sizes (dfxtp_1 24 devices, dfrtp_1 28, dfbbp_1 40, mux2_1 12) the 11-bit start-up limit alone takes 330 devices, the three counters about 1,300, the dead-time line with its replica about 434 and the switch fingers about 265, some 3,650 in all against 3,000. The transient then takes about 470 s a corner.
      - Blocks the CI budget.

@@ -5,19 +5,14 @@ import sys
 import tempfile
 from pathlib import Path
 
+from checks import check, finish, run_script
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "dac.py"
 FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?)")
 LSB = 1e-7
 
-failures = []
 scratch = Path(tempfile.mkdtemp(prefix="dac_test."))
-
-
-def check(name, passed, detail):
-    print(f"{'ok  ' if passed else 'FAIL'} {name}: {detail}")
-    if not passed:
-        failures.append(name)
 
 
 def text(currents, count=None):
@@ -29,9 +24,7 @@ def text(currents, count=None):
 def run(name, body):
     log = scratch / f"{name}.log"
     log.write_text(body)
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(SCRIPT), str(log)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+    result = run_script(SCRIPT, log)
     return result, {name: float(number) for name, number in FIGURE.findall(result.stdout)}
 
 
@@ -131,5 +124,4 @@ if len(points) == 2:
 else:
     check("diode against supply", False, f"ngspice gave no currents: {result.stderr.strip()[-200:]}")
 
-print(f"{len(failures)} failed" if failures else "all passed")
-sys.exit(1 if failures else 0)
+finish()

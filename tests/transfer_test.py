@@ -1,32 +1,20 @@
-import os
 import re
 import shutil
-import subprocess
-import sys
 import tempfile
 from pathlib import Path
+
+from checks import check, finish, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "transfer.py"
 CASES = ROOT / "tests" / "cases" / "transfer"
 FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?)")
 
-failures = []
 scratch = Path(tempfile.mkdtemp(prefix="transfer_test."))
 
 
-def check(name, passed, detail):
-    print(f"{'ok  ' if passed else 'FAIL'} {name}: {detail}")
-    if not passed:
-        failures.append(name)
-
-
 def run(*arguments, folder=None):
-    environment = {key: text for key, text in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return run_script(SCRIPT, *arguments, folder=folder)
 
 
 def case(name):
@@ -240,5 +228,4 @@ refuse("one bit", run(case("binary_one_bit")), "transfer_bits is 1, so the line 
 refuse("run folder without log", run(folder=scratch / "empty"), "cannot read")
 
 shutil.rmtree(scratch)
-print(f"{len(failures)} failed" if failures else "all passed")
-sys.exit(1 if failures else 0)
+finish()
