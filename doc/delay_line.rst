@@ -311,7 +311,7 @@ The planted fault ``skipped_delay_unit`` leaves out the unit that drives ``tap_2
 Crossings
 ~~~~~~~~~
 
-``make crossings`` ran the transfer, wake and unstarved benches on the extracted cell at the crossings of signoff/crossings.toml on revision cd8cb8c, and the report Crossings holds every figure.
+``make crossings`` ran the transfer, wake and unstarved benches on the extracted cell at the crossings of signoff/crossings.toml on revision 1c654d3, and the report Crossings holds every figure.
 
 .. list-table::
    :header-rows: 1
@@ -573,7 +573,7 @@ A hand estimate of the reset agrees in size: the 134 units of about 10 fF each, 
 Crossings
 ~~~~~~~~~
 
-``make crossings`` ran ``transfer_off`` on the extracted cell at the crossings of signoff/crossings.toml on revision cd8cb8c, and the report Crossings holds every figure. The line holds its rows at every crossing.
+``make crossings`` ran ``transfer_off`` on the extracted cell at the crossings of signoff/crossings.toml on revision 1c654d3, and the report Crossings holds every figure. The line holds its rows at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -590,37 +590,37 @@ Crossings
      - 112
      - 10
    * - change of the LSB to the next BIAS code
-     - 0.45 %
-     - 0.92 %
-     - 0.54 %
-     - 1.73 %
+     - 0.46 %
+     - 0.93 %
+     - 0.53 %
+     - 1.71 %
    * - LSB
      - 1.997 ns
-     - 1.993 ns
-     - 2.004 ns
+     - 1.992 ns
+     - 2.003 ns
      - 1.994 ns
    * - delay at code 0
-     - 194.7 ns
+     - 194.8 ns
      - 165.3 ns
-     - 172.0 ns
+     - 172.2 ns
      - 152.1 ns
    * - largest DNL
-     - 0.061 LSB
-     - 0.076 LSB
-     - 0.064 LSB
-     - 0.067 LSB
+     - 0.062 LSB
+     - 0.044 LSB
+     - 0.049 LSB
+     - 0.030 LSB
    * - smallest DNL
-     - −0.026 LSB
-     - −0.060 LSB
-     - −0.028 LSB
-     - −0.071 LSB
+     - −0.012 LSB
+     - −0.010 LSB
+     - −0.023 LSB
+     - −0.010 LSB
    * - monotonic
      - 1
      - 1
      - 1
      - 1
 
-At ss, 1.35 V and −40 °C the delay at code 0 rises to 194.7 ns, 97 LSB, against 80 LSB at tt. The cause was not traced. A higher threshold of the units in the cold, which leaves less of the ramp in inversion, would shrink each unit's step against the fixed charge in this way. At 1.35 V the turn-off code settles lowest (design review finding S3), and the shortest NMOS on-time of the inductor study, 198 ns with losses, lies only 3 ns above the bottom of the range there.
+At ss, 1.35 V and −40 °C the delay at code 0 rises to 194.8 ns, 98 LSB, against 80 LSB at tt. The cause was not traced. A higher threshold of the units in the cold, which leaves less of the ramp in inversion, would shrink each unit's step against the fixed charge in this way. At 1.35 V the turn-off code settles lowest (design review finding S3), and the shortest NMOS on-time of the inductor study, 198 ns with losses, lies only 3 ns above the bottom of the range there.
 
 Cost of the transfer benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -726,7 +726,7 @@ The LSB follows the reference current, which spreads 3.7:1 from slow and cold to
    * - slow and cold
      - 125
      - 0.60 %
-     - 0.45 %
+     - 0.46 %
      - 255
      - 0.33 %
 

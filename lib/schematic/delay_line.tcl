@@ -218,10 +218,10 @@ proc vietile::schematic::delay_line_parts {description} {
 # diode-connected pfet units. The coarse bits switch binary groups of the
 # same units into the VBN diode, and a pedestal of units is always on. A
 # feed group copies the reference into an nfet mirror that draws one
-# unit's current out of a second diode of 2^fine units, so that the fine
-# bits, binary groups on that diode's gate, each add 2^-fine of a unit. EN
-# low turns the reference off and pulls VBN to VSS, so that no unit draws
-# current.
+# unit's current out of a second diode of 2^fine units, so that a unit in
+# the binary groups of the fine bits, on that diode's gate, carries 2^-fine
+# of a unit's current. EN low turns the reference off and pulls VBN to
+# VSS, so that no unit draws current.
 proc vietile::schematic::mirror_parts {mirror logic} {
     foreach key {coarse fine unit reference pedestal feed source sink diode switch decouple} {
         if {![dict exists $mirror $key]} {
