@@ -210,13 +210,16 @@ def self_test():
             check(f"bench, {line.bench} as it stands", False, str(error))
     text = (ROOT / "benches" / "transfer_off.sp").read_text()
     for name, bench, reason in [
-        ("no step cap", text.replace("let cap = 10n", "let limit = 10n"), "step cap"),
-        ("two step caps", text.replace("let cap = 10n", "let cap = 10n\nlet cap = 5n"), "step cap"),
+        ("no step cap", re.sub(r"let cap = (\S+)", r"let limit = \1", text), "step cap"),
+        ("two step caps", re.sub(r"(let cap = \S+)", r"\1\nlet cap = 1n", text, count=1), "step cap"),
         ("two tran forms", text.replace("tran 1n $&stop 0 $&cap", "tran 1n $&stop 0 $&cap\ntran 2n $&stop", 1),
          "forms of tran"),
         ("no .control", text.replace(".control", "*"), ".control"),
         ("a code bit from a fixed source", text.replace("ecode3 CODE3 0 VDD 0 0", "vcode3 CODE3 0 0"), "CODE bits"),
     ]:
+        if bench == text:
+            check(f"bench, {name}", False, "the case left the bench as it stands")
+            continue
         try:
             bench_parts(bench)
             check(f"bench, {name}", False, "was read")
