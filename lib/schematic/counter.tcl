@@ -77,7 +77,7 @@ proc vietile::schematic::counter {description} {
 proc vietile::schematic::counter_write {cell description path} {
     variable kit_supplies
     lassign [counter $description] ports cells
-    set lines [list "* $cell" ".subckt $cell [join $ports]"]
+    set instances {}
     set count 0
     foreach entry $cells {
         lassign $entry name kind connections
@@ -89,13 +89,9 @@ proc vietile::schematic::counter_write {cell description path} {
             }
             dict get $connections $pin
         }]
-        lappend lines "X$name [join $nets] $kind"
+        lappend instances "X$name [join $nets] $kind"
         incr count [dict get $subcircuit devices]
     }
-    lappend lines ".ends $cell" ""
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
+    save $cell $ports $instances $path
     return $count
 }

@@ -23,17 +23,20 @@ proc vietile::schematic::write {parameters cell path} {
             error "cell $cell: no schematic for $kind"
         }
     }
-    set lines [list "* $cell" ".subckt $cell [join $ports]"]
-    foreach device $devices {
+    save $cell $ports [lmap device $devices {
         lassign $device name d g s b model w l
-        lappend lines "X$name $d $g $s $b sky130_fd_pr__$model w=$w l=$l"
-    }
-    lappend lines ".ends $cell" ""
+        string cat "X$name $d $g $s $b sky130_fd_pr__$model w=$w l=$l"
+    }] $path
+    count $path
+}
+
+# writes the subcircuit CELL with PORTS and the instance lines INSTANCES to PATH
+proc vietile::schematic::save {cell ports instances path} {
+    set lines [concat [list "* $cell" ".subckt $cell [join $ports]"] $instances [list ".ends $cell" ""]]
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel [join $lines \n]
     close $channel
-    count $path
 }
 
 # device instances in a schematic
