@@ -22,6 +22,24 @@ def run_script(script, *arguments, folder=None):
                           capture_output=True, text=True, timeout=60)
 
 
+def printed(result, pattern):
+    """The figures {name: text} that RESULT printed in lines of PATTERN, and what was wrong with its run"""
+    found = {}
+    problems = []
+    if result.returncode:
+        problems.append(f"exit {result.returncode}, {result.stderr.strip()}")
+    for line in result.stdout.splitlines():
+        match = pattern.fullmatch(line)
+        if not match:
+            problems.append(f"stray line {line!r}")
+            continue
+        name, text = match.groups()
+        if name in found:
+            problems.append(f"{name} printed twice")
+        found[name] = text
+    return found, problems
+
+
 def finish():
     print(f"{len(failures)} failed" if failures else "all passed")
     sys.exit(1 if failures else 0)

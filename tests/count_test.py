@@ -4,7 +4,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from checks import check, finish, run_script
+from checks import check, finish, printed, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "count.py"
@@ -31,16 +31,8 @@ def log(pairs, cycles=None):
 
 
 def expect(name, result, errors, samples):
-    found = {}
-    problems = []
-    if result.returncode:
-        problems.append(f"exit {result.returncode}, {result.stderr.strip()}")
-    for line in result.stdout.splitlines():
-        match = FIGURE.fullmatch(line)
-        if not match:
-            problems.append(f"stray line {line!r}")
-            continue
-        found[match[1]] = int(match[2])
+    texts, problems = printed(result, FIGURE)
+    found = {name: int(text) for name, text in texts.items()}
     wanted = {"count_errors": errors, "count_samples": samples}
     if found != wanted:
         problems.append(f"printed {found}, expected {wanted}")

@@ -3,7 +3,7 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from checks import check, finish, run_script
+from checks import check, finish, printed, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "transfer.py"
@@ -47,18 +47,9 @@ def places(name):
 
 
 def figures(result):
+    texts, problems = printed(result, FIGURE)
     found = {}
-    problems = []
-    if result.returncode:
-        problems.append(f"exit {result.returncode}, {result.stderr.strip()}")
-    for line in result.stdout.splitlines():
-        match = FIGURE.fullmatch(line)
-        if not match:
-            problems.append(f"stray line {line!r}")
-            continue
-        name, text = match.groups()
-        if name in found:
-            problems.append(f"{name} printed twice")
+    for name, text in texts.items():
         decimals = len(text.partition(".")[2])
         if decimals != places(name):
             problems.append(f"{name} = {text} has {decimals} decimals, not {places(name)}")

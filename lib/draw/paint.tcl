@@ -155,6 +155,31 @@ proc vietile::draw::port {index text layer x0 y0 x1 y1 class use} {
     magic::units {*}$saved
 }
 
+# Label every net of LABELS {net {layer x0 y0 x1 y1}}, and make the ports
+# PORTS {{net class use} ..} in their order on their labels. Returns the pins
+# {net {layer x0 y0 x1 y1}}.
+proc vietile::draw::ports {owner labels ports} {
+    set port_nets [lmap port $ports {lindex $port 0}]
+    set inner {}
+    dict for {net place} $labels {
+        if {$net ni $port_nets} {
+            lappend inner [list $net {*}$place]
+        }
+    }
+    label $inner
+    set index 0
+    set pins [dict create]
+    foreach entry $ports {
+        lassign $entry net class use
+        if {![dict exists $labels $net]} {
+            error "$owner: port $net has no metal to carry its label"
+        }
+        port [incr index] $net {*}[dict get $labels $net] $class $use
+        dict set pins $net [dict get $labels $net]
+    }
+    return $pins
+}
+
 proc vietile::draw::open {cell} {
     magic::load $cell
 }

@@ -141,18 +141,7 @@ proc vietile::tiler::counter {cell description} {
     }
     dict set labels VSS [list m2 {*}[vietile::grid::pad $last [lindex $even 0]]]
     dict set labels VDD [list m2 {*}[vietile::grid::pad [expr {$last - 1}] [lindex $odd 0]]]
-    set inner {}
-    dict for {net place} $labels {
-        if {$net ni $ports} {
-            lappend inner [list $net {*}$place]
-        }
-    }
-    vietile::draw::label $inner
-    set index 0
-    foreach net $ports {
-        if {![dict exists $labels $net]} {
-            error "counter: port $net has no metal to carry its label"
-        }
+    set classes [lmap net $ports {
         lassign {input signal} class use
         if {$net eq "CK"} {
             set use clock
@@ -163,7 +152,8 @@ proc vietile::tiler::counter {cell description} {
         } elseif {[string match $code* $net]} {
             set class output
         }
-        vietile::draw::port [incr index] $net {*}[dict get $labels $net] $class $use
-    }
+        list $net $class $use
+    }]
+    vietile::draw::ports counter $labels $classes
     dict create bounds [list 0 0 $width [expr {$count * $height}]]
 }

@@ -219,24 +219,7 @@ proc vietile::tiler::rows {cell pairs ports} {
         set y [lindex $rail_ys [lsearch -exact [rail_nets $count] $net]]
         dict set labels $net [list m1 $left [expr {$y - $rail}] [expr {$left + $rule(rail)}] [expr {$y + $rail}]]
     }
-    set port_nets [lmap port $ports {lindex $port 0}]
-    set inner {}
-    dict for {net place} $labels {
-        if {$net ni $port_nets} {
-            lappend inner [list $net {*}$place]
-        }
-    }
-    vietile::draw::label $inner
-    set index 0
-    set pins [dict create]
-    foreach port $ports {
-        lassign $port net class use
-        if {![dict exists $labels $net]} {
-            error "rows: port $net has no metal to carry its label"
-        }
-        vietile::draw::port [incr index] $net {*}[dict get $labels $net] $class $use
-        dict set pins $net [dict get $labels $net]
-    }
+    set pins [vietile::draw::ports rows $labels $ports]
 
     set rails [lmap net [rail_nets $count] y $rail_ys {list $net $y}]
     dict create bounds [vietile::draw::extent $shapes] columns $found rails $rails pins $pins
