@@ -14,6 +14,7 @@ source [file join $vietile::home tiler capacitor.tcl]
 source [file join $vietile::home kit.tcl]
 source [file join $vietile::home leaf counter_slice.tcl]
 source [file join $vietile::home schematic counter.tcl]
+source [file join $vietile::home schematic bias_lock.tcl]
 
 # parts that need magic
 proc vietile::in_magic {} {

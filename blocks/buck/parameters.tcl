@@ -95,10 +95,39 @@ cell delay_line_off [concat {
     logic {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
 } [list mirror $bias_mirror]]
 
+# The TON line and the lock's replica of it share one ramp description and
+# a DAC whose units, VBN diode and sinks are drawn large, so that the two
+# cells' ramp currents match to a few percent.
+set ton_mirror [dict replace $bias_mirror \
+    unit {device pfet_01v8 w 1.68 l 2.0} \
+    diode {device nfet_01v8 w 0.84 l 4.8 fingers 8}]
+
+set ton_ramp {
+    fixed 4
+    unit {device nfet_01v8_lvt w 5.0 l 4.0}
+    sink {device nfet_01v8 w 0.84 l 4.8 fingers 2}
+    start {device nfet_01v8 w 0.42 l 0.15}
+    reset {device pfet_01v8 w 1.68 l 0.15}
+    trip {n {device nfet_01v8 w 0.42 l 0.5} p {device pfet_01v8 w 0.42 l 0.5}}
+    output {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
+    logic {n {device nfet_01v8 w 0.42 l 0.15} p {device pfet_01v8 w 0.84 l 0.15}}
+}
+
+cell ton_line [concat {tiler ramp_line code 0 end_units 0} $ton_ramp [list mirror $ton_mirror]]
+
 # bias code of the lock, acquired by successive approximation
-cell counter_bias {
-    tiler counter
+set bias_counter {
     bits 8
     steps 1
     code BIAS
 }
+
+cell counter_bias [concat {tiler counter} $bias_counter]
+
+# The lock's replica: the TON ramp, an extension that brings the chain to
+# the window's start near one CLK period, and the window. The window spans
+# about 3.6 % of the period, more than the largest DAC step at the settled
+# codes, so that some code holds still.
+cell bias_lock [list tiler bias_lock ramp $ton_ramp mirror $ton_mirror counter $bias_counter \
+    extension {capacitors {9 {device nfet_01v8_lvt w 5.0 l 4.0} 1 {device nfet_01v8_lvt w 2.5 l 2.7}}} \
+    window {capacitors {2 {device nfet_01v8_lvt w 2.5 l 1.5}}}]

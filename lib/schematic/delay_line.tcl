@@ -258,8 +258,13 @@ proc vietile::schematic::mirror_parts {mirror logic} {
     foreach end {left right} {
         lappend p [vietile::leaf::finger weight_dummy_$end VDD reference VDD $unit]
     }
-    lappend n [vietile::leaf::finger bias_diode VBN VBN VSS [dict get $mirror diode]] \
-        [vietile::leaf::finger bias_off VBN enable_b VSS [dict get $logic n]]
+    set diode [dict get $mirror diode]
+    set fingers [expr {[dict exists $diode fingers] ? [dict get $diode fingers] : 1}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set name [expr {$fingers > 1 ? "bias_diode_$k" : "bias_diode"}]
+        lappend n [vietile::leaf::finger $name VBN VBN VSS $diode]
+    }
+    lappend n [vietile::leaf::finger bias_off VBN enable_b VSS [dict get $logic n]]
 
     # Decoupling holds VBN while the units and the ramp slots switch, since
     # the gate charge of their starving devices would otherwise move the

@@ -30,10 +30,10 @@ proc vietile::schematic::ramp_line_parts {description} {
     # weight, because the inversion charge that the ramp draws through it
     # lifts the plates by the nfet's resistance and moves the delay of the
     # heavy bits by the square of their weight.
-    set driver [size $description driver]
-    set n [dict get $driver n]
-    set widest [dict get $driver widest]
     for {set bit 0} {$bit < $bits} {incr bit} {
+        set driver [size $description driver]
+        set n [dict get $driver n]
+        set widest [dict get $driver widest]
         set width [expr {max([dict get $n w], [dict get $driver per_unit] * (1 << $bit))}]
         set fingers [expr {int(ceil($width / $widest - 1e-9))}]
         dict set n w [format %.2f [expr {$width / $fingers}]]
@@ -45,21 +45,31 @@ proc vietile::schematic::ramp_line_parts {description} {
             p [list [vietile::leaf::finger plate_${bit}_p plate_$bit CODE$bit VDD [dict get $driver p]]]]
     }
 
-    # ramp discharge and its reset
-    dict set parts discharge [dict create \
-        n [list [vietile::leaf::finger sink ramp VBN sink_source [size $description sink]] \
-            [vietile::leaf::finger start sink_source IN VSS [size $description start]]] \
-        p [list [vietile::leaf::finger reset ramp IN VDD [size $description reset]]]]
-
-    # trip inverter and output
-    dict set parts trip [inverter trip ramp trip [size $description trip]]
-    dict set parts output_first [inverter output_first trip trip_b $logic]
-    dict set parts output_second [inverter output_second trip_b OUT [size $description output]]
-
+    set parts [dict merge $parts [ramp_stage $description "" IN OUT]]
     dict for {name rows} [mirror_parts [size $description mirror] $logic] {
         dict set parts mirror_$name $rows
     }
     return $parts
+}
+
+# The discharge, trip inverter and output of a ramp from IN to OUT, with
+# PREFIX on every part, device and inner net. The sink's fingers lie in
+# parallel.
+proc vietile::schematic::ramp_stage {description prefix in out} {
+    set sink [size $description sink]
+    set fingers [expr {[dict exists $sink fingers] ? [dict get $sink fingers] : 1}]
+    set n {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        set name [expr {$fingers > 1 ? "${prefix}sink_$k" : "${prefix}sink"}]
+        lappend n [vietile::leaf::finger $name ${prefix}ramp VBN ${prefix}sink_source $sink]
+    }
+    lappend n [vietile::leaf::finger ${prefix}start ${prefix}sink_source $in VSS [size $description start]]
+    dict create \
+        ${prefix}discharge [dict create n $n \
+            p [list [vietile::leaf::finger ${prefix}reset ${prefix}ramp $in VDD [size $description reset]]]] \
+        ${prefix}trip [inverter ${prefix}trip ${prefix}ramp ${prefix}trip [size $description trip]] \
+        ${prefix}output_first [inverter ${prefix}output_first ${prefix}trip ${prefix}trip_b [size $description logic]] \
+        ${prefix}output_second [inverter ${prefix}output_second ${prefix}trip_b $out [size $description output]]
 }
 
 proc vietile::schematic::ramp_line_ports {description} {

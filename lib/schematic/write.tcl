@@ -19,6 +19,9 @@ proc vietile::schematic::write {parameters cell path} {
         counter {
             return [counter_write $cell $description $path]
         }
+        bias_lock {
+            return [bias_lock_write $cell $description $path]
+        }
         default {
             error "cell $cell: no schematic for $kind"
         }
@@ -53,7 +56,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh [info script] PARAMETERS CELL OUTPUT"
         exit 2
     }
-    foreach part {parameters.tcl schematic/comparator.tcl leaf/delay_unit.tcl schematic/delay_line.tcl schematic/ramp_line.tcl kit.tcl leaf/counter_slice.tcl schematic/counter.tcl} {
+    foreach part {parameters.tcl schematic/comparator.tcl leaf/delay_unit.tcl schematic/delay_line.tcl schematic/ramp_line.tcl kit.tcl leaf/counter_slice.tcl schematic/counter.tcl schematic/bias_lock.tcl} {
         source [file join $vietile::schematic::home .. $part]
     }
     lassign $argv parameters cell output

@@ -19,6 +19,12 @@ proc vietile::tiler::capacitor_rows {units ends} {
         error "capacitor array: no fixed units"
     }
 
+    # an array of fixed units alone splits into two rows
+    if {[dict size $groups] == 1} {
+        set half [expr {([llength $units] + 1) / 2}]
+        return [list [lrange $units 0 $half-1] [lrange $units $half end]]
+    }
+
     # units of each group in the first row
     set single {}
     set counts [dict create]
