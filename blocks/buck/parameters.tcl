@@ -125,9 +125,11 @@ set bias_counter {
 cell counter_bias [concat {tiler counter} $bias_counter]
 
 # The lock's replica: the TON ramp, an extension that brings the chain to
-# the window's start near one CLK period, and the window. The window spans
+# the window's start near one CLK period, and the window in two halves
+# whose middle the search aims at. The window spans
 # about 3.6 % of the period, more than the largest DAC step at the settled
 # codes, so that some code holds still.
 cell bias_lock [list tiler bias_lock ramp $ton_ramp mirror $ton_mirror counter $bias_counter \
-    extension {capacitors {9 {device nfet_01v8_lvt w 5.0 l 4.0} 1 {device nfet_01v8_lvt w 2.5 l 2.7}}} \
-    window {capacitors {2 {device nfet_01v8_lvt w 2.5 l 1.5}}}]
+    extension {capacitors {9 {device nfet_01v8_lvt w 5.0 l 4.0} 1 {device nfet_01v8_lvt w 2.5 l 2.5}}} \
+    half {capacitors {1 {device nfet_01v8_lvt w 2.5 l 1.2}}} \
+    window {capacitors {1 {device nfet_01v8_lvt w 2.5 l 1.2}}}]

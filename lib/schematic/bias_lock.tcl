@@ -1,15 +1,16 @@
 namespace eval vietile::schematic {}
 
-# The replica of the TON line as three ramps in a chain, each started by the
+# The replica of the TON line as four ramps in a chain, each started by the
 # output of the one before: the TON ramp itself from ``start`` to ``ton``,
-# the extension to ``early`` and the window to ``late``. All three draw
+# the extension to ``early``, and the window in two halves to ``middle``
+# and ``late``. All three draw
 # their current from one DAC, which the lock's EN, ``wake``, turns on. Each
 # ramp's capacitors are rows of fixed units, {count unit} in the ramp's
 # ``capacitors`` list. Returns the parts as rows {n DEVICES p DEVICES}.
 proc vietile::schematic::lock_replica_parts {description} {
     set ramp [size $description ramp]
     set parts [dict create]
-    foreach {stage in out} {ton start ton extension ton early window early late} {
+    foreach {stage in out} {ton start ton extension ton early half early middle window middle late} {
         if {$stage eq "ton"} {
             set capacitors [list [size $ramp fixed] [size $ramp unit]]
         } else {
@@ -50,22 +51,33 @@ proc vietile::schematic::lock_replica_parts {description} {
 proc vietile::schematic::lock_logic_parts {} {
     set parts [dict create]
 
-    # A ripple counter of four bits numbers the CLK cycles. Bit k + 1
-    # toggles when bit k falls, so the count only needs to settle before the
-    # next rising edge of CLK, where the flip-flops that decode it sample.
-    set rows {}
-    set clock CLK
+    # A counter of four bits numbers the CLK cycles. Its clock passes a
+    # clock gate that is always open, so that it starts as late as the
+    # gated clocks of the compare and the counter, and a phase bit can't
+    # change before they have sampled it.
+    set rows [list \
+        [list \
+            [list phase_clock sky130_fd_sc_hd__dlclkp_1 {CLK CLK GATE tie_high GCLK phase_clock} 1] \
+            [list phase_0_next sky130_fd_sc_hd__inv_1 {A phase0 Y phase_next0}]]]
+    set carry phase0
     for {set k 0} {$k < 4} {incr k} {
-        lappend rows [list \
-            [list phase_$k sky130_fd_sc_hd__dfrtp_1 [list CLK $clock D phase_b$k RESET_B RST_N Q phase$k]] \
-            [list phase_${k}_invert sky130_fd_sc_hd__inv_1 [list A phase$k Y phase_b$k]]]
-        set clock phase_b$k
+        set row [list [list phase_$k sky130_fd_sc_hd__dfrtp_1 [list CLK phase_clock D phase_next$k RESET_B RST_N Q phase$k]]]
+        if {$k > 1} {
+            lappend row [list phase_${k}_carry sky130_fd_sc_hd__and2_1 [list A $carry B phase[expr {$k - 1}] X phase_carry$k]]
+            set carry phase_carry$k
+        }
+        if {$k > 0} {
+            lappend row [list phase_${k}_next sky130_fd_sc_hd__xor2_1 [list A phase$k B $carry X phase_next$k]]
+        }
+        lappend rows $row
     }
     dict set parts phase $rows
 
     # A compare starts on the cycle of phase 3 modulo 4 while the lock
     # acquires and of phase 15 once it holds, and its DAC wakes a cycle
-    # earlier. The samples are taken at the edge that ends ``start``. Once
+    # earlier. The samples are taken at the edge that ends ``start``. The
+    # search steps down when ``middle`` has come, and tracking steps down
+    # when ``late`` has come and up when ``early`` has not. Once
     # the lock holds, the compare's flip-flops are clocked only from phase
     # 14 to phase 1, so that a quiet cycle moves little more than the
     # phase counter.
@@ -85,7 +97,10 @@ proc vietile::schematic::lock_logic_parts {} {
             [list compare_early sky130_fd_sc_hd__dfxtp_1 {CLK lock_clock D early Q early_sample}] \
             [list compare_wake sky130_fd_sc_hd__a31o_1 {A1 phase3 A2 phase2 A3 phase1 B1 acquiring X wake}]] \
         [list \
-            [list compare_late sky130_fd_sc_hd__dfxtp_1 {CLK lock_clock D late Q DOWN}] \
+            [list compare_middle sky130_fd_sc_hd__dfxtp_1 {CLK lock_clock D middle Q middle_sample}] \
+            [list compare_down sky130_fd_sc_hd__mux2_1 {A0 middle_sample A1 late_sample S tracking X DOWN}]] \
+        [list \
+            [list compare_late sky130_fd_sc_hd__dfxtp_1 {CLK lock_clock D late Q late_sample}] \
             [list compare_count sky130_fd_sc_hd__and2_1 {A sampled B moved X count}] \
             [list compare_moved sky130_fd_sc_hd__or3b_1 {A DOWN B searching C_N early_sample X moved}]]]
 
