@@ -63,6 +63,7 @@ unit: all
 	@$(TIMED) crossings_test python3 tests/crossings_test.py
 	@$(TIMED) count_test python3 tests/count_test.py
 	@$(TIMED) counter_logic tclsh tests/counter_logic.tcl
+	@$(TIMED) lock_logic tclsh tests/lock_logic.tcl
 
 # shortest benches of every built cell at the crossings, outside make test
 .PHONY: crossings

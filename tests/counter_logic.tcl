@@ -2,19 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require vietile
 source [file join $root tests report.tcl]
-
-# logic of the kit cells that the counters use, output pin and value
-proc gate {cell in} {
-    switch -- $cell {
-        sky130_fd_sc_hd__xor2_1 {list X [expr {[dict get $in A] ^ [dict get $in B]}]}
-        sky130_fd_sc_hd__and2_1 {list X [expr {[dict get $in A] & [dict get $in B]}]}
-        sky130_fd_sc_hd__or2_1 {list X [expr {[dict get $in A] | [dict get $in B]}]}
-        sky130_fd_sc_hd__inv_1 {list Y [expr {![dict get $in A]}]}
-        sky130_fd_sc_hd__a21o_1 {list X [expr {([dict get $in A1] & [dict get $in A2]) | [dict get $in B1]}]}
-        sky130_fd_sc_hd__conb_1 {list HI 1}
-        default {error "no logic for $cell"}
-    }
-}
+source [file join $root tests kit_logic.tcl]
 
 # Settle the gates of CELLS from the flip-flop outputs and the inputs in
 # NETS, then clock the flip-flops once if the clock gate passes the edge.
@@ -32,11 +20,13 @@ proc clock_once {cells netsVar} {
                 }
             }
             if {[catch {gate $kind $in} result]} continue
-            lassign $result pin value
-            set net [dict get $connections $pin]
-            if {![dict exists $nets $net] || [dict get $nets $net] != $value} {
-                dict set nets $net $value
-                set changed 1
+            foreach {pin value} $result {
+                if {![dict exists $connections $pin]} continue
+                set net [dict get $connections $pin]
+                if {![dict exists $nets $net] || [dict get $nets $net] != $value} {
+                    dict set nets $net $value
+                    set changed 1
+                }
             }
         }
         if {!$changed} break
@@ -54,14 +44,6 @@ proc clock_once {cells netsVar} {
     dict for {net value} $next {
         dict set nets $net $value
     }
-}
-
-proc code_of {nets code bits} {
-    set value 0
-    for {set k 0} {$k < $bits} {incr k} {
-        incr value [expr {[dict get $nets $code$k] << $k}]
-    }
-    return $value
 }
 
 # One edge with RST_N, COUNT, DOWN, the step bit and INIT, on fresh

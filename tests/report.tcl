@@ -6,3 +6,13 @@ proc report {name passed detail} {
         incr failures
     }
 }
+
+# a case that shows a limit of the design, failed when it does not behave
+# as the detail says
+proc finding {name held detail} {
+    global failures
+    puts [format "%s %s: %s" [expr {$held ? "note" : "FAIL"}] $name $detail]
+    if {!$held} {
+        incr failures
+    }
+}
