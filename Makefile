@@ -31,6 +31,7 @@ RINGED := $(shell echo 'source lib/parameters.tcl; set p [vietile::parameters::l
 .PHONY: test checks unit
 test: checks unit
 	signoff run signoff/buck.toml
+	python3 tests/lock_compare.py
 
 # own checks on the built cells
 checks: all
@@ -63,6 +64,8 @@ unit: all
 	@$(TIMED) crossings_test python3 tests/crossings_test.py
 	@$(TIMED) count_test python3 tests/count_test.py
 	@$(TIMED) counter_logic tclsh tests/counter_logic.tcl
+	@$(TIMED) lock_test python3 tests/lock_test.py
+	@$(TIMED) lock_compare_cases python3 tests/lock_compare.py --cases
 	@$(TIMED) lock_logic tclsh tests/lock_logic.tcl
 
 # shortest benches of every built cell at the crossings, outside make test
@@ -88,6 +91,12 @@ dac: all
 	signoff sim signoff/buck.toml dac_off --schematic --corner tt --samples $(DAC_SAMPLES) -j $(MONTE_CARLO_JOBS) --out build/dac/mismatch
 	@grep -H -E '^(lsb_na|pedestal_lsb|dnl_max_lsb|dnl_min_lsb|monotonic|step_3pct_from) ' \
 		build/dac/*/spec/dac_off/*/post.log
+
+# the TON line against the lock's replica with mismatch, on the
+# schematics, outside make test
+.PHONY: ton-match
+ton-match: all
+	python3 study/ton_match.py
 
 # step control of both delay lines over more codes, outside make test
 .PHONY: step-control

@@ -17,10 +17,10 @@ GUARD_SECONDS = 1800
 STOP_SECONDS = 30
 
 BENCHES = ("offset_vout", "offset_vx", "timing_vout", "timing_vx", "sampling_vx", "transfer_dead", "wake_dead",
-           "unstarved_dead", "transfer_off", "count_bias")
+           "unstarved_dead", "transfer_off", "count_bias", "ton", "lock")
 
 # the longest runs start first, so that the short ones fill the cores at the end
-LONGEST = ("transfer_dead", "offset_vx", "offset_vout", "transfer_off")
+LONGEST = ("lock", "transfer_dead", "offset_vx", "offset_vout", "transfer_off")
 
 # figures shown in the table, in this order
 SHOWN = {
@@ -34,6 +34,8 @@ SHOWN = {
     "unstarved_dead": ("unstarved_unit_ps",),
     "transfer_off": ("bias_code", "bias_step_pct", "lsb_ps", "range_ps", "dnl_max_lsb", "dnl_min_lsb", "monotonic"),
     "count_bias": ("count_errors", "timepoints"),
+    "ton": ("ton_code", "ton_ns", "ton_step_pct"),
+    "lock": ("lock_code", "lock_error_pct", "lock_changes", "lock_cycles", "timepoints"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
