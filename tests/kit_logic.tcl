@@ -5,6 +5,7 @@ set kit_logic {
     sky130_fd_sc_hd__and2_1 {X {$A & $B}}
     sky130_fd_sc_hd__or2_1 {X {$A | $B}}
     sky130_fd_sc_hd__xor2_1 {X {$A ^ $B}}
+    sky130_fd_sc_hd__mux2_1 {X {$S ? $A1 : $A0}}
     sky130_fd_sc_hd__a21o_1 {X {($A1 & $A2) | $B1}}
     sky130_fd_sc_hd__a31o_1 {X {($A1 & $A2 & $A3) | $B1}}
     sky130_fd_sc_hd__and3b_1 {X {!$A_N & $B & $C}}

@@ -11,6 +11,7 @@ set delays {
     sky130_fd_sc_hd__and2_1 120
     sky130_fd_sc_hd__or2_1 120
     sky130_fd_sc_hd__xor2_1 150
+    sky130_fd_sc_hd__mux2_1 150
     sky130_fd_sc_hd__a21o_1 150
     sky130_fd_sc_hd__a31o_1 150
     sky130_fd_sc_hd__and3b_1 180
@@ -26,7 +27,7 @@ set delays {
 }
 set setup 150
 set hold 50
-set reset_delays {early 200 late 400}
+set reset_delays {early 200 middle 300 late 400}
 
 # A ramp started by a lock_clock edge is sampled by the next one, so the
 # replica has one period less the clock-to-output delay of compare_start.
@@ -41,9 +42,9 @@ set sequential {
 set supplies {VGND VSS VNB VSS VPB VDD VPWR VDD}
 set replica_inputs {start wake BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7}
 
-# The ramps end at any time within the period, so early and late are left
-# out of the setup and hold checks.
-set replica_outputs {early late}
+# The ramps end at any time within the period, so the replica's outputs are
+# left out of the setup and hold checks.
+set replica_outputs {early middle late}
 
 proc bias_lock_ports {} {
     set ports {CLK RST_N}
@@ -326,11 +327,12 @@ proc evaluate {index now} {
     }
 }
 
-# The replica stands for the ramps: early rises d(code) after start and
-# late a window later, both only while wake holds the DAC on. A fall of
-# start resets the chain, and a new generation drops the pending rises.
+# The replica stands for the ramps: early rises d(code) after start, middle
+# a part of the window later and late a whole window later, all only while
+# wake holds the DAC on. A fall of start resets the chain, and a new
+# generation drops the pending rises.
 proc replica {now} {
-    global value old run generation reset_delays window constant
+    global value old run generation reset_delays window middle_offset constant
     if {[info exists old(start)]} {
         if {[rose start]} {
             incr generation
@@ -341,6 +343,7 @@ proc replica {now} {
             } elseif {$value(wake) eq "1"} {
                 set delay [expr {round($constant / ($code + 32.0))}]
                 schedule [expr {$now + $delay}] early 1 $generation
+                schedule [expr {$now + $delay + $middle_offset}] middle 1 $generation
                 schedule [expr {$now + $delay + $window}] late 1 $generation
             } else {
                 violation "start at $now ps without wake"
@@ -439,17 +442,20 @@ proc advance {until} {
     }
 }
 
-# one run of the lock
-proc simulate {cells init target fraction cycles resets {stop 0}} {
+# One run of the lock. TARGET is the code, fractional or beyond the ends,
+# at which middle rises at the sampling edge. MIDDLE places middle within
+# the window as a fraction of it.
+proc simulate {cells init target fraction cycles resets {stop 0} {middle 0.5}} {
     global value projected queue times unknown changed_at generation latch last_edge old
-    global run window constant period available cell_kind cell_outputs
+    global run window middle_offset constant period available cell_kind cell_outputs
     foreach name {value projected queue changed_at latch last_edge old} {
         array unset $name
     }
     set times {}
     set generation 0
     set window [expr {round($fraction * $period)}]
-    set constant [expr {($target + 32.0) * ($available - $window / 2.0)}]
+    set middle_offset [expr {round($middle * $window)}]
+    set constant [expr {($target + 32.0) * ($available - $middle_offset)}]
     set run [dict create cycles {} starts {} samples {} violations {} lock_edges {}]
 
     set count [load_cells $cells]
@@ -463,7 +469,7 @@ proc simulate {cells init target fraction cycles resets {stop 0}} {
             set latch($index) x
         }
     }
-    foreach net {CLK RST_N early late} {
+    foreach net {CLK RST_N early middle late} {
         set value($net) x
         set projected($net) x
         set changed_at($net) 0
@@ -471,6 +477,7 @@ proc simulate {cells init target fraction cycles resets {stop 0}} {
     set unknown [llength [array names value]]
     schedule 0 CLK 0
     schedule 0 early 0
+    schedule 0 middle 0
     schedule 0 late 0
     for {set k 0} {$k < 8} {incr k} {
         set value(INIT$k) x
@@ -520,11 +527,12 @@ proc level_at {resets time} {
     return $level
 }
 
-# early and late at the sampling edge for CODE, from the replica's delay
+# early, middle and late at the sampling edge for CODE, from the replica's
+# delay
 proc replica_flags {code} {
-    global constant window available
+    global constant window middle_offset available
     set delay [expr {round($constant / ($code + 32.0))}]
-    list [expr {$delay <= $available}] [expr {$delay + $window <= $available}]
+    lmap offset [list 0 $middle_offset $window] {expr {$delay + $offset <= $available}}
 }
 
 proc stepped {code tracking down} {
@@ -549,6 +557,7 @@ proc model {init edges resets} {
     global period
     set code x
     set early x
+    set middle x
     set late x
     set phase 0
     set start 0
@@ -562,27 +571,29 @@ proc model {init edges resets} {
             set time [expr {($edge - 1) * $period}]
             if {![level_at $resets $time]} {
                 set code $init
-                lassign {0 0 0 0 0 0 0} phase start sampled early late tracking ready
+                lassign {0 0 0 0 0 0 0 0} phase start sampled early middle late tracking ready
                 set lock 1
             } else {
                 set lock [expr {!$ready || $phase in {14 15 0}}]
-                if {$sampled && ($late || !$tracking || !$early)} {
-                    set next_code [stepped $code $tracking $late]
+                set down [expr {$tracking ? $late : $middle}]
+                if {$sampled && ($down || !$tracking || !$early)} {
+                    set next_code [stepped $code $tracking $down]
                 } else {
                     set next_code $code
                 }
                 if {$lock} {
                     set next_start [expr {$phase % 4 == 2 && (!$ready || $phase == 14)}]
                     if {$start} {
-                        lassign [replica_flags $code] next_early next_late
+                        lassign [replica_flags $code] next_early next_middle next_late
                     } else {
-                        lassign {0 0} next_early next_late
+                        lassign {0 0 0} next_early next_middle next_late
                     }
                     set ready [expr {$ready || (!$late && $sampled && $tracking && $early)}]
                     set tracking [expr {$tracking || ($code & 1)}]
                     set sampled $start
                     set start $next_start
                     set early $next_early
+                    set middle $next_middle
                     set late $next_late
                 }
                 set code $next_code
@@ -695,7 +706,7 @@ proc check_run {run init resets} {
 }
 
 proc inside {code} {
-    lassign [replica_flags $code] early late
+    lassign [replica_flags $code] early middle late
     expr {$early && !$late}
 }
 
@@ -707,16 +718,16 @@ proc row {name runs ready latest moved result} {
 }
 
 # acquisitions over a list of targets
-proc sweep {cells targets fraction} {
+proc sweep {cells targets fraction middle} {
     global period
     set rise [list [list [expr {2 * $period + 3 * $period / 4}] 1]]
     set failures {}
     set risen 0
     set latest 0
     set moved 0
-    set margins {}
+    set settled {}
     foreach target $targets {
-        set run [simulate $cells 128 $target $fraction 214 $rise 8]
+        set run [simulate $cells 128 $target $fraction 214 $rise 8 $middle]
         lassign [check_run $run 128 $rise] problems summary
         set ready [dict get $summary ready]
         set code [dict get $summary code]
@@ -724,7 +735,7 @@ proc sweep {cells targets fraction} {
             incr risen
             set latest [expr {max($latest, $ready)}]
             incr moved [dict get $summary moves]
-            lappend margins [late_margin $code]
+            lappend settled [list $code {*}[margins $code]]
             if {$ready > 64} {
                 lappend problems "READY after $ready cycles"
             }
@@ -741,16 +752,18 @@ proc sweep {cells targets fraction} {
             lappend failures "target $target: [lindex $problems 0]"
         }
     }
-    list $failures $risen $latest $moved [lsort -integer $margins]
+    list $failures $risen $latest $moved $settled
 }
 
+# Reports a sweep and returns its settled codes with their margins, each
+# {code early late middle step}
 proc sweep_case {cells name targets fraction} {
-    lassign [sweep $cells $targets $fraction] failures ready latest moved margins
+    lassign [sweep $cells $targets $fraction 0.5] failures ready latest moved settled
     set passed [expr {![llength $failures]}]
     report $name $passed [expr {$passed ? "[llength $targets] targets, READY by cycle $latest, no code change after it" \
         : "[llength $failures] of [llength $targets] targets, [lindex $failures 0]"}]
     row $name [llength $targets] $ready $latest $moved [expr {$passed ? "ok" : "FAIL"}]
-    return $margins
+    return $settled
 }
 
 proc targets {first last step} {
@@ -761,10 +774,56 @@ proc targets {first last step} {
     return $values
 }
 
-# the design's settled late edge, in ps after the sampling edge
-proc late_margin {code} {
-    global constant window available
-    expr {round($constant / ($code + 32.0)) + $window - $available}
+# For CODE, ps from early to the sampling edge, from the sampling edge to
+# late and from the sampling edge to middle, and the larger DAC step next
+# to the code in ps.
+proc margins {code} {
+    global constant window middle_offset available
+    set delays [lmap neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        expr {round($constant / ($neighbour + 32.0))}
+    }]
+    lassign $delays below delay above
+    list [expr {$available - $delay}] [expr {$delay + $window - $available}] \
+        [expr {$delay + $middle_offset - $available}] [expr {max($below - $delay, $delay - $above)}]
+}
+
+# Where the settled codes place the window around the sampling edge, from
+# {code early late middle step} at READY. The search leaves middle within
+# one DAC step of the edge, and tracking moves a code only to bring early
+# or late across it.
+proc placement {settled} {
+    global period setup
+    if {![llength $settled]} {
+        return {0 "no target settled" -}
+    }
+    set stray [lmap entry $settled {
+        lassign $entry code early late middle step
+        expr {abs($middle) > $step ? $code : [continue]}
+    }]
+    set detail {}
+    foreach net {early late} index {1 2} side {before after} {
+        set sorted [lsort -integer -index $index $settled]
+        set least [lindex $sorted 0 $index]
+        set most [lindex $sorted end $index]
+        set text [format "%s %d to %d ps (%.2f to %.2f %% of the period) %s the sampling edge" \
+            $net $least $most [expr {100.0 * $least / $period}] [expr {100.0 * $most / $period}] $side]
+        set close [lsort -integer -unique [lmap entry $settled {
+            expr {[lindex $entry $index] < $setup ? [lindex $entry 0] : [continue]}
+        }]]
+        if {[llength $close] == 1} {
+            append text ", within $setup ps at code $close"
+        } elseif {[llength $close]} {
+            append text ", within $setup ps at codes [lindex $close 0] to [lindex $close end]"
+        }
+        lappend detail $text
+    }
+    set detail "at READY [join $detail {, }]"
+    if {[llength $stray]} {
+        append detail ", middle beyond a DAC step of the edge at codes [join $stray {, }]"
+    } else {
+        append detail ", middle within a DAC step of the edge"
+    }
+    list [expr {![llength $stray]}] $detail [lindex [lsort -integer -index 1 $settled] 0 1]
 }
 
 proc rise_at {edge} {
@@ -787,15 +846,23 @@ proc quick_cases {cells} {
 }
 
 proc cases {cells} {
-    global period setup
+    global period
 
     # acquisition over the code range
-    set margins [sweep_case $cells "window 3.6 %, targets 1 to 254" [targets 1 254 1] 0.036]
-    sweep_case $cells "window 3.6 %, targets 1.5 to 253.5" [targets 1.5 253.5 1] 0.036
+    set settled [sweep_case $cells "window 3.6 %, targets 1 to 254" [targets 1 254 1] 0.036]
+    lappend settled {*}[sweep_case $cells "window 3.6 %, targets 1.5 to 253.5" [targets 1.5 253.5 1] 0.036]
     sweep_case $cells "window 8 %, every third target" [targets 1 254 3] 0.08
-    set close [llength [lmap margin $margins {expr {$margin < $setup ? $margin : [continue]}}]]
-    finding "settled late edge at 3.6 %" 1 \
-        "at READY late rises [lindex $margins 0] to [lindex $margins end] ps after the sampling edge, within $setup ps for $close of [llength $margins] targets"
+    lassign [placement $settled] held detail
+    finding "settled window at 3.6 %" $held "$detail, over [llength $settled] targets"
+
+    # middle at a quarter of the window
+    set name "window 3.6 %, middle at a quarter"
+    set quarter [targets 1.5 253.5 5]
+    lassign [sweep $cells $quarter 0.036 0.25] failures ready latest moved settled
+    lassign [placement $settled] held detail least
+    finding $name [expr {$held && ![llength $failures]}] \
+        "$detail, over [llength $settled] targets[expr {[llength $failures] ? ", [lindex $failures 0]" : ""}]"
+    row $name [llength $quarter] $ready $latest $moved "early $least ps"
 
     # window narrower than a step
     set runs 0
@@ -855,10 +922,11 @@ proc cases {cells} {
     }
 
     # RST_N low while tracking
-    foreach {name fall rise target} {
-        "RST_N low for three edges" 80.75 83.75 77
-        "RST_N falls while CLK is high" 80.25 83.75 77
-        "RST_N low between two edges" 80.55 80.95 126
+    foreach {name fall rise target resumes} {
+        "RST_N low for three edges" 80.75 83.75 77 -
+        "RST_N falls while CLK is high" 80.25 83.75 77 -
+        "RST_N low between two edges" 80.55 80.95 20 search
+        "RST_N low between two edges, odd code" 80.55 80.95 126 tracking
     } {
         set resets [list [lindex [rise_at 2] 0] \
             [list [expr {round($fall * $period)}] 0] [list [expr {round($rise * $period)}] 1]]
@@ -880,10 +948,16 @@ proc cases {cells} {
             }
         }
         set detail "READY falls at once and rises again after $ready cycles, codes [join $codes {, }]"
-        if {$fall == int($fall) + 0.55} {
-            set held [expr {![llength $problems] && [lindex $codes 0] == 128 && abs([lindex $codes 1] - 128) == 64}]
-            finding $name $held "no edge loads INIT, so the search resumes from the held code at its lowest set bit, $detail[expr {[llength $problems] ? ", [lindex $problems 0]" : ""}]"
+        set trouble [expr {[llength $problems] ? ", [lindex $problems 0]" : ""}]
+        set code [lindex $codes 0]
+        if {$resumes eq "search"} {
+            set held [expr {![llength $problems] && $code % 2 == 0 && [llength $codes] > 1 && abs([lindex $codes 1] - $code) == ($code & -$code) / 2}]
+            finding $name $held "no edge loads INIT, so the search resumes from the held code at its lowest set bit, $detail$trouble"
             row $name 1 1 $ready [dict get $summary moves] "search resumed"
+        } elseif {$resumes eq "tracking"} {
+            set held [expr {![llength $problems] && $code % 2 == 1 && [llength $codes] == 1}]
+            finding $name $held "no edge loads INIT and the held code is odd, so the search ends at once and the first compare tracks, $detail$trouble"
+            row $name 1 1 $ready [dict get $summary moves] "no search"
         } else {
             report $name [expr {![llength $problems]}] [expr {[llength $problems] ? [lindex $problems 0] : $detail}]
             row $name 1 1 $ready [dict get $summary moves] [expr {[llength $problems] ? "FAIL" : "ok"}]
@@ -891,20 +965,34 @@ proc cases {cells} {
     }
 }
 
-# garbled copies of the schematic, each of which must fail the test
+# Garbled copies of the schematic, each of which must fail the test with a
+# FAIL line that matches its pattern
 proc garbled_cases {path scratch} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     set lines [split $text \n]
     set variants [dict create \
-        "missing schematic" "" \
-        "truncated schematic" [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n] \
-        "compare_late with CLK and D swapped" [regsub {(Xcompare_late) (\S+) (\S+)} $text {\1 \3 \2}] \
-        "state_inside left out" [regsub -line {^Xstate_inside .*\n} $text {}] \
-        "step_track on BIAS1 for tracking" [regsub {(Xstep_track) tracking} $text {\1 BIAS1}]]
+        "missing schematic" [list "" {can't be read}] \
+        "truncated schematic" [list [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n] {no \.ends}] \
+        "replica without middle" [list [regsub -all {(Xhalf_output_second_[np]) middle} $text {\1 half_output}] \
+            {the replica drives no middle}] \
+        "compare_late with CLK and D swapped" [list [regsub {(Xcompare_late) (\S+) (\S+)} $text {\1 \3 \2}] \
+            {nets unknown before edge}] \
+        "compare_down with A0 and A1 swapped" [list [regsub {(Xcompare_down) (\S+) (\S+)} $text {\1 \3 \2}] \
+            {before edge \d+: start wake READY code lock_clock .*, expected}] \
+        "state_inside left out" [list [regsub -line {^Xstate_inside .*\n} $text {}] \
+            {inside at state_ready_next B has no driver}] \
+        "step_track on BIAS1 for tracking" [list [regsub {(Xstep_track) tracking} $text {\1 BIAS1}] \
+            {before edge \d+: start wake READY code lock_clock .*, expected}]]
     set index 0
-    dict for {name garbled} $variants {
+    dict for {name variant} $variants {
+        lassign $variant garbled pattern
+        if {$garbled eq $text} {
+            report "fails on $name" 0 "the garbled copy equals the schematic"
+            row "fails on $name" 1 - - - FAIL
+            continue
+        }
         set copy [file join $scratch garbled_[incr index].spice]
         if {$garbled ne ""} {
             set channel [open $copy w]
@@ -912,9 +1000,10 @@ proc garbled_cases {path scratch} {
             close $channel
         }
         set status [catch {exec [info nameofexecutable] [info script] --schematic $copy 2>@1} output]
-        set reason [lindex [lsearch -all -inline -regexp [split $output \n] {^FAIL|can't|no |driven}] 0]
-        report "fails on $name" [expr {$status != 0}] [expr {$status ? $reason : "passed"}]
-        row "fails on $name" 1 - - - [expr {$status ? "refused" : "FAIL"}]
+        set reason [lindex [lsearch -all -inline -regexp [split $output \n] ^FAIL] 0]
+        set refused [expr {$status != 0 && [regexp -- $pattern $reason]}]
+        report "fails on $name" $refused [expr {$status ? $reason : "passed"}]
+        row "fails on $name" 1 - - - [expr {$refused ? "refused" : "FAIL"}]
     }
 }
 
