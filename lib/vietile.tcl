@@ -25,7 +25,7 @@ if {[vietile::in_magic]} {
     foreach part {draw/paint draw/strip draw/route leaf/ring_segment tiler/pair tiler/guard_ring tiler/rows tiler/delay_line tiler/ramp_line leaf/comparator} {
         source [file join $vietile::home $part.tcl]
     }
-    foreach part {draw/cells draw/grid tiler/counter} {
+    foreach part {draw/cells draw/grid tiler/counter tiler/bias_lock} {
         source [file join $vietile::home $part.tcl]
     }
 }

@@ -8,6 +8,7 @@ namespace eval vietile::grid {
         via1 52
         mcon 34
         mcon_pad 58
+        mcon_end 6
     }
 
     # step costs of the search
@@ -145,42 +146,9 @@ proc vietile::grid::access {net pin_shapes {label ""}} {
     variable shapes
     variable size
     variable terminals
-    set best {}
-    foreach shape $pin_shapes {
-        set box [lrange $shape 1 4]
-        lassign $box x0 y0 x1 y1
-        set half [expr {$size(mcon) / 2}]
-        if {[lindex $shape 0] eq "met1"} {
-            foreach node [near $box 0] {
-                lassign $node i j
-                if {$owner($i,$j,1) eq $net && [meets [pad $i $j] $box]} {
-                    set best [list 0 $i $j {} [pad $i $j]]
-                    break
-                }
-            }
-            continue
-        }
-        if {[lindex $shape 0] ne "li1" || $x1 - $x0 < $size(mcon) || $y1 - $y0 < $size(mcon)} {
-            continue
-        }
-        foreach node [near $box 120] {
-            lassign $node i j
-            if {$owner($i,$j,1) ni [list "" $net]} {
-                continue
-            }
-            lassign [pad $i $j 0] x y
-            set cx [expr {min(max($x, $x0 + $half), $x1 - $half)}]
-            set cy [expr {min(max($y, $y0 + $half), $y1 - $half)}]
-            set mcon [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
-            set patch [union [pad $i $j] [bloat $mcon [expr {($size(mcon_pad) - $size(mcon)) / 2}]]]
-            set score [expr {abs($x - $cx) + abs($y - $cy)}]
-            if {[llength $best] && $score >= [lindex $best 0]} {
-                continue
-            }
-            if {[patch_fits $net $patch]} {
-                set best [list $score $i $j $mcon $patch]
-            }
-        }
+    set best [reach $net $pin_shapes [expr {($size(mcon_pad) - $size(mcon)) / 2}]]
+    if {![llength $best]} {
+        set best [reach $net $pin_shapes $size(mcon_end)]
     }
     if {![llength $best]} {
         error "grid: no node reaches the pin [expr {$label eq "" ? "" : "$label "}]of $net"
@@ -208,6 +176,55 @@ proc vietile::grid::access {net pin_shapes {label ""}} {
     unset -nocomplain opened($i,$j)
     lappend terminals($net) [list $i $j]
     list $i $j
+}
+
+# The best node {score i j mcon patch} from which NET reaches one of
+# PIN_SHAPES, the m1 around an mcon reaching END beyond it above and below,
+# or none
+proc vietile::grid::reach {net pin_shapes end} {
+    variable owner
+    variable size
+    set side [expr {($size(mcon_pad) - $size(mcon)) / 2}]
+    set best {}
+    foreach shape $pin_shapes {
+        set box [lrange $shape 1 4]
+        lassign $box x0 y0 x1 y1
+        set half [expr {$size(mcon) / 2}]
+        if {[lindex $shape 0] eq "met1"} {
+            foreach node [near $box 0] {
+                lassign $node i j
+                if {$owner($i,$j,1) eq $net && [meets [pad $i $j] $box]} {
+                    set best [list 0 $i $j {} [pad $i $j]]
+                    break
+                }
+            }
+            continue
+        }
+        if {[lindex $shape 0] ne "li1" || $x1 - $x0 < $size(mcon) || $y1 - $y0 < $size(mcon)} {
+            continue
+        }
+        foreach node [near $box 120] {
+            lassign $node i j
+            if {$owner($i,$j,1) ni [list "" $net]} {
+                continue
+            }
+            lassign [pad $i $j 0] x y
+            set cx [expr {min(max($x, $x0 + $half), $x1 - $half)}]
+            set cy [expr {min(max($y, $y0 + $half), $y1 - $half)}]
+            set mcon [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
+            lassign $mcon m0 n0 m1 n1
+            set patch [union [pad $i $j] [list [expr {$m0 - $side}] [expr {$n0 - $end}] \
+                [expr {$m1 + $side}] [expr {$n1 + $end}]]]
+            set score [expr {abs($x - $cx) + abs($y - $cy)}]
+            if {[llength $best] && $score >= [lindex $best 0]} {
+                continue
+            }
+            if {[patch_fits $net $patch]} {
+                set best [list $score $i $j $mcon $patch]
+            }
+        }
+    }
+    return $best
 }
 
 proc vietile::grid::patch_fits {net patch} {
@@ -243,13 +260,19 @@ proc vietile::grid::route {net {low 0} {high end}} {
         error "grid: $net has no terminal"
     }
     set ends [lsort -integer -index 1 [lsort -integer -index 0 [lsort -unique $terminals($net)]]]
-    lassign [lindex $ends 0] i j
-    set tree [list "$i,$j,1"]
-    set owner($i,$j,1) $net
+    lassign [lindex $ends 0] i j layer
+    if {$layer eq ""} {
+        set layer 1
+    }
+    set tree [list "$i,$j,$layer"]
+    set owner($i,$j,$layer) $net
     foreach end [lrange $ends 1 end] {
-        lassign $end i j
-        if {"$i,$j,1" in $tree} continue
-        set path [search $net $tree "$i,$j,1" $low $high]
+        lassign $end i j layer
+        if {$layer eq ""} {
+            set layer 1
+        }
+        if {"$i,$j,$layer" in $tree} continue
+        set path [search $net $tree "$i,$j,$layer" $low $high]
         if {![llength $path]} {
             error "grid: no path joins $net at node $i $j"
         }
@@ -360,6 +383,45 @@ proc vietile::grid::strap {net i on} {
     foreach j $on {
         lappend shapes [list m2 {*}[pad $i $j]] [list via1 {*}[pad $i $j [expr {$size(via1) / 2}]]]
     }
+}
+
+# A terminal of NET on m2 at node I J, where the net leaves the grid, for
+# example through a via2 to m3. The node's m2 is kept for the net.
+proc vietile::grid::exit {net i j} {
+    variable owner
+    variable terminals
+    if {$owner($i,$j,2) ni [list "" $net]} {
+        error "grid: the exit of $net at node $i $j is taken by $owner($i,$j,2)"
+    }
+    set owner($i,$j,2) $net
+    lappend terminals($net) [list $i $j 2]
+}
+
+# the state of the grid, to go back to with restore
+proc vietile::grid::save {} {
+    variable owner
+    variable opened
+    variable terminals
+    variable obstacles
+    variable patches
+    variable shapes
+    list [array get owner] [array get opened] [array get terminals] $obstacles $patches $shapes
+}
+
+proc vietile::grid::restore {state} {
+    variable owner
+    variable opened
+    variable terminals
+    variable obstacles
+    variable patches
+    variable shapes
+    lassign $state owned open ends obstacles patches shapes
+    array unset owner
+    array unset opened
+    array unset terminals
+    array set owner $owned
+    array set opened $open
+    array set terminals $ends
 }
 
 # keep m2 at node I J for NET

@@ -12,27 +12,108 @@ namespace eval vietile::tiler {
 # bottom and the clock gate in the top row, with an m2 strap for each
 # supply at the right end. Returns the bounds.
 proc vietile::tiler::counter {cell description} {
-    variable counter_tap_span
-    variable counter_levels
     lassign [vietile::schematic::counter_options $description] bits steps code
     set parts [vietile::schematic::counter_parts $description]
     set ports [vietile::schematic::counter_ports $description]
+    set classes [lmap net $ports {
+        lassign {input signal} class use
+        if {$net eq "CK"} {
+            set use clock
+        } elseif {$net eq "VDD"} {
+            lassign {inout power} class use
+        } elseif {$net eq "VSS"} {
+            lassign {inout ground} class use
+        } elseif {[string match $code* $net]} {
+            set class output
+        }
+        list $net $class $use
+    }]
+    set drawn [kit_rows $cell $parts $classes [dict create slices [list $steps $code]]]
+    dict create bounds [dict get $drawn bounds]
+}
 
-    # row plans
+# Draw PARTS {part rows} of kit cells into CELL, each row a list of {name
+# cell {pin net ..} mirror}, the rows of all parts stacked from the bottom
+# in the order of the parts, with an m2 strap for each supply at the right
+# end, and make the ports PORTS {net class use}. OPTIONS may give:
+#
+#   slices   {steps code}: the parts slice_k are counter slices of bit k
+#   stacks   lists of parts from the bottom, each stack of rows beside the
+#            one before it, and every row of one height across the stacks,
+#            with rows of tap and fill cells where a stack is short
+#   widths   the least width of each stack
+#   levels   {key {level ..}}: the m1 levels above the lower rail of a row
+#            the right way up, for the rows of a part named as the key, or
+#            for the rows that hold a kit cell named as the key in any
+#            stack, which comes first
+#   exits    nets that also run to the m2 of a node of the lowest rail,
+#            where they can leave the block downwards, every second column
+#            left of the straps, in the order of their pins' mean x
+#
+# Returns the bounds, the x of the grid's columns as xs, the y of its levels
+# as ys, the rails' levels, the straps {VSS x VDD x} and the exits {net {x
+# y}}.
+proc vietile::tiler::kit_rows {cell parts ports {options {}}} {
+    variable counter_tap_span
+    variable counter_levels
+    set options [dict merge [dict create slices {} stacks [list [dict keys $parts]] widths {} \
+        levels {} exits {}] $options]
+    dict with options {}
+    lassign $slices steps code
+    if {[lsort [concat {*}$stacks]] ne [lsort [dict keys $parts]]} {
+        error "kit rows: the stacks hold [concat {*}$stacks], not every part once"
+    }
+
+    # row plans, and the rows of each stack filled to its width
+    set site [lindex [dict get [vietile::kit::macro sky130_fd_sc_hd__fill_1] size] 0]
     set plans [dict create]
-    set widest 0
-    dict for {part rows} $parts {
-        set index 0
-        foreach cells $rows {
-            lassign [vietile::draw::row_plan ${part}_[incr index] $cells $counter_tap_span] plan width
-            dict lappend plans $part [list $plan $width]
-            set widest [expr {max($widest, $width)}]
+    set lefts {}
+    set left 0
+    set count 0
+    foreach stack $stacks least $widths {
+        set widest 0
+        set rows 0
+        foreach part $stack {
+            set index 0
+            foreach cells [dict get $parts $part] {
+                lassign [vietile::draw::row_plan ${part}_[incr index] $cells $counter_tap_span] plan width
+                dict lappend plans $part [list $plan $width]
+                set widest [expr {max($widest, $width)}]
+                incr rows
+            }
+        }
+        set width [expr {$widest + $site}]
+        if {$least ne ""} {
+            set width [expr {max($width, $least)}]
+        }
+        lappend lefts [list $left $width $rows]
+        incr left $width
+        set count [expr {max($count, $rows)}]
+    }
+    set row_levels [lrepeat $count {}]
+    set by_kind [lrepeat $count {}]
+    foreach stack $stacks {
+        set row 0
+        foreach part $stack {
+            foreach cells [dict get $parts $part] {
+                if {[dict exists $levels $part]} {
+                    lset row_levels $row [dict get $levels $part]
+                }
+                foreach entry $cells {
+                    set kind [lindex $entry 1]
+                    if {![dict exists $levels $kind]} continue
+                    set wanted [dict get $levels $kind]
+                    if {[lindex $by_kind $row] ni [list {} $wanted]} {
+                        error "kit rows: row $row holds cells that need the levels [lindex $by_kind $row] and $wanted"
+                    }
+                    lset by_kind $row $wanted
+                }
+                incr row
+            }
         }
     }
-    set site [lindex [dict get [vietile::kit::macro sky130_fd_sc_hd__fill_1] size] 0]
-    set width [expr {$widest + $site}]
+    set width $left
     set height [vietile::draw::row_height]
-    set count [llength [concat {*}[dict values $parts]]]
 
     # routing grid, closed to m1 on the rails
     set xs {}
@@ -45,7 +126,17 @@ proc vietile::tiler::counter {cell description} {
         lappend rails [llength $ys]
         lappend ys [expr {$row * $height}]
         if {$row < $count} {
-            foreach level $counter_levels {
+            set here [lindex $by_kind $row]
+            if {$here eq ""} {
+                set here [lindex $row_levels $row]
+            }
+            if {$here eq ""} {
+                set here $counter_levels
+            }
+            if {$row % 2} {
+                set here [lsort -integer [lmap level $here {expr {$height - $level}}]]
+            }
+            foreach level $here {
                 lappend ys [expr {$row * $height + $level}]
             }
         }
@@ -62,33 +153,53 @@ proc vietile::tiler::counter {cell description} {
         }
     }
     set shared [lmap net [dict keys $found] {
-        if {[dict size [dict get $found $net]] < 2} continue
+        if {[dict size [dict get $found $net]] < 2 && $net ni $exits} continue
         set net
     }]
+    foreach net $exits {
+        if {![dict exists $found $net]} {
+            error "kit rows: $net, which leaves the block, is no net of its cells"
+        }
+    }
 
     # every pin is reached before any net is joined
     vietile::draw::open $cell
-    set row 0
     set local [dict create]
-    dict for {part rows} $parts {
-        set index 0
-        set filled [lmap entry [dict get $plans $part] {
-            lassign $entry plan end
-            vietile::draw::fill_row ${part}_[incr index] $plan $end $width
-        }]
-        set first $row
-        if {[regexp {^slice_(\d+)$} $part -> k]} {
-            set nets [vietile::leaf::counter_slice $row $filled $k $steps $code $shared]
-        } else {
-            set nets [lmap plan $filled cells $rows {
-                set reached [vietile::draw::reach_row $row $plan $cells $shared]
-                incr row
-                set reached
+    foreach stack $stacks place $lefts {
+        lassign $place left stack_width rows
+        set row 0
+        foreach part $stack {
+            set rows [dict get $parts $part]
+            set index 0
+            set filled [lmap entry [dict get $plans $part] {
+                lassign $entry plan end
+                lmap placed [vietile::draw::fill_row ${part}_[incr index] $plan $end $stack_width] {
+                    lset placed 2 [expr {[lindex $placed 2] + $left}]
+                }
             }]
-            set row $first
+            set first $row
+            if {[llength $slices] && [regexp {^slice_(\d+)$} $part -> k]} {
+                set nets [vietile::leaf::counter_slice $row $filled $k $steps $code $shared]
+            } else {
+                set nets [lmap plan $filled cells $rows {
+                    set reached [vietile::draw::reach_row $row $plan $cells $shared]
+                    incr row
+                    set reached
+                }]
+                set row $first
+            }
+            incr row [llength $rows]
+            dict set local $part [list [lsort -unique [concat {*}$nets]] [lindex $rails $first] [lindex $rails $row]]
         }
-        incr row [llength $rows]
-        dict set local $part [list [lsort -unique [concat {*}$nets]] [lindex $rails $first] [lindex $rails $row]]
+
+        # rows of taps and fill where the stack is short
+        for {} {$row < $count} {incr row} {
+            set prefix [lindex $stack 0]_empty_$row
+            lassign [vietile::draw::row_plan $prefix {} $counter_tap_span] plan end
+            vietile::draw::place_row $row [lmap placed [vietile::draw::fill_row $prefix $plan $end $stack_width] {
+                lset placed 2 [expr {[lindex $placed 2] + $left}]
+            }]
+        }
     }
 
     # supply straps, VSS on the even rails
@@ -105,18 +216,33 @@ proc vietile::tiler::counter {cell description} {
     vietile::grid::strap VSS $last $even
     vietile::grid::strap VDD [expr {$last - 1}] $odd
 
-    # the nets that stay in a part, then the shared ones, shortest first
-    dict for {part entry} $local {
-        lassign $entry nets low high
-        if {[string match slice_* $part]} {
-            vietile::leaf::counter_slice_wire $nets $low $high
-            continue
-        }
-        foreach net $nets {
-            vietile::grid::route $net $low $high
-        }
+    # exits, kept before any net is joined
+    set means [lmap net $exits {
+        set is [lmap end [vietile::grid::terminals $net] {lindex $end 0}]
+        list $net [expr {[tcl::mathop::+ {*}$is] / double([llength $is])}]
+    }]
+    set columns [dict create]
+    set i [expr {$last - 2 - 2 * [llength $exits]}]
+    if {$i < 0} {
+        error "kit rows: [llength $exits] exits do not fit [llength $xs] columns"
+    }
+    foreach entry [lsort -real -index 1 $means] {
+        incr i 2
+        dict set columns [lindex $entry 0] $i
+        vietile::grid::exit [lindex $entry 0] $i [lindex $rails 0]
     }
 
+    # The nets that stay in a part, then the shared ones, shortest first.
+    # When a net finds no path, the routing starts again with that net
+    # first among the nets that stay in a part or among the shared ones.
+    set jobs {}
+    dict for {part entry} $local {
+        lassign $entry nets low high
+        foreach net $nets {
+            lappend jobs [list $net $low $high]
+        }
+    }
+    set locals [llength $jobs]
     set order {}
     foreach net $shared {
         set ends [vietile::grid::terminals $net]
@@ -127,7 +253,26 @@ proc vietile::tiler::counter {cell description} {
         lappend order [list $span $net]
     }
     foreach entry [lsort -integer -index 0 $order] {
-        vietile::grid::route [lindex $entry 1]
+        lappend jobs [list [lindex $entry 1] 0 end]
+    }
+    set start [vietile::grid::save]
+    set tries [expr {[llength $jobs] / 2}]
+    for {set try 0} {1} {incr try} {
+        set failed {}
+        foreach job $jobs {
+            if {[catch {vietile::grid::route {*}$job} message]} {
+                if {![string match "grid: no path joins*" $message] || $try >= $tries} {
+                    error $message $::errorInfo
+                }
+                set failed $job
+                break
+            }
+        }
+        if {![llength $failed]} break
+        vietile::grid::restore $start
+        set others [lsearch -all -inline -not -exact $jobs $failed]
+        set place [expr {[lindex $failed 2] eq "end" ? $locals : 0}]
+        set jobs [linsert $others $place $failed]
     }
     vietile::draw::paint [vietile::grid::shapes]
 
@@ -141,19 +286,8 @@ proc vietile::tiler::counter {cell description} {
     }
     dict set labels VSS [list m2 {*}[vietile::grid::pad $last [lindex $even 0]]]
     dict set labels VDD [list m2 {*}[vietile::grid::pad [expr {$last - 1}] [lindex $odd 0]]]
-    set classes [lmap net $ports {
-        lassign {input signal} class use
-        if {$net eq "CK"} {
-            set use clock
-        } elseif {$net eq "VDD"} {
-            lassign {inout power} class use
-        } elseif {$net eq "VSS"} {
-            lassign {inout ground} class use
-        } elseif {[string match $code* $net]} {
-            set class output
-        }
-        list $net $class $use
-    }]
-    vietile::draw::ports counter $labels $classes
-    dict create bounds [list 0 0 $width [expr {$count * $height}]]
+    vietile::draw::ports $cell $labels $ports
+    dict create bounds [list 0 0 $width [expr {$count * $height}]] xs $xs ys $ys rails $rails \
+        straps [list VSS [lindex $xs $last] VDD [lindex $xs $last-1]] \
+        exits [dict map {net i} $columns {list [lindex $xs $i] [lindex $ys [lindex $rails 0]]}]
 }

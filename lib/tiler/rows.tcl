@@ -15,7 +15,10 @@ namespace eval vietile::tiler {
 # the VDD rail. Every other pair is mirrored, so that neighbouring pairs
 # share a rail. Returns the bounds, the columns {net {x ..}}, the rails
 # {{net y} ..} from the bottom and the pins {net {layer x0 y0 x1 y1}}.
-proc vietile::tiler::rows {cell pairs ports} {
+# OPTIONS may name in ``top`` the nets whose columns run up to the top edge
+# of the cell, so that a cell above can reach them; the result then holds
+# edges {net x} and the y of that edge as top.
+proc vietile::tiler::rows {cell pairs ports {options {}}} {
     variable ::vietile::draw::rule
     set clearance 60
     set rail [expr {$rule(rail) / 2}]
@@ -68,7 +71,16 @@ proc vietile::tiler::rows {cell pairs ports} {
         }
     }
 
-    set columns [place_columns [wanted_columns $routed $rows $count]]
+    set top {}
+    if {[dict exists $options top]} {
+        set top [dict get $options top]
+    }
+    foreach net $top {
+        if {![dict exists $routed $net] && $net ni {VDD VSS}} {
+            error "rows: $net has no routed terminal to take to the top edge"
+        }
+    }
+    set columns [place_columns [wanted_columns $routed $rows $count $top]]
 
     # what each band reaches and forces
     set reach [dict create]
@@ -151,6 +163,7 @@ proc vietile::tiler::rows {cell pairs ports} {
     # columns
     set half [expr {$rule(via2) / 2 + $rule(via2_margin)}]
     set found [dict create]
+    set edges [dict create]
     set labels [dict create]
     set column_shapes {}
     foreach column $columns {
@@ -169,6 +182,12 @@ proc vietile::tiler::rows {cell pairs ports} {
             lappend stops [list $net $y [expr {$x - $half}] [expr {$x + $half}]]
         }
         set drawn [vietile::draw::columns $stops [dict create $net [list $x]]]
+        if {[dict exists $column edge]} {
+            lassign [lindex $drawn 0] - x0 y0 x1 y1
+            set edge_y [expr {[lindex $rail_ys end] + $rail}]
+            lset drawn 0 [vietile::draw::box m3 $x0 $y0 $x1 [expr {max($y1, $edge_y)}]]
+            dict set edges $net $x
+        }
         lappend column_shapes [list $x [lindex $drawn 0]]
         lappend shapes {*}$drawn
         dict lappend found $net $x
@@ -222,7 +241,12 @@ proc vietile::tiler::rows {cell pairs ports} {
     set pins [vietile::draw::ports rows $labels $ports]
 
     set rails [lmap net [rail_nets $count] y $rail_ys {list $net $y}]
-    dict create bounds [vietile::draw::extent $shapes] columns $found rails $rails pins $pins
+    set result [dict create bounds [vietile::draw::extent $shapes] columns $found rails $rails pins $pins]
+    if {[llength $top]} {
+        dict set result edges $edges
+        dict set result top [expr {[lindex $rail_ys end] + $rail}]
+    }
+    return $result
 }
 
 # Stack ROWS and the rails of COUNT pairs from the bottom, CLEARANCE apart,
@@ -505,8 +529,10 @@ proc vietile::tiler::row_plan {groups side {starts {}}} {
 # x} ..}} needs, in the order of placing: one for each net with terminals in
 # more than one band, one for the routed terminals of a supply net in each
 # pair, landing on the pair's rail of that net, and one joining the rails of
-# a supply net where it has more than one.
-proc vietile::tiler::wanted_columns {routed rows count} {
+# a supply net where it has more than one. The columns of the nets named in
+# TOP run on to the top edge: a net with terminals in one band gets one, and
+# of a supply net the column that joins its rails.
+proc vietile::tiler::wanted_columns {routed rows count {top {}}} {
     variable ::vietile::draw::rule
     set columns {}
     dict for {net terminals} $routed {
@@ -518,8 +544,13 @@ proc vietile::tiler::wanted_columns {routed rows count} {
             }
             continue
         }
-        if {[llength [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]] > 1} {
-            lappend columns [column_wanted $net $terminals {}]
+        if {[llength [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]] > 1 || $net in $top} {
+            set column [column_wanted $net $terminals {}]
+            if {$net in $top} {
+                dict set column high [expr {5 * $count + 1}]
+                dict set column edge 1
+            }
+            lappend columns $column
         }
     }
     set columns [lsort -command vietile::tiler::by_wanted $columns]
@@ -530,8 +561,15 @@ proc vietile::tiler::wanted_columns {routed rows count} {
     foreach net {VSS VDD} {
         set joined [lsearch -all -exact [rail_nets $count] $net]
         if {[llength $joined] > 1} {
-            lappend columns [dict create net $net wanted [dict get $ends $net] bands {} \
+            set column [dict create net $net wanted [dict get $ends $net] bands {} \
                 rails $joined low [expr {5 * [lindex $joined 0]}] high [expr {5 * [lindex $joined end]}]]
+            if {$net in $top} {
+                dict set column high [expr {5 * $count + 1}]
+                dict set column edge 1
+            }
+            lappend columns $column
+        } elseif {$net in $top} {
+            error "rows: $net has one rail, and no column to take to the top edge"
         }
     }
     return $columns
