@@ -89,11 +89,11 @@ Layout
 
 Each slice takes two rows of the kit's 2.72 µm site, the flip-flop below and its gates above, and the end logic takes the top row. Every second row is turned upside down, so that neighbouring rows share a rail. A row holds the kit's tap cell, sky130_fd_sc_hd__tapvpwrvgnd_1, at both ends and before any cell that would reach more than 13 µm from the last tap, the tap distance of the kit's own place-and-route setup, and fill cells take the rest of the row. In the gate row the pass xor is turned left for right at the far end, so that its output faces the and gate and DOWN runs along the edge of the block. In the end row the clock gate is turned left for right, so that ``gated_clock`` leaves it above the clock pins of the flip-flops.
 
-The wiring lies on a grid of nodes 0.46 µm apart in x, with three m1 levels in each row, 0.90 µm, 1.36 µm and 1.82 µm above its lower rail, and an m2 level on each rail. A pad at a node is 0.32 µm square, so pads of two nets on neighbouring nodes keep the metal spacing. The middle level runs clear of the flip-flop's own m1. Each pin is reached by an mcon inside its li1 and an m1 patch to the nearest free node, and the m1 pin of the clock gate directly. Nodes near a patch or near the first metal of a kit cell are closed to other nets. Every pin is reached before any net is routed. The nets inside a part are routed first, each inside its own rows, and then the nets shared between parts, on the cheapest path with m1 along the rows and m2 across them. The tiler stops with an error naming the net when a pin or a net finds no path. VSS and VDD run on m2 straps at the two right-hand columns, with a via to each rail of their net.
+The wiring lies on a grid of nodes 0.46 µm apart in x, with three m1 levels in each row, 0.90 µm, 1.36 µm and 1.82 µm above its lower rail, and an m2 level on each rail. A pad at a node is 0.32 µm square, so pads of two nets on neighbouring nodes keep the metal spacing. The middle level runs clear of the flip-flop's own m1. Each pin is reached by an mcon inside its li1 and an m1 patch to the nearest free node, and the m1 pin of the clock gate directly. Nodes near a patch or near the first metal of a kit cell are closed to other nets. Every pin is reached before any net is routed. The nets inside a part are routed first, each inside its own rows, and then the nets shared between parts, on the cheapest path with m1 along the rows and m2 across them. When a net finds no path, the routing starts again from the reached pins with that net first among the nets of its kind, up to half as many times as there are nets, and then the tiler stops with an error naming the net. ``counter_bias`` routes at the first attempt. The tiler also stops with an error when a pin finds no node. A pin whose li1 lies too close to other metal for the usual m1 around its mcon is reached with m1 that ends 0.03 µm beyond the mcon above and below. VSS and VDD run on m2 straps at the two right-hand columns, with a via to each rail of their net.
 
 ``counter_bias`` measures 13.34 µm by 46.24 µm in 17 rows. signoff's area figure, 641 µm², includes the wells and rails that reach past the rows. The ports are labelled on m1 at the pad of their first pin, and VDD and VSS on their straps.
 
-The tiler takes its arguments from the cell's entry in the block's parameter file.
+The rows, the grid and the routing are drawn by ``vietile::tiler::kit_rows``, which ``bias_lock`` uses too for its kit cells with other m1 levels in some rows, wider rows and nets that leave the block at its lowest rail (doc/bias_lock.rst). The tiler takes its arguments from the cell's entry in the block's parameter file.
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,7 @@ Routing
 
 A diffusion node on the row's own supply, VSS in an n row or VDD in a p row, runs straight to its rail in m1 and takes no track. Every other terminal is routed, including gates on VDD or VSS and nodes on the other supply.
 
-A net with two or more routed terminals in one band gets one m2 track there, from its leftmost to its rightmost terminal, with a via1 on each terminal's m1 strap. A net with a single terminal needs no track. Tracks whose spans do not meet share a level, and the levels fill from the row outwards. The nets that a pair's ``order`` names take the first levels of their band in the order given, so that a designer can place a quiet net between two that must not couple. A net with terminals in two or more bands gets one m3 column that joins its tracks in all of them. The column is placed as near the mean x of the net's terminals as the other columns allow, and the tracks are extended just far enough to take its via2. Columns are at least 0.63 µm apart, centre to centre, unless a whole band or rail lies between their spans, in which case they may share an x.
+A net with two or more routed terminals in one band gets one m2 track there, from its leftmost to its rightmost terminal, with a via1 on each terminal's m1 strap. A net with a single terminal needs no track. Tracks whose spans do not meet share a level, and the levels fill from the row outwards. The nets that a pair's ``order`` names take the first levels of their band in the order given, so that a designer can place a quiet net between two that must not couple. A net with terminals in two or more bands gets one m3 column that joins its tracks in all of them. The column is placed as near the mean x of the net's terminals as the other columns allow, and the tracks are extended just far enough to take its via2. Columns are at least 0.63 µm apart, centre to centre, unless a whole band or rail lies between their spans, in which case they may share an x. A column that runs on to the top edge spans every band above its own, so no other column shares its x there.
 
 Supply nets are routed pair by pair. The routed terminals of VDD or VSS in one pair share a column that lands on that pair's rail of the same net, through a via1 and an m2 pad on the rail. Where a cell has more than one rail of a net, one more column near the left end of the rows joins the VSS rails and one near the right end joins the VDD rails.
 
@@ -57,7 +57,7 @@ The ports are labelled and made in the order given, followed by VDD and VSS wher
 Interface
 ---------
 
-``vietile::tiler::rows CELL PAIRS PORTS`` draws the cell into CELL in Magic.
+``vietile::tiler::rows CELL PAIRS PORTS ?OPTIONS?`` draws the cell into CELL in Magic.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +75,8 @@ Interface
      - list from left to right of ``{name d g s b model w l}``, one finger each, with w and l in µm
    * - ``PORTS``
      - list of ``{net class use}``, class ``input``, ``output`` or ``inout``, use ``signal``, ``clock``, ``power`` or ``ground``
+   * - ``OPTIONS``
+     - dict, ``top`` the nets whose columns run on to the top edge of the cell, so that a cell above can reach them: a net gets a column there even with terminals in one band only, and for VDD or VSS it is the column that joins the net's rails
 
 An n list takes ``nfet_01v8`` and ``nfet_01v8_lvt`` with the body on VSS, and a p list takes ``pfet_01v8`` with the body on VDD. Widths start at 0.42 µm and lengths at 0.15 µm, on the 5 nm grid. Device and net names are words of letters, digits and underscores, device names are unique, and no two nets differ only in case, since the schematic is read without regard to case.
 
@@ -94,6 +96,8 @@ The result is a dict in internal units of 5 nm.
      - ``{net y}`` of each rail from the bottom
    * - ``pins``
      - for each port, its label box ``{layer x0 y0 x1 y1}``
+   * - ``edges``, ``top``
+     - with ``top`` given, the x of the column of each of its nets, and the y of the top edge, the top of the last rail
 
 Errors
 ------

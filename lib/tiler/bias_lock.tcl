@@ -20,18 +20,13 @@ namespace eval vietile::tiler {
         sky130_fd_sc_hd__dfrtp_1 {150 242 334 426}
     }
 
-    # Stacks of parts side by side, each from the bottom row up: the
-    # counter's slices with the step gates of their bits, and the counter's
-    # end with the sequencer. The rows of each part in the order of the
-    # schematic's rows, {} for a row of taps and fill, so that every row
-    # with a flip-flop with reset lies beside a gate row of the slices.
-    variable lock_stacks {
-        {slice_0 slice_1 slice_2 slice_3 slice_4 slice_5 slice_6 slice_7 end state compare phase}
-    }
-    variable lock_rows {
-        end {0} state {0 1 2} compare {0 1 2 3 4} phase {0 1 2 3}
-    }
-    variable lock_widths {4416}
+    # parts of the kit cells from the bottom row up after the slices, which
+    # come first
+    variable lock_order {end state compare phase}
+
+    # width of the kit cells' rows, with room beyond the slices for the nets
+    # that leave the block
+    variable lock_width 4416
 }
 
 # Draw the bias lock of DESCRIPTION into CELL: the kit cells of the counter
@@ -43,9 +38,7 @@ proc vietile::tiler::bias_lock {cell description} {
     variable lock_channel
     variable lock_shared
     variable lock_levels
-    variable lock_stacks
-    variable lock_widths
-    variable ::vietile::draw::rule
+    variable lock_width
     array set size $lock_channel
 
     lassign [vietile::schematic::bias_lock $description] ports devices cells
@@ -79,7 +72,7 @@ proc vietile::tiler::bias_lock {cell description} {
         list $net $class $use
     }]
     set kit [kit_rows $cell $ordered $classes [dict create \
-        exits $lock_shared levels $lock_levels stacks $lock_stacks widths $lock_widths]]
+        exits $lock_shared levels $lock_levels width $lock_width]]
     lassign [dict get $kit bounds] - - width height
 
     # channel levels below the kit cells: the VDD strap, then one track for
@@ -109,16 +102,15 @@ proc vietile::tiler::bias_lock {cell description} {
 
     set shapes {}
     set half [expr {$size(column) / 2}]
-    set via [expr {$size(via) / 2}]
-    set reach $size(margin)
     set track [expr {$size(track) / 2}]
     foreach net $lock_shared {
         lassign [dict get $exits $net] xk yk
         set xt [expr {[dict get $edges $net] + $dx}]
         set y [dict get $levels $net]
 
-        # the kit cells' side: via2 on the exit node, m3 down to the track
-        lappend shapes [vietile::draw::box m2 [expr {$xk - 32}] [expr {$yk - $via - 9}] [expr {$xk + 32}] [expr {$yk + $via + 9}]] \
+        # the kit cells' side: via2 on the exit node, whose m2 reaches past
+        # it above and below, and m3 down to the track
+        lappend shapes [vietile::draw::box m2 [expr {$xk - 32}] [expr {$yk - $size(margin)}] [expr {$xk + 32}] [expr {$yk + $size(margin)}]] \
             [vietile::draw::square via2 $xk $yk $size(via)] \
             [vietile::draw::box m3 [expr {$xk - $half}] [expr {$y - $half}] [expr {$xk + $half}] [expr {$yk + $half}]] \
             [vietile::draw::square via2 $xk $y $size(via)]
@@ -128,8 +120,8 @@ proc vietile::tiler::bias_lock {cell description} {
                 [expr {$xt + $half}] [expr {$y + $half}]] \
             [vietile::draw::square via2 $xt $y $size(via)]
 
-        lappend shapes [vietile::draw::box m2 [expr {min($xk, $xt) - $reach}] [expr {$y - $track}] \
-            [expr {max($xk, $xt) + $reach}] [expr {$y + $track}]]
+        lappend shapes [vietile::draw::box m2 [expr {min($xk, $xt) - $size(margin)}] [expr {$y - $track}] \
+            [expr {max($xk, $xt) + $size(margin)}] [expr {$y + $track}]]
     }
 
     # VDD: the kit cells' strap down to a wide m2 strap, and the rows' column
@@ -231,8 +223,7 @@ proc vietile::tiler::lock_pairs {parts} {
 # counter's end and the sequencer. Every cell of the schematic is placed
 # once.
 proc vietile::tiler::lock_kit_parts {description} {
-    variable lock_stacks
-    variable lock_rows
+    variable lock_order
     set counter [vietile::schematic::lock_counter_parts $description]
     set logic [vietile::schematic::lock_logic_parts]
     set steps [dict create]
@@ -251,19 +242,12 @@ proc vietile::tiler::lock_kit_parts {description} {
             dict set parts $part $rows
         }
     }
-    foreach part [dict keys $lock_rows] {
+    foreach part $lock_order {
         if {[dict exists $counter $part]} {
-            set rows [dict get $counter $part]
+            dict set parts $part [dict get $counter $part]
         } else {
-            set rows [dict get $logic $part]
+            dict set parts $part [dict get $logic $part]
         }
-        dict set parts $part [lmap index [dict get $lock_rows $part] {
-            if {$index eq ""} {
-                list
-            } else {
-                lindex $rows $index
-            }
-        }]
     }
     set placed [lsort [lmap entry [concat {*}[concat {*}[dict values $parts]]] {lindex $entry 0}]]
     set listed [lsort [lmap entry [lindex [vietile::schematic::bias_lock $description] 2] {lindex $entry 0}]]

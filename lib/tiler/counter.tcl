@@ -38,14 +38,11 @@ proc vietile::tiler::counter {cell description} {
 # end, and make the ports PORTS {net class use}. OPTIONS may give:
 #
 #   slices   {steps code}: the parts slice_k are counter slices of bit k
-#   stacks   lists of parts from the bottom, each stack of rows beside the
-#            one before it, and every row of one height across the stacks,
-#            with rows of tap and fill cells where a stack is short
-#   widths   the least width of each stack
+#   width    the least width of the rows
 #   levels   {key {level ..}}: the m1 levels above the lower rail of a row
 #            the right way up, for the rows of a part named as the key, or
-#            for the rows that hold a kit cell named as the key in any
-#            stack, which comes first
+#            for a row that holds a kit cell named as the key, which comes
+#            first
 #   exits    nets that also run to the m2 of a node of the lowest rail,
 #            where they can leave the block downwards, every second column
 #            left of the straps, in the order of their pins' mean x
@@ -56,64 +53,37 @@ proc vietile::tiler::counter {cell description} {
 proc vietile::tiler::kit_rows {cell parts ports {options {}}} {
     variable counter_tap_span
     variable counter_levels
-    set options [dict merge [dict create slices {} stacks [list [dict keys $parts]] widths {} \
-        levels {} exits {}] $options]
-    dict with options {}
-    lassign $slices steps code
-    if {[lsort [concat {*}$stacks]] ne [lsort [dict keys $parts]]} {
-        error "kit rows: the stacks hold [concat {*}$stacks], not every part once"
-    }
+    set options [dict merge {slices {} width 0 levels {} exits {}} $options]
+    lassign [dict get $options slices] steps code
+    set exits [dict get $options exits]
+    set levels [dict get $options levels]
 
-    # row plans, and the rows of each stack filled to its width
-    set site [lindex [dict get [vietile::kit::macro sky130_fd_sc_hd__fill_1] size] 0]
+    # row plans, and the levels of each row
     set plans [dict create]
-    set lefts {}
-    set left 0
-    set count 0
-    foreach stack $stacks least $widths {
-        set widest 0
-        set rows 0
-        foreach part $stack {
-            set index 0
-            foreach cells [dict get $parts $part] {
-                lassign [vietile::draw::row_plan ${part}_[incr index] $cells $counter_tap_span] plan width
-                dict lappend plans $part [list $plan $width]
-                set widest [expr {max($widest, $width)}]
-                incr rows
+    set widest 0
+    set row_levels {}
+    dict for {part rows} $parts {
+        set index 0
+        foreach cells $rows {
+            lassign [vietile::draw::row_plan ${part}_[incr index] $cells $counter_tap_span] plan width
+            dict lappend plans $part [list $plan $width]
+            set widest [expr {max($widest, $width)}]
+            set here $counter_levels
+            if {[dict exists $levels $part]} {
+                set here [dict get $levels $part]
             }
-        }
-        set width [expr {$widest + $site}]
-        if {$least ne ""} {
-            set width [expr {max($width, $least)}]
-        }
-        lappend lefts [list $left $width $rows]
-        incr left $width
-        set count [expr {max($count, $rows)}]
-    }
-    set row_levels [lrepeat $count {}]
-    set by_kind [lrepeat $count {}]
-    foreach stack $stacks {
-        set row 0
-        foreach part $stack {
-            foreach cells [dict get $parts $part] {
-                if {[dict exists $levels $part]} {
-                    lset row_levels $row [dict get $levels $part]
+            foreach entry $cells {
+                if {[dict exists $levels [lindex $entry 1]]} {
+                    set here [dict get $levels [lindex $entry 1]]
                 }
-                foreach entry $cells {
-                    set kind [lindex $entry 1]
-                    if {![dict exists $levels $kind]} continue
-                    set wanted [dict get $levels $kind]
-                    if {[lindex $by_kind $row] ni [list {} $wanted]} {
-                        error "kit rows: row $row holds cells that need the levels [lindex $by_kind $row] and $wanted"
-                    }
-                    lset by_kind $row $wanted
-                }
-                incr row
             }
+            lappend row_levels $here
         }
     }
-    set width $left
+    set site [lindex [dict get [vietile::kit::macro sky130_fd_sc_hd__fill_1] size] 0]
+    set width [expr {max($widest + $site, [dict get $options width])}]
     set height [vietile::draw::row_height]
+    set count [llength $row_levels]
 
     # routing grid, closed to m1 on the rails
     set xs {}
@@ -126,13 +96,7 @@ proc vietile::tiler::kit_rows {cell parts ports {options {}}} {
         lappend rails [llength $ys]
         lappend ys [expr {$row * $height}]
         if {$row < $count} {
-            set here [lindex $by_kind $row]
-            if {$here eq ""} {
-                set here [lindex $row_levels $row]
-            }
-            if {$here eq ""} {
-                set here $counter_levels
-            }
+            set here [lindex $row_levels $row]
             if {$row % 2} {
                 set here [lsort -integer [lmap level $here {expr {$height - $level}}]]
             }
@@ -164,42 +128,27 @@ proc vietile::tiler::kit_rows {cell parts ports {options {}}} {
 
     # every pin is reached before any net is joined
     vietile::draw::open $cell
+    set row 0
     set local [dict create]
-    foreach stack $stacks place $lefts {
-        lassign $place left stack_width rows
-        set row 0
-        foreach part $stack {
-            set rows [dict get $parts $part]
-            set index 0
-            set filled [lmap entry [dict get $plans $part] {
-                lassign $entry plan end
-                lmap placed [vietile::draw::fill_row ${part}_[incr index] $plan $end $stack_width] {
-                    lset placed 2 [expr {[lindex $placed 2] + $left}]
-                }
+    dict for {part rows} $parts {
+        set index 0
+        set filled [lmap entry [dict get $plans $part] {
+            lassign $entry plan end
+            vietile::draw::fill_row ${part}_[incr index] $plan $end $width
+        }]
+        set first $row
+        if {$steps ne "" && [regexp {^slice_(\d+)$} $part -> k]} {
+            set nets [vietile::leaf::counter_slice $row $filled $k $steps $code $shared]
+        } else {
+            set nets [lmap plan $filled cells $rows {
+                set reached [vietile::draw::reach_row $row $plan $cells $shared]
+                incr row
+                set reached
             }]
-            set first $row
-            if {[llength $slices] && [regexp {^slice_(\d+)$} $part -> k]} {
-                set nets [vietile::leaf::counter_slice $row $filled $k $steps $code $shared]
-            } else {
-                set nets [lmap plan $filled cells $rows {
-                    set reached [vietile::draw::reach_row $row $plan $cells $shared]
-                    incr row
-                    set reached
-                }]
-                set row $first
-            }
-            incr row [llength $rows]
-            dict set local $part [list [lsort -unique [concat {*}$nets]] [lindex $rails $first] [lindex $rails $row]]
+            set row $first
         }
-
-        # rows of taps and fill where the stack is short
-        for {} {$row < $count} {incr row} {
-            set prefix [lindex $stack 0]_empty_$row
-            lassign [vietile::draw::row_plan $prefix {} $counter_tap_span] plan end
-            vietile::draw::place_row $row [lmap placed [vietile::draw::fill_row $prefix $plan $end $stack_width] {
-                lset placed 2 [expr {[lindex $placed 2] + $left}]
-            }]
-        }
+        incr row [llength $rows]
+        dict set local $part [list [lsort -unique [concat {*}$nets]] [lindex $rails $first] [lindex $rails $row]]
     }
 
     # supply straps, VSS on the even rails

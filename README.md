@@ -68,5 +68,6 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | doc/rows.rst | the row tiler: layout of its pairs, rows and routing, its arguments and results, and its limits |
 | doc/delay_line.rst | `delay_line_dead`, `delay_line_off` and their 8-bit bias DAC: operation, pins, transfer at three corners, the DAC's steps and margins, step control, mismatch, wake-up and the planted fault |
 | doc/counter.rst | the counter slice, the counter tiler and `counter_bias`: operation, the acquisition of the bias lock, pins, layout, device count against the budget and the count bench |
+| doc/bias_lock.rst | `bias_lock`: the layout of its kit-cell rows, its replica's transistor rows and the channel that joins them |
 | doc/design_review.rst | findings of the reviews of the plan, each with its fix and the test or stage that covers it |
 | doc/controller_notes.rst | rules for the sequencer and the counters that the review findings add |
