@@ -137,7 +137,9 @@ proc vietile::grid::obstruct {box net} {
 }
 
 # Reach a pin of NET from a node. An li1 pin takes an mcon inside one of
-# its shapes and an m1 patch from the mcon to the node. Returns the node.
+# its shapes and an m1 patch from the mcon to the node. Where no patch fits,
+# the m1 ends 0.03 um beyond the mcon above and below, the least that the
+# kit allows. Returns the node.
 proc vietile::grid::access {net pin_shapes {label ""}} {
     variable owner
     variable opened
@@ -250,7 +252,8 @@ proc vietile::grid::patch_fits {net patch} {
 }
 
 # Join the terminals of NET from the bottom up, each by the cheapest path
-# from what is already joined, on the levels LOW to HIGH
+# from what is already joined, on the levels LOW to HIGH. A terminal lies
+# on m1 unless it is an exit on m2.
 proc vietile::grid::route {net {low 0} {high end}} {
     variable terminals
     variable owner

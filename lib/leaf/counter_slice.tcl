@@ -39,11 +39,3 @@ proc vietile::leaf::counter_slice {row plans k steps code shared} {
         set nets
     }
 }
-
-# join the nets of a slice between the levels LOW and HIGH of the routing
-# grid
-proc vietile::leaf::counter_slice_wire {nets low high} {
-    foreach net $nets {
-        vietile::grid::route $net $low $high
-    }
-}
