@@ -9,7 +9,7 @@ namespace eval vietile::tiler {
 
     # Nets of the transistor rows that the kit cells also use, besides the
     # supplies
-    variable lock_shared {start early late wake BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7}
+    variable lock_shared {start early middle late wake BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7}
 
     # The sequencer's rows take four m1 levels. The flip-flop with reset
     # has first metal of its own from 1.075 um to 1.985 um over most of its
@@ -205,13 +205,14 @@ proc vietile::tiler::lock_offset {exits edges x0 x1 width} {
 # extension, the three ramps from start to late, and the DAC
 proc vietile::tiler::lock_pairs {parts} {
     set ramps {}
-    foreach stage {ton extension window} {
+    foreach stage {ton extension half window} {
         foreach part {discharge trip output_first output_second} {
             lappend ramps [dict get $parts ${stage}_$part]
         }
     }
     list \
-        [dict create n [concat [dict get $parts ton_units n] [dict get $parts window_units n]]] \
+        [dict create n [concat [dict get $parts ton_units n] [dict get $parts half_units n] \
+            [dict get $parts window_units n]]] \
         [dict create n [dict get $parts extension_units n]] \
         [dict create groups $ramps] \
         [dict create groups [mirror_groups $parts]]
