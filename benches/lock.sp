@@ -46,15 +46,13 @@ binit7 INIT7 0 v = v(VDD)*v(init7_level)
 set num_threads=1
 option klu
 
-* Acquisition from 128 and tracking to 100 us. The replica's ramps need
-* trtol=1, since with the default the ton ramp ran 5 % short and the
-* compares decided wrongly. The kit cells' inner nodes hold about 1 fC,
-* and with the default chgtol of 10 fC a flip-flop of the phase counter
-* missed its edge at ff, so chgtol is 1 fC. The step is capped at 50 ns
-* between the edges.
-option reltol=1e-3 trtol=1 chgtol=1e-15
+* Acquisition from 128 and four tracking compares, to 92 us. The replica's
+* ramps need trtol=1, since with the default the ton ramp ran 5 % short and
+* the compares decided wrongly. The step is capped at 50 ns between the
+* edges.
+option reltol=1e-3 trtol=1
 let release = 2
-let cycles = 100
+let cycles = 92
 let stop = cycles*1u
 tran 10n $&stop 0 50n
 let timepoints = length(time)
@@ -109,7 +107,7 @@ if settled >= 0
     alter vinit$&bit dc = $&level
     let bit = bit + 1
   end
-  option reltol=1e-4 trtol=1 chgtol=1e-15
+  option reltol=1e-4 trtol=1
   tran 1n 5.6u 0 20n
   let high = 0.5*v(VDD)[0]
   meas tran ton_delay trig v(xdut.start) val=$&high rise=1 targ v(xdut.ton) val=$&high rise=1

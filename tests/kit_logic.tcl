@@ -10,6 +10,7 @@ set kit_logic {
     sky130_fd_sc_hd__a31o_1 {X {($A1 & $A2 & $A3) | $B1}}
     sky130_fd_sc_hd__and3b_1 {X {!$A_N & $B & $C}}
     sky130_fd_sc_hd__and4b_1 {X {!$A_N & $B & $C & $D}}
+    sky130_fd_sc_hd__or3_1 {X {$A | $B | $C}}
     sky130_fd_sc_hd__or3b_1 {X {$A | $B | !$C_N}}
     sky130_fd_sc_hd__nor3b_1 {Y {!($A | $B) & $C_N}}
     sky130_fd_sc_hd__nor4_1 {Y {!($A | $B | $C | $D)}}

@@ -16,6 +16,7 @@ set delays {
     sky130_fd_sc_hd__a31o_1 150
     sky130_fd_sc_hd__and3b_1 180
     sky130_fd_sc_hd__and4b_1 180
+    sky130_fd_sc_hd__or3_1 150
     sky130_fd_sc_hd__or3b_1 180
     sky130_fd_sc_hd__nor3b_1 180
     sky130_fd_sc_hd__nor4_1 180
@@ -600,12 +601,6 @@ proc model {init edges resets} {
                 set phase [expr {($phase + 1) % 16}]
             }
         }
-        foreach change $resets {
-            lassign $change at to
-            if {!$to && $at > ($edge - 1) * $period && $at < $edge * $period} {
-                lassign {0 0 0 0 0} phase start sampled tracking ready
-            }
-        }
         set wake [expr {!$ready || $phase in {14 15}}]
         lappend expected [list $phase $start $wake $ready $code $lock]
     }
@@ -921,12 +916,10 @@ proc cases {cells} {
         }
     }
 
-    # RST_N low while tracking
-    foreach {name fall rise target resumes} {
-        "RST_N low for three edges" 80.75 83.75 77 -
-        "RST_N falls while CLK is high" 80.25 83.75 77 -
-        "RST_N low between two edges" 80.55 80.95 20 search
-        "RST_N low between two edges, odd code" 80.55 80.95 126 tracking
+    # RST_N low while tracking, which clears the sequencer at the next edge
+    foreach {name fall rise target} {
+        "RST_N low for three edges" 80.75 83.75 77
+        "RST_N falls while CLK is high" 80.25 83.75 77
     } {
         set resets [list [lindex [rise_at 2] 0] \
             [list [expr {round($fall * $period)}] 0] [list [expr {round($rise * $period)}] 1]]
@@ -934,35 +927,31 @@ proc cases {cells} {
         lassign [check_run $run 128 $resets] problems summary
         set ready [dict get $summary ready]
         set before [lindex [dict get $run cycles] [expr {int($fall) - 1}]]
-        set during [lindex [dict get $run cycles] [expr {int($fall)}]]
-        if {[lindex $before 3] ne "1" || [lindex $during 3] ne "0"} {
-            lappend problems "READY [lindex $before 3] before RST_N fell and [lindex $during 3] after"
+        set after [lindex [dict get $run cycles] [expr {int($fall) + 1}]]
+        if {[lindex $before 3] ne "1" || [lindex $after 3] ne "0"} {
+            lappend problems "READY [lindex $before 3] before RST_N fell and [lindex $after 3] after the next edge"
         }
         if {$ready eq "" || $ready > 64 || ![inside [dict get $summary code]] || [dict get $summary moves]} {
             lappend problems "READY again after [expr {$ready eq "" ? "none" : $ready}] cycles at code [dict get $summary code]"
         }
-        set codes {}
-        foreach cycle [lrange [dict get $run cycles] [expr {int($fall) - 1}] end] {
-            if {[lindex $codes end] ne [lindex $cycle 4]} {
-                lappend codes [lindex $cycle 4]
-            }
-        }
-        set detail "READY falls at once and rises again after $ready cycles, codes [join $codes {, }]"
-        set trouble [expr {[llength $problems] ? ", [lindex $problems 0]" : ""}]
-        set code [lindex $codes 0]
-        if {$resumes eq "search"} {
-            set held [expr {![llength $problems] && $code % 2 == 0 && [llength $codes] > 1 && abs([lindex $codes 1] - $code) == ($code & -$code) / 2}]
-            finding $name $held "no edge loads INIT, so the search resumes from the held code at its lowest set bit, $detail$trouble"
-            row $name 1 1 $ready [dict get $summary moves] "search resumed"
-        } elseif {$resumes eq "tracking"} {
-            set held [expr {![llength $problems] && $code % 2 == 1 && [llength $codes] == 1}]
-            finding $name $held "no edge loads INIT and the held code is odd, so the search ends at once and the first compare tracks, $detail$trouble"
-            row $name 1 1 $ready [dict get $summary moves] "no search"
-        } else {
-            report $name [expr {![llength $problems]}] [expr {[llength $problems] ? [lindex $problems 0] : $detail}]
-            row $name 1 1 $ready [dict get $summary moves] [expr {[llength $problems] ? "FAIL" : "ok"}]
-        }
+        report $name [expr {![llength $problems]}] [expr {[llength $problems] ? [lindex $problems 0] : \
+            "READY falls at the next edge and rises again after $ready cycles"}]
+        row $name 1 1 $ready [dict get $summary moves] [expr {[llength $problems] ? "FAIL" : "ok"}]
     }
+
+    # A pulse of RST_N that no edge sees changes nothing.
+    set resets [list [lindex [rise_at 2] 0] [list [expr {round(80.55 * $period)}] 0] \
+        [list [expr {round(80.95 * $period)}] 1]]
+    set run [simulate $cells 128 77 0.036 [expr {80 + 64 + 48}] $resets]
+    lassign [check_run $run 128 $resets] problems summary
+    set fell [llength [lsearch -all -index 3 [lrange [dict get $run cycles] 79 end] 0]]
+    if {$fell} {
+        lappend problems "READY low in $fell cycles after the pulse"
+    }
+    report "RST_N low between two edges" [expr {![llength $problems]}] \
+        [expr {[llength $problems] ? [lindex $problems 0] : "no edge sees RST_N low, and the lock goes on at code [dict get $summary code]"}]
+    row "RST_N low between two edges" 1 1 [dict get $summary ready] [dict get $summary moves] \
+        [expr {[llength $problems] ? "FAIL" : "ok"}]
 }
 
 # Garbled copies of the schematic, each of which must fail the test with a

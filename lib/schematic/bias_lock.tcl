@@ -45,9 +45,20 @@ proc vietile::schematic::lock_replica_parts {description} {
     return $parts
 }
 
+# A flip-flop NAME from D to Q on CLOCK that clears at an edge while RST_N
+# is low, as two kit cells. The kit's flip-flop with an asynchronous reset,
+# dfrtp_1, missed edges in ngspice at ff at the tolerances that the lock
+# bench can afford, while dfxtp_1 behind an and gate did not.
+proc vietile::schematic::cleared_flop {name clock d q} {
+    list \
+        [list $name sky130_fd_sc_hd__dfxtp_1 [list CLK $clock D ${name}_held Q $q]] \
+        [list ${name}_clear sky130_fd_sc_hd__and2_1 [list A $d B RST_N X ${name}_held]]
+}
+
 # Kit cells of the lock's sequencer and phase detector, by part, each a
 # list of rows of {name cell {pin net ..} mirror}. Every flip-flop but the
-# two samples is cleared while RST_N is low.
+# three samples clears at an edge of CLK while RST_N is low, and the
+# compare's clock gate is open then.
 proc vietile::schematic::lock_logic_parts {} {
     set parts [dict create]
 
@@ -55,13 +66,14 @@ proc vietile::schematic::lock_logic_parts {} {
     # clock gate that is always open, so that it starts as late as the
     # gated clocks of the compare and the counter, and a phase bit can't
     # change before they have sampled it.
-    set rows [list \
-        [list \
-            [list phase_clock sky130_fd_sc_hd__dlclkp_1 {CLK CLK GATE tie_high GCLK phase_clock} 1] \
-            [list phase_0_next sky130_fd_sc_hd__inv_1 {A phase0 Y phase_next0}]]]
+    set rows [list [list \
+        [list phase_clock sky130_fd_sc_hd__dlclkp_1 {CLK CLK GATE tie_high GCLK phase_clock} 1]]]
     set carry phase0
     for {set k 0} {$k < 4} {incr k} {
-        set row [list [list phase_$k sky130_fd_sc_hd__dfrtp_1 [list CLK phase_clock D phase_next$k RESET_B RST_N Q phase$k]]]
+        set row [cleared_flop phase_$k phase_clock phase_next$k phase$k]
+        if {$k == 0} {
+            lappend row [list phase_0_next sky130_fd_sc_hd__inv_1 {A phase0 Y phase_next0}]
+        }
         if {$k > 1} {
             lappend row [list phase_${k}_carry sky130_fd_sc_hd__and2_1 [list A $carry B phase[expr {$k - 1}] X phase_carry$k]]
             set carry phase_carry$k
@@ -84,13 +96,13 @@ proc vietile::schematic::lock_logic_parts {} {
     dict set parts compare [list \
         [list \
             [list compare_clock sky130_fd_sc_hd__dlclkp_1 {CLK CLK GATE active GCLK lock_clock} 1] \
-            [list compare_active sky130_fd_sc_hd__or2_1 {A wake B zero X active}] \
+            [list compare_active sky130_fd_sc_hd__or3_1 {A wake B zero C load X active}] \
             [list compare_zero sky130_fd_sc_hd__nor4_1 {A phase3 B phase2 C phase1 D phase0 Y zero}]] \
         [list \
-            [list compare_start sky130_fd_sc_hd__dfrtp_1 {CLK lock_clock D go RESET_B RST_N Q start}] \
+            {*}[cleared_flop compare_start lock_clock go start] \
             [list compare_go sky130_fd_sc_hd__and3b_1 {A_N phase0 B phase1 C slot X go}]] \
         [list \
-            [list compare_sampled sky130_fd_sc_hd__dfrtp_1 {CLK lock_clock D start RESET_B RST_N Q sampled}] \
+            {*}[cleared_flop compare_sampled lock_clock start sampled] \
             [list compare_slot sky130_fd_sc_hd__or2_1 {A acquiring B top X slot}] \
             [list compare_top sky130_fd_sc_hd__and2_1 {A phase3 B phase2 X top}]] \
         [list \
@@ -109,11 +121,11 @@ proc vietile::schematic::lock_logic_parts {} {
     # inside its window, and READY rises.
     dict set parts state [list \
         [list \
-            [list state_search sky130_fd_sc_hd__dfrtp_1 {CLK lock_clock D search_next RESET_B RST_N Q tracking}] \
+            {*}[cleared_flop state_search lock_clock search_next tracking] \
             [list state_search_next sky130_fd_sc_hd__or2_1 {A tracking B BIAS0 X search_next}] \
             [list state_searching sky130_fd_sc_hd__inv_1 {A tracking Y searching}]] \
         [list \
-            [list state_ready sky130_fd_sc_hd__dfrtp_1 {CLK lock_clock D ready_next RESET_B RST_N Q READY}] \
+            {*}[cleared_flop state_ready lock_clock ready_next READY] \
             [list state_ready_next sky130_fd_sc_hd__or2_1 {A READY B inside X ready_next}] \
             [list state_acquiring sky130_fd_sc_hd__inv_1 {A READY Y acquiring}]] \
         [list \
