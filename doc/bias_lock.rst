@@ -53,7 +53,7 @@ The replica is a chain of four ramps on one DAC. Each ramp is started by the out
 Acquisition and tracking
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-While RST_N is low, every rising edge of CLK loads the start code, 128 on INIT0 to INIT7, into ``counter_bias``, and the sequencer's flip-flops are cleared. After RST_N rises the lock acquires. A four-bit counter numbers the CLK cycles, and a compare runs every fourth cycle, with ``start`` high on the cycles of phase 3 modulo 4. At the rising edge after the sample the counter counts, and the next compare starts two cycles later, which gives the DAC 2 µs to settle to the new code.
+While RST_N is low, every rising edge of CLK loads the start code, 128 on INIT0 to INIT7, into the counter and clears the sequencer's flip-flops, each of which takes its D through an and gate with RST_N. RST_N must therefore be low over at least one rising edge, and a pulse of RST_N between two edges changes nothing. The kit's flip-flop with an asynchronous reset, sky130_fd_sc_hd__dfrtp_1, missed edges of the phase counter in ngspice at ff at the tolerances of the lock bench, while sky130_fd_sc_hd__dfxtp_1 behind an and gate did not. After RST_N rises the lock acquires. A four-bit counter numbers the CLK cycles, and a compare runs every fourth cycle, with ``start`` high on the cycles of phase 3 modulo 4. At the rising edge after the sample the counter counts, and the next compare starts two cycles later, which gives the DAC 2 µs to settle to the new code.
 
 The acquisition is the counter's non-restoring binary search (Counters, section Acquisition of the bias lock). The step is one bit below the lowest set bit of the code, STEP6 at 128 and STEP0 at the last step, and the count is down when ``middle`` had come. After seven compares the code is odd and within one code of the code whose ``middle`` meets the sampling edge. From then on a compare counts by one code and only when the replica lies outside its window, down when ``late`` had come and up when ``early`` had not. READY rises at the first compare that finds ``early`` come and ``late`` not, and from then on a compare runs only on the cycles of phase 15, one every 16 cycles. Since the window is wider than a step, some code lies inside it and the settled code holds still. The lock's DAC is on from RST_N's release until READY and afterwards from phase 14 to the end of each compare, and the compare's flip-flops then take their clock only from phase 14 to phase 1.
 
@@ -127,22 +127,22 @@ Registers
      - Kit cell
      - Contents
    * - ``phase0`` to ``phase3``
-     - dfrtp_1
-     - the CLK cycle modulo 16, cleared by RST_N
+     - dfxtp_1
+     - the CLK cycle modulo 16
    * - ``start``
-     - dfrtp_1
+     - dfxtp_1
      - high for the cycle of a compare
    * - ``sampled``
-     - dfrtp_1
+     - dfxtp_1
      - high for the cycle after a compare, in which the counter may count
    * - ``early_sample``, ``middle_sample``, ``late_sample``
      - dfxtp_1
      - the replica's edges at the edge that ends ``start``
    * - ``tracking``
-     - dfrtp_1
+     - dfxtp_1
      - high once the code is odd, after the search's last step
    * - READY
-     - dfrtp_1
+     - dfxtp_1
      - high once a compare found the replica inside the window
    * - BIAS0 to BIAS7
      - sdfxtp_1

@@ -21,7 +21,6 @@ set delays {
     sky130_fd_sc_hd__nor3b_1 180
     sky130_fd_sc_hd__nor4_1 180
     sky130_fd_sc_hd__conb_1 1
-    sky130_fd_sc_hd__dfrtp_1 350
     sky130_fd_sc_hd__dfxtp_1 350
     sky130_fd_sc_hd__sdfxtp_1 400
     sky130_fd_sc_hd__dlclkp_1 200
@@ -32,10 +31,9 @@ set reset_delays {early 200 middle 300 late 400}
 
 # A ramp started by a lock_clock edge is sampled by the next one, so the
 # replica has one period less the clock-to-output delay of compare_start.
-set available [expr {$period - [dict get $delays sky130_fd_sc_hd__dfrtp_1]}]
+set available [expr {$period - [dict get $delays sky130_fd_sc_hd__dfxtp_1]}]
 
 set sequential {
-    sky130_fd_sc_hd__dfrtp_1 {clock CLK data {D RESET_B} output Q}
     sky130_fd_sc_hd__dfxtp_1 {clock CLK data D output Q}
     sky130_fd_sc_hd__sdfxtp_1 {clock CLK data {D SCD SCE} output Q}
     sky130_fd_sc_hd__dlclkp_1 {clock CLK data GATE output GCLK}
@@ -292,7 +290,7 @@ proc evaluate {index now} {
     lassign $cell_outputs($index) output - delay
     set clock $value($cell_pins($index,CLK))
     set edge [rose $cell_pins($index,CLK)]
-    if {$edge && !($kind eq "sky130_fd_sc_hd__dfrtp_1" && $value($cell_pins($index,RESET_B)) eq "0")} {
+    if {$edge} {
         set last_edge($index) $now
         foreach net [lrange $cell_inputs($index) 1 end] {
             if {$net ni $replica_outputs && $now - $changed_at($net) < $setup} {
@@ -309,8 +307,6 @@ proc evaluate {index now} {
         }
         set held $latch($index)
         set level [expr {$clock eq "0" || $held eq "0" ? 0 : ($clock eq "1" && $held eq "1" ? 1 : "x")}]
-    } elseif {$kind eq "sky130_fd_sc_hd__dfrtp_1" && $value($cell_pins($index,RESET_B)) ne "1"} {
-        set level [expr {$value($cell_pins($index,RESET_B)) eq "0" || ($projected($output) eq "0" && !$edge) ? 0 : "x"}]
     } elseif {$edge} {
         set level $value($cell_pins($index,D))
         if {$kind eq "sky130_fd_sc_hd__sdfxtp_1"} {

@@ -11,13 +11,9 @@ namespace eval vietile::tiler {
     # supplies
     variable lock_shared {start early middle late wake BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7}
 
-    # The sequencer's rows take four m1 levels. The flip-flop with reset
-    # has first metal of its own from 1.075 um to 1.985 um over most of its
-    # width, and D under it, so a row that holds one takes its lowest level
-    # at 0.75 um, where a wire runs along the m1 of RESET_B.
+    # The sequencer's rows take four m1 levels.
     variable lock_levels {
         end {180 272 364} state {112 204 296 388} compare {112 204 296 388} phase {112 204 296 388}
-        sky130_fd_sc_hd__dfrtp_1 {150 242 334 426}
     }
 
     # parts of the kit cells from the bottom row up after the slices, which
