@@ -19,40 +19,34 @@ cbias6 BIAS6 0 5f
 cbias7 BIAS7 0 5f
 
 * CLK at 1 MHz rises at 1 us and every 1 us after. Its edges are sharp,
-* since with 2 ns edges and the loose tolerances of the long run below the
-* phase counter's flip-flops toggled wrongly in ngspice.
+* since with 2 ns edges and the tolerances of the long run below a phase
+* counter of reset flip-flops toggled wrongly in ngspice.
 vck CLK 0 pulse(0 {vdd} 999.9n 0.2n 0.2n 499.8n 1u)
 vrst_n RST_N 0 pwl(0 0 2.2u 0 2.2002u {vdd})
 
-* start code, a level of 0 or 1 for each bit, scaled to VDD
-vinit0 init0_level 0 0
-vinit1 init1_level 0 0
-vinit2 init2_level 0 0
-vinit3 init3_level 0 0
-vinit4 init4_level 0 0
-vinit5 init5_level 0 0
-vinit6 init6_level 0 0
-vinit7 init7_level 0 1
-binit0 INIT0 0 v = v(VDD)*v(init0_level)
-binit1 INIT1 0 v = v(VDD)*v(init1_level)
-binit2 INIT2 0 v = v(VDD)*v(init2_level)
-binit3 INIT3 0 v = v(VDD)*v(init3_level)
-binit4 INIT4 0 v = v(VDD)*v(init4_level)
-binit5 INIT5 0 v = v(VDD)*v(init5_level)
-binit6 INIT6 0 v = v(VDD)*v(init6_level)
-binit7 INIT7 0 v = v(VDD)*v(init7_level)
+* Start code 128. The start code is driven by plain sources, since with
+* behavioural sources that follow VDD 20 us of the long run took over three
+* times as long.
+vinit0 INIT0 0 0
+vinit1 INIT1 0 0
+vinit2 INIT2 0 0
+vinit3 INIT3 0 0
+vinit4 INIT4 0 0
+vinit5 INIT5 0 0
+vinit6 INIT6 0 0
+vinit7 INIT7 0 {vdd}
 
 .control
 set num_threads=1
 option klu
 
-* Acquisition from 128 and four tracking compares, to 92 us. The replica's
+* Acquisition from 128 and four tracking compares, to 100 us. The replica's
 * ramps need trtol=1, since with the default the ton ramp ran 5 % short and
 * the compares decided wrongly. The step is capped at 50 ns between the
 * edges.
 option reltol=1e-3 trtol=1
 let release = 2
-let cycles = 92
+let cycles = 100
 let stop = cycles*1u
 tran 10n $&stop 0 50n
 let timepoints = length(time)
@@ -103,7 +97,7 @@ set settled_code = "$&settled"
 if settled >= 0
   let bit = 0
   while bit < 8
-    let level = floor(settled/2^bit) - 2*floor(settled/2^(bit + 1))
+    let level = v(VDD)[0]*(floor(settled/2^bit) - 2*floor(settled/2^(bit + 1)))
     alter vinit$&bit dc = $&level
     let bit = bit + 1
   end

@@ -18,7 +18,7 @@ JOBS = int(os.environ.get("JOBS", "3"))
 MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
           "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
           "corners/tt.spice"]
-RESULT = re.compile(r"^match (\S+) (\S+)$", re.M)
+RESULT = re.compile(r"^match (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", re.M)
 
 
 # The replica is the transistor part of bias_lock, cut out of its schematic
@@ -65,7 +65,11 @@ option reltol=1e-4 trtol=1
 tran 1n 2.6u 0 20n
 meas tran line trig v(IN) val=0.75 rise=1 targ v(OUT) val=0.75 rise=1
 meas tran copy trig v(IN) val=0.75 rise=1 targ v(replica_ton) val=0.75 rise=1
-echo match $&line $&copy
+meas tran line_vbn find v(xton.vbn) at=2.1u
+meas tran copy_vbn find v(xreplica.vbn) at=2.1u
+meas tran line_trip find v(xton.ramp) when v(xton.trip)=0.75 rise=1
+meas tran copy_trip find v(xreplica.ton_ramp) when v(xreplica.ton_trip)=0.75 rise=1
+echo match $&line $&copy $&line_vbn $&copy_vbn $&line_trip $&copy_trip
 .endc
 .end
 """
@@ -78,7 +82,7 @@ def run(seed, folder):
     found = RESULT.search(result.stdout)
     if not found:
         raise SystemExit(f"ton_match: seed {seed} printed no delays")
-    return seed, float(found.group(1)), float(found.group(2))
+    return (seed, *map(float, found.groups()))
 
 
 def main():
@@ -90,14 +94,19 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         rows = sorted(pool.map(lambda seed: run(seed, folder), SEEDS))
     ratios = []
-    print("seed  ton_line (ns)  replica (ns)  ratio - 1 (%)")
-    for seed, line, copy in rows:
+    vbns = []
+    trips = []
+    print("seed  ton_line (ns)  replica (ns)  ratio - 1 (%)  VBN difference (mV)  ramp span ratio - 1 (%)")
+    for seed, line, copy, line_vbn, copy_vbn, line_trip, copy_trip in rows:
         ratios.append(line / copy - 1)
-        print(f"{seed:4d}  {1e9 * line:13.2f}  {1e9 * copy:12.2f}  {100 * ratios[-1]:13.2f}")
-    mean = statistics.mean(ratios)
-    sigma = statistics.stdev(ratios)
-    print(f"BIAS {CODE}, {len(ratios)} seeds: mean {100 * mean:.2f} %, sigma {100 * sigma:.2f} %, "
-          f"least {100 * min(ratios):.2f} %, greatest {100 * max(ratios):.2f} %")
+        vbns.append(line_vbn - copy_vbn)
+        trips.append((1.5 - line_trip) / (1.5 - copy_trip) - 1)
+        print(f"{seed:4d}  {1e9 * line:13.2f}  {1e9 * copy:12.2f}  {100 * ratios[-1]:13.2f}  "
+              f"{1e3 * vbns[-1]:19.2f}  {100 * trips[-1]:23.2f}")
+    print(f"BIAS {CODE}, {len(ratios)} seeds: delay ratio mean {100 * statistics.mean(ratios):.2f} %, "
+          f"sigma {100 * statistics.stdev(ratios):.2f} %, least {100 * min(ratios):.2f} %, "
+          f"greatest {100 * max(ratios):.2f} %; VBN difference sigma {1e3 * statistics.stdev(vbns):.2f} mV; "
+          f"ramp span ratio sigma {100 * statistics.stdev(trips):.2f} %")
 
 
 if __name__ == "__main__":

@@ -21,13 +21,13 @@ def written(name, text):
     return log
 
 
-# Cycles 1 to 91 of a lock that holds 59 from cycle 37 on, with a compare
+# Cycles 1 to 99 of a lock that holds 59 from cycle 37 on, with a compare
 # every 16 cycles afterwards, as the deck prints them.
-def cycles(codes=None, ready_from=37, starts=(41, 57, 73, 89)):
+def cycles(codes=None, ready_from=37, starts=(49, 65, 81, 97)):
     codes = codes or {}
     lines = []
     code = 128
-    for cycle in range(1, 92):
+    for cycle in range(1, 100):
         code = codes.get(cycle, code if cycle < ready_from else 59)
         if cycle < 3:
             code = 128
@@ -36,7 +36,7 @@ def cycles(codes=None, ready_from=37, starts=(41, 57, 73, 89)):
 
 
 def log(lines=None, ton=(59, 299.1), release=2):
-    text = [f"lock_release {release}", "lock_cycles_run 92", "lock_timepoints 9000"]
+    text = [f"lock_release {release}", "lock_cycles_run 100", "lock_timepoints 9000"]
     text += cycles() if lines is None else lines
     text += [f"lock_ton {ton[0]} {ton[1]}", "lock_fine_timepoints 800"]
     return "\n".join(text) + "\n"
@@ -72,9 +72,9 @@ expect("settled lock", run(written("settled", log())),
 expect("error just inside +3 %", run(written("high", log(ton=(59, 308.99)))), {"lock_error_pct": 2.997})
 expect("error just past +3 %", run(written("past", log(ton=(59, 309.01)))), {"lock_error_pct": 3.003})
 expect("error just past -3 %", run(written("low", log(ton=(59, 290.99)))), {"lock_error_pct": -3.003})
-moved = cycles({cycle: 60 for cycle in range(42, 58)})
+moved = cycles({cycle: 60 for cycle in range(50, 66)})
 expect("one move and back", run(written("moved", log(moved))), {"lock_changes": 2, "lock_code": 59})
-late = cycles({cycle: 58 for cycle in range(37, 58)})
+late = cycles({cycle: 58 for cycle in range(37, 66)})
 expect("a late move up", run(written("late", log(late))), {"lock_changes": 1, "lock_code": 59})
 expect("late release", run(written("release", log(release=3))), {"lock_cycles": 34})
 forms = log().replace("lock_cycle 50 59 1 0", "lock_cycle 50.0 5.9e+01 1 0")
@@ -97,7 +97,7 @@ refuse("garbled line", run(written("garbled", log().replace("lock_cycle 40 59", 
        "does not parse")
 refuse("code between the levels", run(written("mixed", log(cycles({70: -1}))), ), "reads no code")
 refuse("READY never rises", run(written("never", log(cycles(ready_from=200)))), "READY never rises")
-refuse("too few compares", run(written("few", log(cycles(starts=(41, 57, 73))))), "3 tracking compares")
+refuse("too few compares", run(written("few", log(cycles(starts=(49, 65, 81))))), "3 tracking compares")
 refuse("fine run at another code", run(written("other", log(ton=(57, 300.0)))), "not the settled 59")
 refuse("no delay", run(written("zero", log(ton=(59, 0.0)))), "is not a delay")
 dropped_ready = log().replace("lock_cycle 60 59 1 0", "lock_cycle 60 59 0 0")
