@@ -151,17 +151,75 @@ Registers
 Devices
 ~~~~~~~
 
-DEVICE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Part
+     - Devices
+     - Contents
+   * - replica ramps
+     - 56
+     - the TON ramp, the extension and the two halves of the window, each with its sink of two 0.84/4.8 µm nfets, start switch, reset pfet, trip inverter and two output inverters
+   * - bias DAC
+     - 105
+     - ``ton_mirror``, the delay lines' DAC with eight VBN diode fingers
+   * - counter
+     - 538
+     - the slices and end logic of ``counter_bias`` (Counters, section Devices)
+   * - phase counter
+     - 184
+     - a clock gate, four flip-flops with their and gates and the next-state logic
+   * - compare
+     - 228
+     - the compare's clock gate, ``start`` and ``sampled``, the three samples, the decodes of ``go`` and ``wake`` and the count logic
+   * - state
+     - 90
+     - ``tracking`` and READY with their logic, the tie cell
+   * - step decode
+     - 98
+     - the chain of the lowest set bit and the step inputs
+
+The cell has 1,299 devices, 161 transistors of its own and 1,138 inside 99 kit cells, from ``make`` on revision REVISION_BUILD. vietile architecture, section Budgets, gives the TON line, the bias lock and the mirror DAC 450 devices, with the counter counted among the counters. Without the counter the two cells hold 880 devices, 430 over that budget. The sequencer of 600 devices is most of it, and its eleven flip-flops with their and gates take 330. The budget's line holds one DAC, and these cells hold two.
 
 Matching
 --------
 
-MATCH_TEXT
+The TON line and the replica are the same circuit from one description, ``ton_ramp`` and ``ton_mirror``, each with its own DAC on the shared BIAS code, so the lock takes out the replica's error but not the difference between the two cells. ``make ton-match`` (study/ton_match.py) runs the schematic of ``ton_line`` and the transistor part of ``bias_lock``, cut out of its schematic, from one edge at BIAS 57 with 20 mismatch seeds at tt. It prints for each seed the two delays, the difference of the two cells' VBN 100 ns into the ramp, and the ratio of the two ramps' spans from VDD to the ramp voltage at which the trip inverter turns. The figures are from that run on revision REVISION_MATCH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure over 20 seeds
+     - Mean
+     - Sigma
+   * - TON line against the replica
+     - −0.91 %
+     - 5.55 %
+   * - VBN, TON line less replica
+     -
+     - 4.66 mV
+   * - ramp span ratio, from the trip inverters
+     -
+     - 1.40 %
+
+The delays differed by −11.20 % to +10.29 %. Most of the difference comes from the two DACs' reference currents, seen as VBN, and the trip inverters of 0.42/0.5 µm devices add about 1.4 %. Against the delay lines' DAC the large units, diode and sinks of ``ton_mirror`` leave the reference, two units of 1.68/2.0 µm, as the largest term.
+
+After the lock TON therefore lies within the lock's own error of 300 ns, with a further spread of about 5.6 % sigma from chip to chip, about ±17 % at three sigma. IPK and the charge of a pulse move with it, inside the range of 14 mA to 32 mA that VIN and L already span (vietile architecture, section Plan values). A TON line and a replica on one DAC would leave only the ramps' part of the spread. That needs the two ramps in one cell, which the present split into ``ton_line`` and ``bias_lock``, each with a DAC of its own, does not give.
 
 Lock bench
 ----------
 
-LOCK_TEXT
+The ``lock`` bench runs the extracted ``bias_lock`` from reset. CLK runs at 1 MHz with 0.2 ns edges, RST_N rises at 2.2 µs after two rising edges that load 128, and BIAS0 to BIAS7 and READY carry 5 fF each. The long run goes on to 100 µs, through the acquisition and four tracking compares, at a relative tolerance of 1e-3 with trtol=1 and a step cap of 50 ns. It reads the code, READY and ``start`` 50 ns before every rising edge. A second run starts from the settled code with a relative tolerance of 1e-4 and a 20 ns cap and measures the replica's TON delay, from ``start`` to ``ton`` at VDD/2, at its first compare. The post step, benches/lock.py, gives the cycles from the release of RST_N to READY, the code changes after READY, the settled code and the TON error against 300 ns. It refuses a log in which READY never rises or falls again, in which fewer than four compares follow READY, in which a code reads between the levels, or whose second run used another code. ``tests/lock_test.py`` checks it on made-up logs, with cases just inside and just past ±3 %.
+
+The own rows ``lock_error`` (within ±3 %), ``lock_settled`` (no change) and ``lock_acquisition`` (at most 64 cycles) hold the bench's figures at tt, ss and ff. The figures are from the sign-off run on revision REV_SIGNOFF.
+
+LOCK_TABLE
+
+After the sign-off run, ``make test`` runs ``tests/lock_compare.py``, which simulates the extracted ``ton_line`` at the BIAS code on which the lock settled at tt and compares its delay with the replica's from the bench. They must agree within 5 %, which catches a factor of 2 and a measurement on the wrong edge. In the run on revision REV_SIGNOFF the TON line took COMPARE_LINE ns at BIAS 63 against COMPARE_COPY ns for the replica.
+
+A TON line and a replica that match exactly would settle where the window's middle meets the CLK period, and the error would be the chain's own ratio error, −0.1 % at tt, −0.5 % at ss and +0.2 % at ff in the schematic, plus up to one code. The search's last step leaves the middle within one code of the sampling edge, and tracking stops at the first code inside the window, so the settled delay can lie anywhere within the window's half width, about 2 %, of 300 ns.
 
 Crossings
 ---------
@@ -171,9 +229,46 @@ CROSSING_TEXT
 Layout
 ------
 
-LAYOUT_TEXT
+The cell has two blocks, one above the other. The kit cells of the counter and the sequencer stand in rows from y = 0 upwards, drawn into ``bias_lock`` itself. The transistor rows of the replica and its DAC stand below them as the subcell ``bias_lock_replica``. A channel between the two blocks joins the nets that they share: ``start``, ``early``, ``middle``, ``late``, ``wake``, BIAS0 to BIAS7, VDD and VSS. The tiler is lib/tiler/bias_lock.tcl, and it takes the cell's entry of the block's parameter file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Contents
+   * - kit cells
+     - 31 rows of the kit's 2.72 µm site, 22.08 µm wide and 84.32 µm high. From the bottom: the eight counter slices, two rows each, with the step gates of bit k at the end of the gate row of slice k; then the counter's end row, the three rows of the state, the six rows of the compare and the five rows of the phase counter, in the order of the schematic's parts
+   * - channel
+     - 9.1 µm high. One m2 track for each of the 13 shared signal nets, a VDD strap above the tracks and two VSS straps
+   * - replica
+     - ``bias_lock_replica``, 165.345 µm wide and 33.6 µm high, four pairs of rows of the row tiler (doc/rows.rst). From the bottom: the capacitor units of the TON ramp and of the two halves of the window, those of the extension, the four ramps with their discharge, trip inverter and two output inverters as groups, and the DAC in the common-centroid order of ``ton_line``
+
+The step gates of bit k, ``step_lower_k`` and ``step_k``, or ``step_0`` and ``step_track`` for bit 0, sit at the end of the gate row of slice k, so that STEP_k, BIAS_k and the chain of the lowest set bit stay within a few rows. The kit's tap cell stands at both ends of every row and wherever a cell would reach more than 13 µm from the last tap, as in the counter tiler. The rows, their grid and their routing are the counter tiler's, ``vietile::tiler::kit_rows`` (doc/counter.rst), with three changes.
+
+- The rows are 22.08 µm wide, 4.6 µm more than the widest row, so that the nets that leave the block find room beyond the slices.
+- The m1 levels differ from row to row. The slices and the end keep the counter's levels at 0.90 µm, 1.36 µm and 1.82 µm above the lower rail. The sequencer's rows take four levels, at 0.56 µm, 1.02 µm, 1.48 µm and 1.94 µm. sky130_fd_sc_hd__dfrtp_1 has first metal of its own from 1.075 µm to 1.985 µm over most of its width, with D under it, so a row that holds one takes its levels at 0.75 µm, 1.21 µm, 1.67 µm and 2.13 µm. The lowest of them reaches D, and its wire runs along the m1 of RESET_B. Rows that are turned upside down take their levels mirrored.
+- The 13 shared signal nets also run to exits on the lowest rail, the m2 of every second node left of the supply straps, in the order of the mean x of their pins. The grid keeps the m2 of an exit for its net before any net is routed.
+
+The routing of the kit cells starts again once, with the net that found no path first.
+
+The channel lies between the top edge of the replica and the lowest rail of the kit cells. Each shared signal net leaves the kit cells through a via2 on its exit and runs down on m3 to its own m2 track, 0.28 µm wide at a pitch of 0.50 µm, along the track to a via2 on its column from the replica, and down that column into the replica's rows. The row tiler takes the columns of these nets, and the column that joins the replica's VDD rails, on to its top edge, and keeps every other column 0.63 µm away from them. The kit cells stand where no such column comes within 0.73 µm of an exit, at the x that makes the tracks shortest, which is over the right end of the replica, above the DAC's switches. The tracks are stacked in the order of their exits. The kit cells' VDD strap runs on down into the channel to an m2 strap 0.60 µm wide above the tracks, which meets the replica's VDD column. VSS runs from the replica's top rail, a substrate tap, to the lowest rail of the kit cells on two m1 straps 2.0 µm wide at the ends of the kit rows. The channel has no m1 but these straps.
+
+The ports are labelled on metal in the top cell, the signals on m1 at the pad of their first kit pin and VDD and VSS on m2 on their straps. ``start``, ``early``, ``middle``, ``late``, ``wake``, DOWN, ``sampled`` and the other nets of the kit cells are labelled the same way, and ``ton`` and VBN on m3 on their columns in the replica, repeated in the top cell, so that a bench can probe each of them by name in the extracted netlist.
+
+``make`` on revision a211fb5 gives ``bias_lock`` 1,179 devices, 151 transistors in the replica's rows and 1,028 inside 86 kit cells, in 165.345 µm by 120.620 µm. signoff's area figure is 19,998 µm². ``signoff run signoff/buck.toml --only drc,lvs,pex,lef`` passes it.
 
 Limits
 ------
 
-LIMITS_TEXT
+- The TON line and the replica each have a DAC of their own, so TON spreads from chip to chip with a sigma of about 5.6 % after the lock (section Matching, design review finding V1).
+- The TON line, the lock and their DACs hold 880 devices against the 450 of their budget line, and the lock bench takes about 5 minutes a corner against the 4 core-minutes that the lock and count benches have at three corners (design review findings U4 and V2).
+- The search leaves ``middle`` within one code of the sampling edge. Where a code is larger than half the window, below about code 23, the settled code can put ``early`` or ``late`` within a few tens of ps of the sampling edge. ``tests/lock_logic.tcl`` lists the smallest margins over all targets.
+- An odd start code skips the search and tracks at one code every fourth cycle, so from a code more than about 15 codes off READY comes later than 64 cycles.
+- RST_N must be low over at least one rising edge of CLK. A shorter pulse changes nothing.
+- The lock's DAC wakes one cycle before each tracking compare. Its wake time with the larger VBN diode is not measured on its own. The tracking compares of the lock bench include it at tt, ss and ff.
+- The setup and hold margins of the sequencer's kit cells are not timed. ``tests/lock_logic.tcl`` uses round delays.
+- The lock bench has not been run with mismatch, and a far start and a long tracking run are left for ``make settle``.
+- The kit cells stand over the right end of the replica only, so the cell's bounds leave about 128 µm by 84 µm above the capacitor rows and the ramps empty. Kit rows in two stacks side by side did not route with the grid router.
+- The grid router routes each net once and starts again only with another order, without rip-up. Another placement of the kit cells may not route.
+- In two arrangements of the sequencer's rows a tap cell stood under the edge between two kit cells of the neighbouring row, and Magic's GDS output drew nsdm there that broke nsdm.1. In the cell as drawn the inverter of the phase counter's first bit shares a row with that bit's flip-flop, which moves the tap, and DRC is the check of any new arrangement.

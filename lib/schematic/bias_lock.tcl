@@ -3,10 +3,10 @@ namespace eval vietile::schematic {}
 # The replica of the TON line as four ramps in a chain, each started by the
 # output of the one before: the TON ramp itself from ``start`` to ``ton``,
 # the extension to ``early``, and the window in two halves to ``middle``
-# and ``late``. All three draw
-# their current from one DAC, which the lock's EN, ``wake``, turns on. Each
-# ramp's capacitors are rows of fixed units, {count unit} in the ramp's
-# ``capacitors`` list. Returns the parts as rows {n DEVICES p DEVICES}.
+# and ``late``. All four draw their current from one DAC, which the lock's
+# EN, ``wake``, turns on. Each ramp's capacitors are rows of fixed units,
+# {count unit} in the ramp's ``capacitors`` list. Returns the parts as rows
+# {n DEVICES p DEVICES}.
 proc vietile::schematic::lock_replica_parts {description} {
     set ramp [size $description ramp]
     set parts [dict create]
