@@ -6,9 +6,9 @@ TON line and bias lock
 TON line
 --------
 
-``ton_line`` is a ramp line like ``delay_line_off`` without a code. A rising edge at IN releases the ramp node from VDD, and a starving nfet on VBN discharges it into four nfet_01v8_lvt capacitor units of 5.0/4.0 µm, whose plates sit at VSS, until the trip inverter turns and two inverters take the edge to OUT. IN low resets the line. A traversal costs about 250 timepoints. The delay is fixed, with no trim code. The lock holds the replica, the same circuit, to 300 ns at every corner, and what is left between the TON line and the replica is the random mismatch of the two cells (section Matching), which a trim code could only take out with a measurement of each chip that nothing in ``buck`` makes.
+``ton_line`` is a ramp line like ``delay_line_off`` without a code. A rising edge at IN releases the ramp node from VDD, and a starving nfet on VBN discharges it into four nfet_01v8_lvt capacitor units of 5.0/4.0 µm, whose plates sit at VSS, until the trip inverter turns and two inverters take the edge to OUT. IN low resets the line. A run of the ``ton`` bench, one traversal after the DAC has settled, takes about 250 timepoints. The delay is fixed, with no trim code. The lock holds the replica, the same circuit, to 300 ns at every corner, and what is left between the TON line and the replica is the random mismatch of the two cells (section Matching), which a trim code could only take out with a measurement of each chip that nothing in ``buck`` makes.
 
-The DAC is the 8-bit bias DAC of the delay lines (Delay lines, section Bias DAC), with pfet units of 1.68/2.0 µm in place of 0.84/1.0 µm and a VBN diode of eight nfets of 0.84/4.8 µm. The sink is two of the same nfets, so the ramp draws a quarter of the DAC's current. With the delay lines' diode of 0.84/0.3 µm and sink of 0.42/0.7 µm, the ramp currents of two cells at one code differed by 21 % (one sigma, 16 mismatch seeds at tt), and with these by 5 %.
+The DAC is the 8-bit bias DAC of the delay lines (Delay lines, section Bias DAC), with pfet units of 1.68/2.0 µm in place of 0.84/1.0 µm and a VBN diode of eight nfets of 0.84/4.8 µm. The sink is two of the same nfets, so the ramp draws a quarter of the DAC's current. The turn-off line's settled code spreads by about ±30 % of the current with mismatch, mostly from its sink of 0.42/0.7 µm against the VBN diode of 0.84/0.3 µm (Delay lines, section Mismatch), so the TON line takes long devices in strong inversion for both.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +36,36 @@ The DAC is the 8-bit bias DAC of the delay lines (Delay lines, section Bias DAC)
      - ground
      - controller ground and substrate
 
-The cell has 119 devices, 21 in the ramp and 98 in the DAC, and measures 165.3 µm by 32.5 µm, set by the reference row of the DAC with its larger units, from ``make`` on revision REVISION_BUILD. The ``ton`` bench searches the BIAS code whose delay lies nearest 300 ns on the extracted cell, with 5 fF on OUT, and prints the delay there, the delay at the next code and the step between them. The row ``bias_step_ton`` holds that step to at most 3 %. The figures are from the sign-off run on revision REVISION_SIGNOFF.
+The cell has 119 devices, 14 in the ramp and 105 in the DAC, and measures 165.3 µm by 32.5 µm, set by the reference row of the DAC with its larger units, from ``make`` on revision 44c274f. The ``ton`` bench searches the BIAS code whose delay lies nearest 300 ns on the extracted cell, with 5 fF on OUT, and prints the delay there, the delay at the next code and the step between them. The row ``bias_step_ton`` holds that step to at most 3 %. The figures are from the sign-off run on revision 44c274f.
 
-TON_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - BIAS code nearest 300 ns
+     - 63
+     - 122
+     - 24
+   * - delay at that code (ns)
+     - 298.89
+     - 300.47
+     - 297.80
+   * - delay at the next code (ns)
+     - 295.87
+     - 298.74
+     - 292.93
+   * - step to the next code (%)
+     - 1.01
+     - 0.58
+     - 1.63
+   * - timepoints of the run
+     - 250
+     - 245
+     - 258
 
 Bias lock
 ---------
@@ -55,7 +82,7 @@ Acquisition and tracking
 
 While RST_N is low, every rising edge of CLK loads the start code, 128 on INIT0 to INIT7, into the counter and clears the sequencer's flip-flops, each of which takes its D through an and gate with RST_N. RST_N must therefore be low over at least one rising edge, and a pulse of RST_N between two edges changes nothing. The kit's flip-flop with an asynchronous reset, sky130_fd_sc_hd__dfrtp_1, missed edges of the phase counter in ngspice at ff at the tolerances of the lock bench, while sky130_fd_sc_hd__dfxtp_1 behind an and gate did not. After RST_N rises the lock acquires. A four-bit counter numbers the CLK cycles, and a compare runs every fourth cycle, with ``start`` high on the cycles of phase 3 modulo 4. At the rising edge after the sample the counter counts, and the next compare starts two cycles later, which gives the DAC 2 µs to settle to the new code.
 
-The acquisition is the counter's non-restoring binary search (Counters, section Acquisition of the bias lock). The step is one bit below the lowest set bit of the code, STEP6 at 128 and STEP0 at the last step, and the count is down when ``middle`` had come. After seven compares the code is odd and within one code of the code whose ``middle`` meets the sampling edge. From then on a compare counts by one code and only when the replica lies outside its window, down when ``late`` had come and up when ``early`` had not. READY rises at the first compare that finds ``early`` come and ``late`` not, and from then on a compare runs only on the cycles of phase 15, one every 16 cycles. Since the window is wider than a step, some code lies inside it and the settled code holds still. The lock's DAC is on from RST_N's release until READY and afterwards from phase 14 to the end of each compare, and the compare's flip-flops then take their clock only from phase 14 to phase 1.
+The acquisition is the counter's non-restoring binary search (Counters, section Acquisition of the bias lock). The step is one bit below the lowest set bit of the code, STEP6 at 128 and STEP0 at the last step, and the count is down when ``middle`` had come. After seven compares the code is odd and within one code of the code whose ``middle`` meets the sampling edge. From then on a compare counts by one code and only when the replica lies outside its window, down when ``late`` had come and up when ``early`` had not. READY rises at the first compare that finds ``early`` come and ``late`` not, and from then on a compare runs only on the cycles of phase 15, one every 16 cycles. Since the window is wider than a step, some code lies inside it and the settled code holds still. The lock's DAC is on while READY is low, during the reset too, and afterwards from phase 14 to the end of each compare, and the compare's flip-flops then take their clock only from phase 14 to phase 1.
 
 READY rises 33 cycles after the release of RST_N when the search ends inside the window and four cycles later for each compare after it, within the 64 cycles of vietile architecture, section Start-up. During the acquisition both switches of ``buck`` stay off, and the start-up of the converter waits for READY.
 
@@ -180,12 +207,12 @@ Devices
      - 98
      - the chain of the lowest set bit and the step inputs
 
-The cell has 1,299 devices, 161 transistors of its own and 1,138 inside 99 kit cells, from ``make`` on revision REVISION_BUILD. vietile architecture, section Budgets, gives the TON line, the bias lock and the mirror DAC 450 devices, with the counter counted among the counters. Without the counter the two cells hold 880 devices, 430 over that budget. The sequencer of 600 devices is most of it, and its eleven flip-flops with their and gates take 330. The budget's line holds one DAC, and these cells hold two.
+The cell has 1,299 devices, 161 transistors of its own and 1,138 inside 99 kit cells, from ``make`` on revision 44c274f. vietile architecture, section Budgets, gives the TON line, the bias lock and the mirror DAC 450 devices, with the counter counted among the counters. Without the counter the two cells hold 880 devices, 430 over that budget. The sequencer of 600 devices is most of it, and its eleven flip-flops with their and gates take 330. The budget's line holds one DAC, and these cells hold two.
 
 Matching
 --------
 
-The TON line and the replica are the same circuit from one description, ``ton_ramp`` and ``ton_mirror``, each with its own DAC on the shared BIAS code, so the lock takes out the replica's error but not the difference between the two cells. ``make ton-match`` (study/ton_match.py) runs the schematic of ``ton_line`` and the transistor part of ``bias_lock``, cut out of its schematic, from one edge at BIAS 57 with 20 mismatch seeds at tt. It prints for each seed the two delays, the difference of the two cells' VBN 100 ns into the ramp, and the ratio of the two ramps' spans from VDD to the ramp voltage at which the trip inverter turns. The figures are from that run on revision REVISION_MATCH.
+The TON line and the replica are the same circuit from one description, ``ton_ramp`` and ``ton_mirror``, each with its own DAC on the shared BIAS code, so the lock takes out the replica's error but not the difference between the two cells. ``make ton-match`` (study/ton_match.py) runs the schematic of ``ton_line`` and the transistor part of ``bias_lock``, cut out of its schematic, from one edge at BIAS 57 with 20 mismatch seeds at tt. It prints for each seed the two delays, the difference of the two cells' VBN 100 ns into the ramp, and the ratio of the two ramps' spans from VDD to the ramp voltage at which the trip inverter turns. The figures are from that run on revision 44c274f.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +231,7 @@ The TON line and the replica are the same circuit from one description, ``ton_ra
      -
      - 1.40 %
 
-The delays differed by −11.20 % to +10.29 %. Most of the difference comes from the two DACs' reference currents, seen as VBN, and the trip inverters of 0.42/0.5 µm devices add about 1.4 %. Against the delay lines' DAC the large units, diode and sinks of ``ton_mirror`` leave the reference, two units of 1.68/2.0 µm, as the largest term.
+The delays differed by −11.20 % to +10.29 %. Most of the difference comes from the two DACs' reference currents, seen as VBN, and the trip inverters of 0.42/0.5 µm devices add about 1.4 %.
 
 After the lock TON therefore lies within the lock's own error of 300 ns, with a further spread of about 5.6 % sigma from chip to chip, about ±17 % at three sigma. IPK and the charge of a pulse move with it, inside the range of 14 mA to 32 mA that VIN and L already span (vietile architecture, section Plan values). A TON line and a replica on one DAC would leave only the ramps' part of the spread. That needs the two ramps in one cell, which the present split into ``ton_line`` and ``bias_lock``, each with a DAC of its own, does not give.
 
@@ -213,18 +240,100 @@ Lock bench
 
 The ``lock`` bench runs the extracted ``bias_lock`` from reset. CLK runs at 1 MHz with 0.2 ns edges, RST_N rises at 2.2 µs after two rising edges that load 128, and BIAS0 to BIAS7 and READY carry 5 fF each. The long run goes on to 100 µs, through the acquisition and four tracking compares, at a relative tolerance of 1e-3 with trtol=1 and a step cap of 50 ns. It reads the code, READY and ``start`` 50 ns before every rising edge. A second run starts from the settled code with a relative tolerance of 1e-4 and a 20 ns cap and measures the replica's TON delay, from ``start`` to ``ton`` at VDD/2, at its first compare. The post step, benches/lock.py, gives the cycles from the release of RST_N to READY, the code changes after READY, the settled code and the TON error against 300 ns. It refuses a log in which READY never rises or falls again, in which fewer than four compares follow READY, in which a code reads between the levels, or whose second run used another code. ``tests/lock_test.py`` checks it on made-up logs, with cases just inside and just past ±3 %.
 
-The own rows ``lock_error`` (within ±3 %), ``lock_settled`` (no change) and ``lock_acquisition`` (at most 64 cycles) hold the bench's figures at tt, ss and ff. The figures are from the sign-off run on revision REV_SIGNOFF.
+The own rows ``lock_error`` (within ±3 %), ``lock_settled`` (no change) and ``lock_acquisition`` (at most 64 cycles) hold the bench's figures at tt, ss and ff. The figures are from the sign-off run on revision 44c274f.
 
-LOCK_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
-After the sign-off run, ``make test`` runs ``tests/lock_compare.py``, which simulates the extracted ``ton_line`` at the BIAS code on which the lock settled at tt and compares its delay with the replica's from the bench. They must agree within 5 %, which catches a factor of 2 and a measurement on the wrong edge. In the run on revision REV_SIGNOFF the TON line took COMPARE_LINE ns at BIAS 63 against COMPARE_COPY ns for the replica.
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - settled BIAS code
+     - 63
+     - 121
+     - 23
+   * - replica's TON delay (ns)
+     - 299.37
+     - 303.16
+     - 303.78
+   * - lock_error_pct
+     - −0.21
+     - +1.05
+     - +1.26
+   * - cycles from RST_N to READY
+     - 33
+     - 33
+     - 33
+   * - code changes over 4 tracking compares
+     - 0
+     - 0
+     - 0
+   * - timepoints, long run and second run
+     - 10,672 and 1,362
+     - 10,597 and 1,216
+     - 10,579 and 1,308
+   * - bench time on eight shared cores (s)
+     - 344
+     - 339
+     - 375
+
+After the sign-off run, ``make test`` runs ``tests/lock_compare.py``, which simulates the extracted ``ton_line`` at the BIAS code on which the lock settled at tt and compares its delay with the replica's from the bench. They must agree within 5 %, which catches a factor of 2 and a measurement on the wrong edge. In the run on revision 44c274f the TON line took 298.89 ns at BIAS 63 against 299.37 ns for the replica.
 
 A TON line and a replica that match exactly would settle where the window's middle meets the CLK period, and the error would be the chain's own ratio error, −0.1 % at tt, −0.5 % at ss and +0.2 % at ff in the schematic, plus up to one code. The search's last step leaves the middle within one code of the sampling edge, and tracking stops at the first code inside the window, so the settled delay can lie anywhere within the window's half width, about 2 %, of 300 ns.
 
 Crossings
 ---------
 
-CROSSING_TEXT
+``make crossings`` ran both cells' benches on the extracted cells at the four crossings of vietile architecture, section Corners, on revision 44c274f (doc/crossings.rst). Every run passed its rows. The crossings of the passives against the transistors gave the same figures as ss and ff, as for the other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - ss, 1.35 V, −40 °C
+     - ff, 1.35 V, 85 °C
+     - ss, 1.35 V, 85 °C, low R and C
+     - ff, 1.65 V, −40 °C, high R and C
+   * - ``ton`` BIAS code nearest 300 ns
+     - 180
+     - 78
+     - 122
+     - 24
+   * - ``ton`` step to the next code (%)
+     - 0.41
+     - 0.83
+     - 0.58
+     - 1.63
+   * - ``lock`` settled BIAS code
+     - 181
+     - 77
+     - 121
+     - 23
+   * - ``lock`` replica's TON delay (ns)
+     - 300.72
+     - 302.74
+     - 303.16
+     - 303.78
+   * - lock_error_pct
+     - +0.24
+     - +0.92
+     - +1.05
+     - +1.26
+   * - cycles to READY
+     - 33
+     - 33
+     - 33
+     - 33
+   * - code changes after READY
+     - 0
+     - 0
+     - 0
+     - 0
+
+The settled codes span 23 at ff to 181 at slow and cold, 55 to 213 LSB of current, a ratio of 3.9, inside the DAC's 255 codes with 74 codes to spare at the top.
 
 Layout
 ------
@@ -256,13 +365,13 @@ The channel lies between the top edge of the replica and the lowest rail of the 
 
 The ports are labelled on metal in the top cell, the signals on m1 at the pad of their first kit pin and VDD and VSS on m2 on their straps. ``start``, ``early``, ``middle``, ``late``, ``wake``, DOWN, ``sampled`` and the other nets of the kit cells are labelled the same way, and ``ton`` and VBN on m3 on their columns in the replica, repeated in the top cell, so that a bench can probe each of them by name in the extracted netlist.
 
-``make`` on revision a211fb5 gives ``bias_lock`` 1,179 devices, 151 transistors in the replica's rows and 1,028 inside 86 kit cells, in 165.345 µm by 120.620 µm. signoff's area figure is 19,998 µm². ``signoff run signoff/buck.toml --only drc,lvs,pex,lef`` passes it.
+``make`` on revision 44c274f gives ``bias_lock`` 1,299 devices, 161 transistors in the replica's rows and 1,138 inside 99 kit cells, in 165.345 µm by 126.975 µm. signoff's area figure is 21,048 µm², and the sign-off run on that revision passes its DRC, LVS and LEF.
 
 Limits
 ------
 
 - The TON line and the replica each have a DAC of their own, so TON spreads from chip to chip with a sigma of about 5.6 % after the lock (section Matching, design review finding V1).
-- The TON line, the lock and their DACs hold 880 devices against the 450 of their budget line, and the lock bench takes about 5 minutes a corner against the 4 core-minutes that the lock and count benches have at three corners (design review findings U4 and V2).
+- The TON line, the lock and their DACs hold 880 devices against the 450 of their budget line, and the lock bench takes about 6 minutes a corner on eight shared cores against the 4 core-minutes that the lock and count benches have at three corners (design review findings U4 and V2).
 - The search leaves ``middle`` within one code of the sampling edge. Where a code is larger than half the window, below about code 23, the settled code can put ``early`` or ``late`` within a few tens of ps of the sampling edge. ``tests/lock_logic.tcl`` lists the smallest margins over all targets.
 - An odd start code skips the search and tracks at one code every fourth cycle, so from a code more than about 15 codes off READY comes later than 64 cycles.
 - RST_N must be low over at least one rising edge of CLK. A shorter pulse changes nothing.

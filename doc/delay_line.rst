@@ -368,7 +368,7 @@ The crossings with R and C against the transistors give the figures of ss and ff
 Limits
 ~~~~~~
 
-- At slow and cold the search ends at the top of the bias DAC, BIAS 255, with a coarse step of 416.5 ps, so the line has no margin in current there. The bias lock will set the code from the TON line, which needs far less current at that crossing, so with the lock the coarse step there will be longer still (design review finding T1).
+- At slow and cold the search ends at the top of the bias DAC, BIAS 255, with a coarse step of 416.5 ps, so the line has no margin in current there. The bias lock sets the code from the TON line, BIAS 181 at that crossing in ``make crossings`` on revision 44c274f, so with the lock the line gets less current there and its coarse step is longer still (design review finding T1).
 - The delay at code 0 is 2.7 ns to 3.5 ns, most of it the ramp, which must stay above the output threshold until the later edge. The dead-time loop needs 0.5 ns to 1.4 ns, so stage 4 has to start the line that much earlier in the PMOS turn-off path or delay the PMOS gate by a copy of it.
 - The sign-off bench runs without mismatch, and with mismatch no sample of ``make monte-carlo`` holds ±0.5 LSB (section Mismatch).
 - The boundary DNL depends on the coupling between the even and odd paths in the layout, which the row tiler does not control beyond placement and band order.
@@ -730,7 +730,7 @@ The LSB follows the reference current, which spreads 3.7:1 from slow and cold to
      - 255
      - 0.33 %
 
-The codes span 10 to 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current. At the top the dead-time line's search at slow and cold reaches code 255 with a coarse step of 416.5 ps, 4 % above its target, so that line has no margin there. Its units run close to their unstarved delay at that crossing (design review finding T1). With its pedestal an 8-bit DAC whose step stays within 3 % at ff spans about 9:1 in current, and the two lines' searches already need about 7:1 from the turn-off line at ff to the dead-time line at slow and cold. The bias lock will set one code from the TON line, which is built like the turn-off line and spans 10 to 125, so its margin at the top is far larger. The mismatch of the DAC alone moves the settled code by about ±10 % of the current, inside the margin at the bottom. The mismatch of the whole turn-off line moves it by about ±30 % at tt (section Mismatch), mostly from the sink against the VBN diode, which at ff would take the code below 0. The TON line of the lock therefore needs a sink and a diode that match better than the turn-off line's.
+The codes span 10 to 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current. At the top the dead-time line's search at slow and cold reaches code 255 with a coarse step of 416.5 ps, 4 % above its target, so that line has no margin there. Its units run close to their unstarved delay at that crossing (design review finding T1). With its pedestal an 8-bit DAC whose step stays within 3 % at ff spans about 9:1 in current, and the two lines' searches already need about 7:1 from the turn-off line at ff to the dead-time line at slow and cold. The bias lock sets one code from the TON line, which settles at BIAS 23 at ff to 181 at slow and cold in the sign-off run and ``make crossings`` on revision 44c274f (TON line and bias lock, section Crossings), so its margin at the top is larger. The mismatch of the DAC alone moves the settled code by about ±10 % of the current, inside the margin at the bottom. The mismatch of the whole turn-off line moves it by about ±30 % at tt (section Mismatch), mostly from the sink against the VBN diode, which at ff would take the code below 0. The TON line and its replica therefore take a DAC with long diode and sink devices, which leaves a spread of 5.6 % sigma between the two cells (TON line and bias lock, section Matching).
 
 With mismatch the DAC is not monotonic. Of the 20 samples of ``make dac`` only 3 are monotonic. The largest DNL ranges from 0.31 to 3.71 LSB and the smallest from −4.91 to −0.24 LSB, nearly all at the steps from code 63, 127 and 191, where 16 or 8 coarse units hand over to the rest. The LSB spreads from 86.9 to 106.0 nA and the pedestal from 29.4 to 36.6 LSB. The pfet unit of 0.84/1.0 µm has a current spread of 9.9 % between a diode and its copy at tt, from an ngspice run of 80 such pairs with the kit's mismatch models. The step from code 127 to 128, where 16 units take over from 15 units and the fine part, carries the spread of 32 units. A unit of 0.84/2.0 µm halves that spread but doubles the gate area on the reference node and with it the wake-up time, which is 394 ns at ss now. The lock therefore has to take a step of up to about 5 LSB around a major transition, 3 % of the current at the codes where it can fall, and its dead band has to be wider than half of that step.
 

@@ -129,12 +129,12 @@ Before ``comparator_vx``, the delay lines and the bias lock were built, a furthe
      - A bang-bang bias lock that changes its code every 16 cycles moves the dead time at each change by the code step times the VX fall time plus the line's delay. At ff a 2 % step gives 25 ps, which adds 53 mV to the 104 mV budget. A 6-bit DAC gives 210 mV to 261 mV at ff.
      - Blocks vx_on at ff.
      - The lock has a dead band of about ±1 %, so that its settled code holds still, and the VX budget carries the code step times the fall time and line delay for the DAC width that is chosen.
-     - Stage 3. Both delay lines have an 8-bit bias DAC. At ff the turn-off line's search settles at BIAS 10, where one code moves the DAC's current by 2.33 % and the line's LSB by 1.71 %, and the dead-time line's at BIAS 19 (Delay lines, section Bias DAC). With mismatch the DAC's major transitions move by up to about 5 LSB, so the dead band has to cover a step of up to 3 % of the current. ``bias_lock`` compares its replica with a window of 3.7 % to 4.3 % of the CLK period in schematic runs over the corners and crossings, so some code always lies inside it, and tracks only when the replica lies outside (TON line and bias lock, section Acquisition and tracking). In the sign-off run on revision REV_SIGNOFF the ``lock`` bench settled at BIAS 63 at tt, 121 at ss and 23 at ff with no code change over four tracking compares, and the row ``lock_settled`` holds that. ``tests/lock_logic.tcl`` finds no change in eight tracking compares after READY at any target from code 1 to 254 with a behavioural replica, and a window narrower than a step toggling as this finding says.
+     - Stage 3. Both delay lines have an 8-bit bias DAC. At ff the turn-off line's search settles at BIAS 10, where one code moves the DAC's current by 2.33 % and the line's LSB by 1.71 %, and the dead-time line's at BIAS 19 (Delay lines, section Bias DAC). With mismatch the DAC's major transitions move by up to about 5 LSB, so the dead band has to cover a step of up to 3 % of the current. ``bias_lock`` compares its replica with a window of 3.7 % to 4.3 % of the CLK period in schematic runs over the corners and crossings, so some code always lies inside it, and tracks only when the replica lies outside (TON line and bias lock, section Acquisition and tracking). In the sign-off run on revision 44c274f the ``lock`` bench settled at BIAS 63 at tt, 121 at ss and 23 at ff with no code change over four tracking compares, and the row ``lock_settled`` holds that. ``tests/lock_logic.tcl`` finds no change in eight tracking compares after READY at any target from code 1 to 254 with a behavioural replica, and a window narrower than a step toggling as this finding says.
    * - T4
      - A turn-off line of 128 codes from 170 ns to 424 ns, as S3 asks, needs about 38,000 timepoints a corner at a 1 ns step cap, 240 s on 450 devices or 12 core-minutes at three corners, and as much again if ``skipped_delay_unit`` is planted in that line. CI then takes 62 to 75 minutes, and the lock bench was in no budget.
      - Blocks CI.
      - ``skipped_delay_unit`` is planted in the dead-time line, whose rerun is short. The transfer benches are budgeted from the sum of the code delays, the device count and the measured time per device and timepoint, and the lock bench has its own budget row.
-     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 155 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision bbc2aa5 on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 13.9 core-minutes of wall time, against 16, and the count bench of ``counter_bias`` at three corners 1.4 core-minutes, against the 4 of the lock and counter benches. CI prints the time of every sign-off item and of every bench, the latter from its run folder. The ``lock`` bench is not within its budget: 100 µs of the extracted ``bias_lock``, 1,299 devices, took about 9,800 timepoints and 5 minutes a corner at the tolerances that keep its compares right, LOCK_CORE_MIN core-minutes at three corners in the sign-off run on revision REV_SIGNOFF, and with the count bench it passes the 4 core-minutes of its row (finding V2).
+     - Stage 3. ``skipped_delay_unit`` is planted in the dead-time line. The turn-off line is a ramp whose traversal costs at most 155 timepoints, and both transfer benches set their codes without expanding the netlist again. In the sign-off run on revision bbc2aa5 on eight shared cores the transfers of both lines at three corners, the dead-time line's cold rows and the rerun of ``skipped_delay_unit`` took 13.9 core-minutes of wall time, against 16, and the count bench of ``counter_bias`` at three corners 1.4 core-minutes, against the 4 of the lock and counter benches. CI prints the time of every sign-off item and of every bench, the latter from its run folder. The ``lock`` bench is not within its budget: 100 µs of the extracted ``bias_lock``, 1,299 devices, took about 10,600 timepoints and a second run of about 1,300 at the tolerances that keep its compares right, 17.6 core-minutes at three corners in the sign-off run on revision 44c274f on eight shared cores, and with the count bench it passes the 4 core-minutes of its row (finding V2).
    * - T5
      - Without a step cap, 100 starved pairs of 1.1 ns each came out 6 % short, 103.6 ns against 110.1 ns at a 10 ps cap, and a 100 ps cap cost 1,511 timepoints, about 14 a unit. With tapped chains for TON and the turn-off delay, about 560 ns of edges are in flight in every pulse, at some 5,600 timepoints a pulse, so the plan's 7,000 timepoints a corner hold barely one pulse. A 351 ns delay from a starved nfet discharging a 1.6 pF MOS capacitor into an inverter came within 0.02 % of its 10 ps capped run at the default step control.
      - Blocks CI through the transient.
@@ -159,7 +159,7 @@ Before the bias lock, the power stage and the power path were built, one more re
      - The settled bias current spans 4:1 from ff to ss, so a DAC whose step stays within 3 % needs about 8 bits, and a lock that walks one code a compare cannot acquire within the 64-cycle start-up window. A lock bench that waits for such a walk, one compare every 16 cycles, needs about 1,150 cycles, 13 core-minutes a corner.
      - Blocks the start-up and the lock bench's CI budget.
      - The lock acquires by successive approximation, one compare a bit, and then tracks by one code with a dead band wider than half a step. The lock bench in CI runs the acquisition from reset and a few tracking compares, and ``make settle`` runs a far start.
-     - Stage 3. Both delay lines have an 8-bit bias DAC with a pedestal of 32 LSB, whose step is at most 3 % of its current at every code from 1 at tt, ss and ff and from 8 at ss, 1.35 V and −40 °C (``make dac`` on revision d337852). The searches of the transfer benches settle at BIAS 10 to 255, where the step is 0.37 % to 2.33 %, and the row ``bias_step_off`` holds the change of the turn-off line's LSB at its settled code to 3 % in every sign-off run, 0.53 % to 1.71 % on revision bbc2aa5 (Delay lines, section Bias DAC). ``counter_bias`` counts at one bit with STEP0 to STEP7 from the start code 128 and cannot wrap during the acquisition (Counters, section Acquisition of the bias lock). ``count_bias`` runs one acquisition against a fixed target without a wrong cycle at tt, ss and ff on revision 84e1405 and in the sign-off run on revision cd8cb8c. ``bias_lock`` acquires by that search from 128 against its replica and raises READY 33 CLK cycles after the release of RST_N at tt, ss and ff in the sign-off run on revision REV_SIGNOFF, against 64, which the row ``lock_acquisition`` holds. The bench runs the acquisition from reset and four tracking compares. A far start stays for ``make settle``.
+     - Stage 3. Both delay lines have an 8-bit bias DAC with a pedestal of 32 LSB, whose step is at most 3 % of its current at every code from 1 at tt, ss and ff and from 8 at ss, 1.35 V and −40 °C (``make dac`` on revision d337852). The searches of the transfer benches settle at BIAS 10 to 255, where the step is 0.37 % to 2.33 %, and the row ``bias_step_off`` holds the change of the turn-off line's LSB at its settled code to 3 % in every sign-off run, 0.53 % to 1.71 % on revision bbc2aa5 (Delay lines, section Bias DAC). ``counter_bias`` counts at one bit with STEP0 to STEP7 from the start code 128 and cannot wrap during the acquisition (Counters, section Acquisition of the bias lock). ``count_bias`` runs one acquisition against a fixed target without a wrong cycle at tt, ss and ff on revision 84e1405 and in the sign-off run on revision cd8cb8c. ``bias_lock`` acquires by that search from 128 against its replica and raises READY 33 CLK cycles after the release of RST_N at tt, ss and ff in the sign-off run on revision 44c274f, against 64, which the row ``lock_acquisition`` holds. The bench runs the acquisition from reset and four tracking compares. A far start stays for ``make settle``.
    * - U4
      - With the kit's cell sizes (dfxtp_1 24 devices, dfrtp_1 28, dfbbp_1 40, mux2_1 12) the 11-bit start-up limit alone takes 330 devices, the three counters about 1,300, the dead-time line with its replica about 434 and the switch fingers about 265, some 3,650 in all against 3,000. The transient then takes about 470 s a corner.
      - Blocks the CI budget.
@@ -186,7 +186,7 @@ Two findings came from building and running the TON line and the bias lock. Thei
      - Fix
      - Covered by
    * - V1
-     - The TON line and the lock's replica are the same circuit, but each cell has a DAC of its own, and the lock corrects only the replica. At one BIAS code the TON line's delay differed from the replica's with a sigma of 5.55 % over 20 mismatch seeds at tt, from −11.20 % to +10.29 %, mostly from the two DACs' reference currents (VBN differed with a sigma of 4.66 mV), in ``make ton-match`` on revision REV_MATCH. TON and IPK then spread by about ±17 % at three sigma from chip to chip.
+     - The TON line and the lock's replica are the same circuit, but each cell has a DAC of its own, and the lock corrects only the replica. At one BIAS code the TON line's delay differed from the replica's with a sigma of 5.55 % over 20 mismatch seeds at tt, from −11.20 % to +10.29 %, mostly from the two DACs' reference currents (VBN differed with a sigma of 4.66 mV), in ``make ton-match`` on revision 44c274f. TON and IPK then spread by about ±17 % at three sigma from chip to chip.
      - Moves IPK and the charge of a pulse, inside the range that VIN and L already span.
      - Run the TON ramp and the replica from one DAC, which needs the two ramps in one cell. Until then the spread is recorded and the VX and IL budgets take IPK over its whole range.
      - Open. ``make ton-match`` prints the spread. The transient of stage 6 runs at the nominal TON.
@@ -194,4 +194,4 @@ Two findings came from building and running the TON line and the bias lock. Thei
      - The lock bench runs 100 CLK cycles of 1,299 devices with four ramps in flight at each compare. In ngspice runs of the schematic at the default tolerances its TON ramp ran 5 % short and the compares decided wrongly, and a phase counter of sky130_fd_sc_hd__dfrtp_1 flip-flops missed an edge at ff at the default charge tolerance of 10 fC. At 3 fC it held, with 13,000 to 14,000 timepoints a corner. With behavioural sources for the start code 20 µs of the extracted run took over three times as long as with plain sources.
      - Blocks the 4 core-minutes of the lock and count benches.
      - The sequencer's flip-flops are sky130_fd_sc_hd__dfxtp_1 that clear through an and gate, the bench sets trtol=1, caps the step at 50 ns and drives the start code from plain sources, and the replica's delay at the settled code comes from a second short run at tight tolerances.
-     - Not met. The bench takes about 9,800 timepoints and 5 minutes a corner on the extracted cell, LOCK_CORE_MIN core-minutes at three corners in the sign-off run on revision REV_SIGNOFF, against 4 for the lock and count benches together.
+     - Not met. The bench takes about 10,600 and 1,300 timepoints on the extracted cell, 17.6 core-minutes at three corners in the sign-off run on revision 44c274f on eight shared cores, against 4 for the lock and count benches together.
