@@ -54,19 +54,7 @@ proc vietile::tiler::bias_lock {cell description} {
 
     # kit cells, in CELL from y = 0 up
     set ordered [lock_kit_parts $description]
-    set classes [lmap net $ports {
-        lassign {input signal} class use
-        if {$net eq "CLK"} {
-            set use clock
-        } elseif {$net eq "VDD"} {
-            lassign {inout power} class use
-        } elseif {$net eq "VSS"} {
-            lassign {inout ground} class use
-        } elseif {[string match $code* $net] || $net eq "READY"} {
-            set class output
-        }
-        list $net $class $use
-    }]
+    set classes [kit_port_classes $ports CLK [list $code* READY]]
     set kit [kit_rows $cell $ordered $classes [dict create \
         exits $lock_shared levels $lock_levels width $lock_width]]
     lassign [dict get $kit bounds] - - width height

@@ -15,19 +15,7 @@ proc vietile::tiler::counter {cell description} {
     lassign [vietile::schematic::counter_options $description] bits steps code
     set parts [vietile::schematic::counter_parts $description]
     set ports [vietile::schematic::counter_ports $description]
-    set classes [lmap net $ports {
-        lassign {input signal} class use
-        if {$net eq "CK"} {
-            set use clock
-        } elseif {$net eq "VDD"} {
-            lassign {inout power} class use
-        } elseif {$net eq "VSS"} {
-            lassign {inout ground} class use
-        } elseif {[string match $code* $net]} {
-            set class output
-        }
-        list $net $class $use
-    }]
+    set classes [kit_port_classes $ports CK [list $code*]]
     set drawn [kit_rows $cell $parts $classes [dict create slices [list $steps $code]]]
     dict create bounds [dict get $drawn bounds]
 }
@@ -239,4 +227,25 @@ proc vietile::tiler::kit_rows {cell parts ports {options {}}} {
     dict create bounds [list 0 0 $width [expr {$count * $height}]] xs $xs ys $ys rails $rails \
         straps [list VSS [lindex $xs $last] VDD [lindex $xs $last-1]] \
         exits [dict map {net i} $columns {list [lindex $xs $i] [lindex $ys [lindex $rails 0]]}]
+}
+
+# PORTS as {net class use}: CLOCK a clock input, the nets that match one of
+# the patterns OUTPUTS outputs, VDD and VSS the supplies, the rest inputs
+proc vietile::tiler::kit_port_classes {ports clock outputs} {
+    lmap net $ports {
+        lassign {input signal} class use
+        if {$net eq $clock} {
+            set use clock
+        } elseif {$net eq "VDD"} {
+            lassign {inout power} class use
+        } elseif {$net eq "VSS"} {
+            lassign {inout ground} class use
+        } elseif {[llength [lmap pattern $outputs {
+            if {![string match $pattern $net]} continue
+            set pattern
+        }]]} {
+            set class output
+        }
+        list $net $class $use
+    }
 }
