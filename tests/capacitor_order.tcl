@@ -85,6 +85,17 @@ foreach device $devices {
 judge "delay_line_off array" [vietile::tiler::capacitor_rows $devices [dict get $description end_units]] \
     $counts [dict get $description end_units]
 
+# arrays of fixed units alone, as the TON line's, in both counts
+foreach count {4 5} {
+    set devices [units [list fixed $count]]
+    lassign [vietile::tiler::capacitor_rows $devices 0] first second
+    set placed [lsort [lmap device [concat $first $second] {lindex $device 0}]]
+    set whole [expr {$placed eq [lsort [lmap device $devices {lindex $device 0}]]}]
+    set even [expr {[llength $first] - [llength $second] == $count % 2}]
+    report "$count fixed units alone" [expr {$whole && $even}] \
+        "[llength $first] and [llength $second] units in the two rows, each unit once: $whole"
+}
+
 # inputs the array can't take
 foreach {name devices ends} [list \
     "fixed units not 4k + 3" [units {0 1 1 2 fixed 5}] 1 \
