@@ -22,6 +22,15 @@ def run_script(script, *arguments, folder=None):
                           capture_output=True, text=True, timeout=60)
 
 
+def log_writer(folder):
+    """A function that writes TEXT to FOLDER/NAME.log and returns the path"""
+    def written(name, text):
+        log = folder / f"{name}.log"
+        log.write_text(text)
+        return log
+    return written
+
+
 def printed(result, pattern):
     """The figures {name: text} that RESULT printed in lines of PATTERN, and what was wrong with its run"""
     found = {}

@@ -4,7 +4,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from checks import check, finish, printed, run_script
+from checks import check, finish, log_writer, printed, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "count.py"
@@ -17,11 +17,7 @@ scratch = Path(tempfile.mkdtemp(prefix="count_test."))
 def run(*arguments, folder=None):
     return run_script(SCRIPT, *arguments, folder=folder)
 
-
-def written(name, text):
-    log = scratch / f"{name}.log"
-    log.write_text(text)
-    return log
+written = log_writer(scratch)
 
 
 def log(pairs, cycles=None):

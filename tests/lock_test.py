@@ -2,7 +2,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from checks import check, finish, printed, run_script
+from checks import check, finish, log_writer, printed, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "lock.py"
@@ -14,11 +14,7 @@ scratch = Path(tempfile.mkdtemp(prefix="lock_test."))
 def run(*arguments, folder=None):
     return run_script(SCRIPT, *arguments, folder=folder)
 
-
-def written(name, text):
-    log = scratch / f"{name}.log"
-    log.write_text(text)
-    return log
+written = log_writer(scratch)
 
 
 # Cycles 1 to 99 of a lock that holds 59 from cycle 37 on, with a compare

@@ -3,7 +3,7 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from checks import check, finish, printed, run_script
+from checks import check, finish, log_writer, printed, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "transfer.py"
@@ -20,11 +20,7 @@ def run(*arguments, folder=None):
 def case(name):
     return CASES / f"{name}.txt"
 
-
-def written(name, text):
-    log = scratch / f"{name}.log"
-    log.write_text(text)
-    return log
+written = log_writer(scratch)
 
 
 def lines(codes, fine, delays):

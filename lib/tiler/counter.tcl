@@ -35,9 +35,7 @@ proc vietile::tiler::counter {cell description} {
 #            where they can leave the block downwards, every second column
 #            left of the straps, in the order of their pins' mean x
 #
-# Returns the bounds, the x of the grid's columns as xs, the y of its levels
-# as ys, the rails' levels, the straps {VSS x VDD x} and the exits {net {x
-# y}}.
+# Returns the bounds, the straps {VSS x VDD x} and the exits {net {x y}}.
 proc vietile::tiler::kit_rows {cell parts ports {options {}}} {
     variable counter_tap_span
     variable counter_levels
@@ -224,7 +222,7 @@ proc vietile::tiler::kit_rows {cell parts ports {options {}}} {
     dict set labels VSS [list m2 {*}[vietile::grid::pad $last [lindex $even 0]]]
     dict set labels VDD [list m2 {*}[vietile::grid::pad [expr {$last - 1}] [lindex $odd 0]]]
     vietile::draw::ports $cell $labels $ports
-    dict create bounds [list 0 0 $width [expr {$count * $height}]] xs $xs ys $ys rails $rails \
+    dict create bounds [list 0 0 $width [expr {$count * $height}]] \
         straps [list VSS [lindex $xs $last] VDD [lindex $xs $last-1]] \
         exits [dict map {net i} $columns {list [lindex $xs $i] [lindex $ys [lindex $rails 0]]}]
 }
