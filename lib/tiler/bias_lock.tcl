@@ -185,8 +185,8 @@ proc vietile::tiler::lock_offset {exits edges x0 x1 width} {
 }
 
 # The transistor parts of the lock as four pairs of rows, from the bottom:
-# the capacitor units of the TON ramp and the window, those of the
-# extension, the three ramps from start to late, and the DAC
+# the capacitor units of the TON ramp and the window's two halves, those of
+# the extension, the four ramps from start to late, and the DAC
 proc vietile::tiler::lock_pairs {parts} {
     set ramps {}
     foreach stage {ton extension half window} {
