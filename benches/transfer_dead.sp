@@ -71,15 +71,15 @@ let timepoints = 0
 let timepoints_traversal = 0
 let search_steps = 0
 
-* The bias lock does not exist yet. In its place a search over the BIAS
-* code finds the code whose coarse step, a third of the delay from code 0
-* to code 48, lies nearest 400 ps. A larger BIAS code is faster. The DAC's
-* pedestal is always on, so the step is taken as A/(BIAS + pedestal) + B,
-* and from the second trial on each trial predicts
-* the next code from the last two, inside the codes still open; a trial
-* that did not switch is followed by the middle of the open codes. A trial
-* whose output does not switch within the run keeps the 1 s set in its own
-* plot before the measure, and counts as too slow.
+* The bench searches a BIAS code of its own, where buck takes the code
+* from the bias lock. It takes the code whose coarse step, a third of the
+* delay from code 0 to code 48, lies nearest 400 ps. A larger BIAS code is
+* faster. The DAC's pedestal is always on, so the step is taken as
+* A/(BIAS + pedestal) + B, and from the second trial on each trial
+* predicts the next code from the last two, inside the codes still open; a
+* trial that did not switch is followed by the middle of the open codes. A
+* trial whose output does not switch within the run keeps the 1 s set in
+* its own plot before the measure, and counts as too slow.
 while high - low > 1
   let bias = next
   let k = 0

@@ -76,14 +76,14 @@ let timepoints = 0
 let timepoints_traversal = 0
 let search_steps = 0
 
-* The bias lock does not exist yet. In its place a search over the BIAS
-* code finds the code whose LSB, a 127th of the delay from code 0 to code
-* 127, lies nearest 2 ns. The DAC's pedestal is always on, and the sink is
-* longer than the VBN diode, so the LSB falls about as (BIAS + pedestal) to
-* the power -0.77, and each trial predicts the next code from its own LSB,
-* inside the codes still open. A trial whose output does not
-* switch within the run keeps the 1 s set in its own plot before the
-* measure, and counts as too slow.
+* The bench searches a BIAS code of its own, where buck takes the code
+* from the bias lock. It takes the code whose LSB, a 127th of the delay
+* from code 0 to code 127, lies nearest 2 ns. The DAC's pedestal is always
+* on, and the sink is longer than the VBN diode, so the LSB falls about as
+* (BIAS + pedestal) to the power -0.77, and each trial predicts the next
+* code from its own LSB, inside the codes still open. A trial whose output
+* does not switch within the run keeps the 1 s set in its own plot before
+* the measure, and counts as too slow.
 while high - low > 1
   let bias = next
   let k = 0

@@ -1,7 +1,7 @@
 TON line and bias lock
 ======================
 
-``ton_line`` sets the on-time TON of the PMOS switch, about 300 ns, and ``bias_lock`` holds that delay to the CLK period. The lock runs a replica of the TON line against CLK and sets the BIAS code that all the delay lines of ``buck`` take, so that TON, the dead-time step and the turn-off step follow the CLK period rather than the process. Both cells take their ramp from one description in the block's parameter file, ``ton_ramp``, and their bias DAC from another, ``ton_mirror``.
+``ton_line`` sets the on-time TON of the PMOS switch, about 300 ns, and ``bias_lock`` holds that delay to the CLK period. The lock runs a replica of the TON line against CLK and sets the BIAS code that all the delay lines of ``buck`` take, so that TON follows the CLK period rather than the process. The dead-time and turn-off lines take the same code, but their steps follow the TON line only as far as their own circuits track it, and at the lock's code they move with the corner (Delay lines, section Bias DAC). Both cells take their ramp from one description in the block's parameter file, ``ton_ramp``, and their bias DAC from another, ``ton_mirror``.
 
 TON line
 --------

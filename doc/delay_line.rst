@@ -1,14 +1,16 @@
 Delay lines
 ===========
 
-``buck`` has two signed-off delay lines that take a code from a counter and delay a rising edge. ``delay_line_dead`` sets the dead time before the NMOS turns on, in steps of about 25 ps, and ``delay_line_off`` sets how long the NMOS stays on, in steps of about 2 ns. Both take the same BIAS code bus and EN, so that one bias lock serves both, and each has its own copy of the bias DAC.
+``buck`` has two signed-off delay lines that take a code from a counter and delay a rising edge. ``delay_line_dead`` sets the dead time before the NMOS turns on, and ``delay_line_off`` sets how long the NMOS stays on. Both take the same BIAS code bus and EN, so that one bias lock serves both, and each has its own copy of the bias DAC.
+
+Each line's transfer bench searches a BIAS code of its own, the dead-time line's for a step of about 25 ps and the turn-off line's for a step of about 2 ns, and the figures of this document are taken at those codes unless a section names another. In ``buck`` the bias lock sets one code for every line from the TON line, and at that code the steps of both lines move with the corner (section Bias DAC).
 
 Dead-time line
 --------------
 
-``delay_line_dead`` delays the NMOS turn-on of ``buck`` by the code of the dead-time counter. A rising edge at IN leaves OUT as a rising edge after a delay that grows by one step of about 25 ps for each code, over 64 codes. The two high code bits choose one of four coarse segments, each the delay of one current-starved unit, and the four low bits divide the segment into 16 fine steps by interpolating between the two taps that bound it. The BIAS code sets the current of every starving device through the bias DAC inside the cell, and EN turns the DAC off between bursts.
+``delay_line_dead`` delays the NMOS turn-on of ``buck`` by the code of the dead-time counter. A rising edge at IN leaves OUT as a rising edge after a delay that grows by one step for each code, over 64 codes. The two high code bits choose one of four coarse segments, each the delay of one current-starved unit, and the four low bits divide the segment into 16 fine steps by interpolating between the two taps that bound it. The BIAS code sets the current of every starving device through the bias DAC inside the cell, and EN turns the DAC off between bursts.
 
-The 63 steps span about 1.6 ns. The inductor study puts the VX fall time between 0.62 ns and 1.19 ns over VIN and L within ±20 % (The bench inductor, section Figures over VIN and L), so the range covers that spread with room for the driver and comparator delays around it, and the 25 ps step keeps the step term of the VX-at-turn-on budget at the plan's value.
+At the BIAS code that its transfer bench searches, the step is about 25 ps and the 63 steps span about 1.6 ns. The inductor study puts the VX fall time between 0.62 ns and 1.19 ns over VIN and L within ±20 % (The bench inductor, section Figures over VIN and L), so there the range covers that spread with room for the driver and comparator delays around it, and the 25 ps step keeps the step term of the VX-at-turn-on budget at the plan's value. At the bias lock's code the step moves with the corner (section Bias DAC).
 
 The cell is drawn by the delay-line array tiler from its description in the block's parameter file, with the delay unit leaf, the mirror tiler and the row tiler. The schematic is written from the same description.
 
@@ -102,7 +104,7 @@ The even path takes the left end of the select row and the odd path the right en
 Transfer
 ~~~~~~~~
 
-The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet. In its place the bench searches the BIAS code for the coarse step, a third of the delay from code 0 to code 48, nearest 400 ps. It takes the step as A/(BIAS + 32) + B, with the DAC's pedestal of 32 LSB, and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after three to five trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision cd8cb8c, whose slow and cold column is the run of the cold rows, ss at 1.35 V and −40 °C.
+The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. Each code is a single edge from rest, one transient from the operating point with IN low. The bench searches a BIAS code of its own, whose coarse step, a third of the delay from code 0 to code 48, lies nearest 400 ps, while in ``buck`` the code comes from the bias lock. It takes the step as A/(BIAS + 32) + B, with the DAC's pedestal of 32 LSB, and predicts each trial's code from the last two trials, inside the codes still open, so the search ends after three to five trials at every corner. The code and BIAS bits are voltage sources that follow VDD, switched by ``alter`` between runs, so that no run expands the netlist again. It prints every delay, and the bench's post step, benches/transfer.py, takes the LSB as the delay from code 0 to code 63 divided by 63 and the DNL of every step from it. The figures below are from ``signoff run signoff/buck.toml`` on revision cd8cb8c, whose slow and cold column is the run of the cold rows, ss at 1.35 V and −40 °C.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +182,8 @@ The ``transfer_dead`` bench measures the delay from IN to OUT at their VDD/2 cro
      - 293
 
 The run holds 73 transients at tt, ss and ff: 8 for the search, one for the run lengths and one for each code, and 71 in the slow and cold row, whose search ends at the top code. Each code's run stops 0.2 ns and a sixteenth of the range after the edge that codes 0 and 63 predict. At slow and cold the search ends at BIAS 255, the top of the DAC, where the coarse step is 416.5 ps, 4 % above the target, since the units there run close to their unstarved delay. The LSB there is 26.0 ps. On revision 4f21886 the bisection took 82 transients, 22936 to 24900 timepoints and 122 s to 139 s a corner.
+
+The transfer holds for a line at rest, as in ``buck``, where the line fires at most once a CLK cycle and IN is low through TON before each edge. A line fired again soon after an edge comes slightly earlier than from rest, and fired at a rate far above once a CLK cycle it is not monotonic at ss. No bench of the project fires the line more than once for a code, so the project has no figure for either effect.
 
 Delay from IN to OUT in ps at some codes, from the same run:
 
@@ -376,7 +380,9 @@ Limits
 Turn-off line
 -------------
 
-``delay_line_off`` holds the NMOS on for the delay of the turn-off code. A rising edge at IN leaves OUT as a rising edge after a delay of about 160 ns at code 0 that grows by about 2 ns a code over 128 codes, to about 414 ns at code 127 at tt. The range reaches below the 170 ns that design review finding S3 asks for, and its top lies 30 % above the longest NMOS on-time of the inductor study, 319 ns at 1.65 V, which does not depend on L. The margin above it is for the switch resistance, the step of the bias lock and the spread that the lock leaves. The code is 7 bits wide, since 2 ns steps over that range need 128 codes.
+``delay_line_off`` holds the NMOS on for the delay of the turn-off code. A rising edge at IN leaves OUT as a rising edge after a delay that grows with the code over 128 codes. At the BIAS code that its transfer bench searches, the delay is about 160 ns at code 0 and grows by about 2 ns a code to about 414 ns at code 127 at tt. There the range reaches below the 170 ns that design review finding S3 asks for, and its top lies about 30 % above the longest NMOS on-time of the inductor study, 319 ns at 1.65 V, which does not depend on L. That margin is meant for the switch resistance, the step of the bias lock and the spread that the lock leaves. The code is 7 bits wide, since 2 ns steps over that range need 128 codes.
+
+In ``buck`` the bias lock sets a higher code than that search at every corner, so the steps are shorter and the whole range lies lower (section Bias DAC). At ff, the 1.65 V corner where the NMOS on-time is longest, the lock's current lies further above the searched one than at tt and ss. The LSB falls about as the DAC current to the power −0.77 (section Transfer), and the delay at code 0, charge drawn by the same sink, falls alike, which brings the top of the range there down close to 319 ns, so the margin is not there (design review finding V3).
 
 The line is a ramp, so that an edge in flight costs few timepoints (design review finding T5). It is drawn by the ramp-line tiler, with the capacitor array tiler, the mirror tiler and the row tiler, from its description in the block's parameter file, and the schematic is written from the same description.
 
@@ -457,7 +463,7 @@ The row tiler stacks four pairs of rows: the two rows of the capacitor array on 
 Transfer
 ~~~~~~~~
 
-The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. The bias lock does not exist yet, and in its place the bench searches the BIAS code whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns. The DAC's pedestal of 32 LSB is always on and the sink is longer than the VBN diode, so the LSB falls about as (BIAS + 32) to the power −0.77. Each trial predicts the next code from its own LSB in that way inside the codes still open, and the search ends after three or four trials at tt, ss and ff. The two codes around the target are both measured, and the bench prints the change of the LSB between them as ``bias_step_pct``. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 and caps the step at only 5 ns. With a 10 ns cap and the 8-bit DAC the step from code 31 to code 32 differed from a 10 ps capped run by 0.056 LSB, past the 0.05 LSB of section Step control, and the 5 ns cap brought it to 0.005 LSB for 29 % more timepoints at tt. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision bbc2aa5.
+The ``transfer_off`` bench measures the delay from IN to OUT at their VDD/2 crossings for every code on the extracted cell, with 5 fF on OUT. Each code is a single edge from rest, one transient from the operating point with IN low. The bench searches a BIAS code of its own, whose LSB, the delay from code 0 to code 127 divided by 127, lies nearest 2 ns, while in ``buck`` the code comes from the bias lock. The DAC's pedestal of 32 LSB is always on and the sink is longer than the VBN diode, so the LSB falls about as (BIAS + 32) to the power −0.77. Each trial predicts the next code from its own LSB in that way inside the codes still open, and the search ends after three or four trials at tt, ss and ff. The two codes around the target are both measured, and the bench prints the change of the LSB between them as ``bias_step_pct``. Each run stops 20 ns after the edge that code 0 and the LSB predict. The ramp is slow and the output edge fast, and with ngspice's default tolerances the step ran over the edge, so the bench sets trtol=1 and reltol=1e-4 and caps the step at only 5 ns. With a 10 ns cap and the 8-bit DAC the step from code 31 to code 32 differed from a 10 ps capped run by 0.056 LSB, past the 0.05 LSB of section Step control, and the 5 ns cap brought it to 0.005 LSB for 29 % more timepoints at tt. The bench's post step, benches/transfer.py, gives the LSB, the range and the DNL of every step, and the DNL at the step where each bit first rises and all bits below it fall. The figures are from ``signoff run signoff/buck.toml`` on revision bbc2aa5.
 
 .. list-table::
    :header-rows: 1
@@ -730,7 +736,9 @@ The LSB follows the reference current, which spreads 3.7:1 from slow and cold to
      - 255
      - 0.33 %
 
-The codes span 10 to 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current. At the top the dead-time line's search at slow and cold reaches code 255 with a coarse step of 416.5 ps, 4 % above its target, so that line has no margin there. Its units run close to their unstarved delay at that crossing (design review finding T1). With its pedestal an 8-bit DAC whose step stays within 3 % at ff spans about 9:1 in current, and the two lines' searches already need about 7:1 from the turn-off line at ff to the dead-time line at slow and cold. The bias lock sets one code from the TON line, which settles at BIAS 23 at ff to 181 at slow and cold in the sign-off run and ``make crossings`` on revision 44c274f (TON line and bias lock, section Crossings), so its margin at the top is larger. The mismatch of the DAC alone moves the settled code by about ±10 % of the current, inside the margin at the bottom. The mismatch of the whole turn-off line moves it by about ±30 % at tt (section Mismatch), mostly from the sink against the VBN diode, which at ff would take the code below 0. The TON line and its replica therefore take a DAC with long diode and sink devices, which leaves a spread of 5.6 % sigma between the two cells (TON line and bias lock, section Matching).
+The codes span 10 to 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current. At the top the dead-time line's search at slow and cold reaches code 255 with a coarse step of 416.5 ps, 4 % above its target, so that line has no margin there. Its units run close to their unstarved delay at that crossing (design review finding T1). With its pedestal an 8-bit DAC whose step stays within 3 % at ff spans about 9:1 in current, and the two lines' searches already need about 7:1 from the turn-off line at ff to the dead-time line at slow and cold. The bias lock sets one code from the TON line, which settles at BIAS 63, 121 and 23 at tt, ss and ff in the sign-off run and at 181 at slow and cold in ``make crossings``, both on revision 44c274f (TON line and bias lock, sections Lock bench and Crossings), so its margin at the top is larger. The mismatch of the DAC alone moves the settled code by about ±10 % of the current, inside the margin at the bottom. The mismatch of the whole turn-off line moves it by about ±30 % at tt (section Mismatch), mostly from the sink against the VBN diode, which at ff would take the code below 0. The TON line and its replica therefore take a DAC with long diode and sink devices, which leaves a spread of 5.6 % sigma between the two cells (TON line and bias lock, section Matching).
+
+In ``buck`` no line runs at the code of its own search but at the lock's. A higher code gives more current and a shorter delay, so at the lock's code the dead-time step is longer than at its searched code at tt and ss and shorter at ff, and the turn-off step is shorter than 2 ns at all three, by the most at ff. The steps of both lines therefore move with the corner, and so do the dead-time range and the top of the turn-off range (section Turn-off line). No bench of the project runs the transfers at the lock's code, so the project has no figure for these steps.
 
 With mismatch the DAC is not monotonic. Of the 20 samples of ``make dac`` only 3 are monotonic. The largest DNL ranges from 0.31 to 3.71 LSB and the smallest from −4.91 to −0.24 LSB, nearly all at the steps from code 63, 127 and 191, where 16 or 8 coarse units hand over to the rest. The LSB spreads from 86.9 to 106.0 nA and the pedestal from 29.4 to 36.6 LSB. The pfet unit of 0.84/1.0 µm has a current spread of 9.9 % between a diode and its copy at tt, from an ngspice run of 80 such pairs with the kit's mismatch models. The step from code 127 to 128, where 16 units take over from 15 units and the fine part, carries the spread of 32 units. A unit of 0.84/2.0 µm halves that spread but doubles the gate area on the reference node and with it the wake-up time, which is 394 ns at ss now. The lock therefore has to take a step of up to about 5 LSB around a major transition, 3 % of the current at the codes where it can fall, and its dead band has to be wider than half of that step.
 

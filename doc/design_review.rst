@@ -24,7 +24,7 @@ Review of the plan
      - One current-starved inverter pair takes 93 ps at ff and 238 ps at ss with its starving devices fully on, so it cannot serve as a 50 ps dead-time step. At 2 V/ns one such code moves VX at turn-on by 170 mV to 280 mV.
      - Blocks the vx_on rows.
      - The dead-time line is a coarse chain of units followed by a fine stage whose load is switched by a thermometer code, in steps of 25 ps or finer.
-     - Stage 3. ``transfer_dead`` runs every code of ``delay_line_dead`` at tt, ss and ff, with an LSB of 25.3 ps to 26.2 ps (Dead-time delay line, section Transfer). The vx_on rows wait for the transient of stage 6.
+     - Stage 3. ``transfer_dead`` runs every code of ``delay_line_dead`` at tt, ss and ff, with an LSB near 25 ps at the BIAS codes of its own search (Delay lines, section Transfer). At the lock's code the step moves with the corner (Delay lines, section Bias DAC). The vx_on rows wait for the transient of stage 6.
    * - R3
      - The VX-at-turn-on budget did not close. A 50 ps step, 25 ps of skew and a 20 mV offset gave 170 mV to 182 mV at 2 V/ns. The 1 Ω switches alone give only about 2 pF, so CX was near 4 pF and the slew near 4.3 V/ns.
      - Blocks the vx_on rows.
@@ -44,7 +44,7 @@ Review of the plan
      - The delay bias had no reference, and a mirrored long-channel bias moved the unit delay from 0.58 times (ff) to 2.14 times (slow and cold) its typical value. At ff TON fell to 144 ns and a pulse carried 1.8 nC, so at 400 Ω with L at +20 % VOUT sagged to 0.726 V. A 5-bit code could not span ss to ff.
      - Blocks vx_on at ss and vout_mean_400 at a crossing.
      - The bias lock compares the TON line, run as a replica, with the CLK period and sets the starving current through a binary-weighted mirror DAC.
-     - Open, stage 3. The mirror DAC is built into ``delay_line_dead``, and ``transfer_dead`` searches its BIAS code in place of the lock, which settles at BIAS 23 at tt, 44 at ss and 11 at ff. The lock and its bench come next.
+     - Stage 3. ``bias_lock`` runs its replica of the TON line against the CLK period and sets the BIAS code of every delay line, and the row ``lock_error`` holds the replica's TON at tt, ss and ff (TON line and bias lock, section Lock bench). Open for the vx_on and vout_mean_400 rows, which wait for the transient of stage 6.
    * - R7
      - From VOUT = 0 V the NMOS on-time removes almost no current. A pulse model ratcheted the inductor current to 85 mA at ss and to about 200 mA at the slow and cold crossing with L at −20 %, while the turn-off code ran up.
      - Risks every transient row after a start from 0 V, and the device ratings.
@@ -174,7 +174,7 @@ Before the bias lock, the power stage and the power path were built, one more re
 Findings of stage 3
 -------------------
 
-Two findings came from building and running the TON line and the bias lock. Their numbers come from the runs named in each row.
+These findings came from building and running the TON line and the bias lock. Their numbers come from the runs named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -195,3 +195,8 @@ Two findings came from building and running the TON line and the bias lock. Thei
      - Blocks the 4 core-minutes of the lock and count benches.
      - The sequencer's flip-flops are sky130_fd_sc_hd__dfxtp_1 that clear through an and gate, the bench sets trtol=1, caps the step at 50 ns and drives the start code from plain sources, and the replica's delay at the settled code comes from a second short run at tight tolerances.
      - Not met. The bench takes about 10,600 and 1,300 timepoints on the extracted cell, 17.6 core-minutes at three corners in the sign-off run on revision 44c274f on eight shared cores, against 4 for the lock and count benches together.
+   * - V3
+     - The transfers are single edges from rest at each bench's own code. At the lock's code at ff the turn-off range's top nears 319 ns.
+     - Risks il_off at ff.
+     - A longer turn-off range.
+     - Open (Delay lines, section Turn-off line).

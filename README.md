@@ -8,8 +8,8 @@ The first block is `buck`, a synchronous PFM buck converter from a 1.5 V button 
 |---|---|---|
 | `comparator_vout` | clocked StrongARM comparator with a NAND RS latch, nfet_01v8_lvt input pair, in a substrate guard ring | doc/comparator.rst |
 | `comparator_vx` | clocked StrongARM comparator with a NOR RS latch, pfet_01v8 input pair, in a substrate guard ring | doc/comparator.rst |
-| `delay_line_dead` | dead-time line of 64 codes of about 25 ps, current-starved coarse units with an interpolating fine stage and its own 8-bit bias DAC | doc/delay_line.rst |
-| `delay_line_off` | turn-off line of 128 codes of about 2 ns from about 160 ns, a starved nfet discharging a binary array of MOS capacitor units, with its own 8-bit bias DAC | doc/delay_line.rst |
+| `delay_line_dead` | dead-time line of 64 codes, current-starved coarse units with an interpolating fine stage and its own 8-bit bias DAC | doc/delay_line.rst |
+| `delay_line_off` | turn-off line of 128 codes, a starved nfet discharging a binary array of MOS capacitor units, with its own 8-bit bias DAC | doc/delay_line.rst |
 | `counter_bias` | 8-bit saturating up/down counter of the bias lock from sky130_fd_sc_hd cells, with start-code load and step inputs for the successive-approximation acquisition | doc/counter.rst |
 | `ton_line` | TON line of about 300 ns, a starved nfet discharging four MOS capacitor units, with its own 8-bit bias DAC of large units | doc/bias_lock.rst |
 | `bias_lock` | bias lock: a replica of the TON line run against the CLK period, `counter_bias`'s counter and a sequencer of sky130_fd_sc_hd cells that acquires the BIAS code by successive approximation and then tracks it | doc/bias_lock.rst |
