@@ -738,7 +738,7 @@ The LSB follows the reference current, which spreads 3.7:1 from slow and cold to
 
 The codes span 10 to 255. At the bottom the turn-off line at ff settles 10 codes above code 0, where the DAC gives 76 % of its settled current. At the top the dead-time line's search at slow and cold reaches code 255 with a coarse step of 416.5 ps, 4 % above its target, so that line has no margin there. Its units run close to their unstarved delay at that crossing (design review finding T1). With its pedestal an 8-bit DAC whose step stays within 3 % at ff spans about 9:1 in current, and the two lines' searches already need about 7:1 from the turn-off line at ff to the dead-time line at slow and cold. The bias lock sets one code from the TON line, which settles at BIAS 63, 121 and 23 at tt, ss and ff in the sign-off run and at 181 at slow and cold in ``make crossings``, both on revision 44c274f (TON line and bias lock, sections Lock bench and Crossings), so its margin at the top is larger. The mismatch of the DAC alone moves the settled code by about ±10 % of the current, inside the margin at the bottom. The mismatch of the whole turn-off line moves it by about ±30 % at tt (section Mismatch), mostly from the sink against the VBN diode, which at ff would take the code below 0. The TON line and its replica therefore take a DAC with long diode and sink devices, which leaves a spread of 5.6 % sigma between the two cells (TON line and bias lock, section Matching).
 
-In ``buck`` no line runs at the code of its own search but at the lock's. A higher code gives more current and a shorter delay, so at the lock's code the dead-time step is longer than at its searched code at tt and ss and shorter at ff, and the turn-off step is shorter than 2 ns at all three, by the most at ff. The steps of both lines therefore move with the corner, and so do the dead-time range and the top of the turn-off range (section Turn-off line). No bench of the project runs the transfers at the lock's code, so the project has no figure for these steps.
+In ``buck`` no line runs at the code of its own search but at the lock's. A higher code gives more current and a shorter delay, so at the lock's code the dead-time step is longer than at its searched code at tt and ss and shorter at ff. The turn-off step is shorter at every corner (section Turn-off line). The steps of both lines therefore move with the corner, and so do their ranges. No bench of the project runs the transfers at the lock's code, so the project has no figure for these steps.
 
 With mismatch the DAC is not monotonic. Of the 20 samples of ``make dac`` only 3 are monotonic. The largest DNL ranges from 0.31 to 3.71 LSB and the smallest from −4.91 to −0.24 LSB, nearly all at the steps from code 63, 127 and 191, where 16 or 8 coarse units hand over to the rest. The LSB spreads from 86.9 to 106.0 nA and the pedestal from 29.4 to 36.6 LSB. The pfet unit of 0.84/1.0 µm has a current spread of 9.9 % between a diode and its copy at tt, from an ngspice run of 80 such pairs with the kit's mismatch models. The step from code 127 to 128, where 16 units take over from 15 units and the fine part, carries the spread of 32 units. A unit of 0.84/2.0 µm halves that spread but doubles the gate area on the reference node and with it the wake-up time, which is 394 ns at ss now. The lock therefore has to take a step of up to about 5 LSB around a major transition, 3 % of the current at the codes where it can fall, and its dead band has to be wider than half of that step.
 
